@@ -21,26 +21,38 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-# the project venv (made by .ci/run); the system python3 serves where it is absent
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# the project venv, made from the pinned versions of pyproject.toml when missing
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+VENV_PYTHON ?= $(lastword $(sort $(wildcard /root/.pyenv/versions/3.12*/bin/python)))
 KLAYOUT ?= klayout
 XSCHEM ?= xschem
 CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral
 BUILD := build
 
-.PHONY: all gds netlists pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean
+.PHONY: all venv gds netlists pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean
 
-all: gds netlists signoff
+all: venv gds netlists signoff
+
+# ---- the project venv (Python 3.12: klayout-pex needs it) -------------------
+venv: $(VENV)/.made
+$(VENV)/.made: pyproject.toml
+	test -n "$(VENV_PYTHON)" || { echo "venv: no Python 3.12 under /root/.pyenv"; exit 1; }
+	rm -rf $(VENV)
+	$(VENV_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip==24.3.1
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
 
 # ---- layouts: klayout.db on the kit's SG13_dev PCells ------------------------
 gds:
 	mkdir -p $(BUILD)/gds
-	$(KLAYOUT) -zz -r scripts/build_layout.py
+	PLUTILE_CELLS="$(CELLS)" $(KLAYOUT) -zz -r scripts/build_layout.py
 	for c in $(CELLS); do test -s $(BUILD)/gds/$$c.gds || { echo "gds: $$c.gds missing"; exit 1; }; done
 
 # ---- schematics: xschem netlists for LVS and benches -----------------------
 # sizes.tcl carries the sizes of plutile/cells.py into the schematics
-$(BUILD)/xschem/sizes.tcl: plutile/cells.py
+$(BUILD)/xschem/sizes.tcl: plutile/cells.py design/vco.sizes.json | venv
 	mkdir -p $(BUILD)/xschem
 	$(PYTHON) -m plutile.cells tcl > $@
 
@@ -61,26 +73,26 @@ netlists: $(BUILD)/xschem/sizes.tcl
 # extract.  scripts/pex.sh keeps the inductor3 at shunt=0 and adds the model's
 # shunt elements, so the coil's shunt C is counted once (design review R2).
 PEX_CELLS := spiral
-pex: gds netlists
+pex: gds netlists | venv
 	mkdir -p $(BUILD)/pex
 	for c in $(PEX_CELLS); do PYTHON=$(PYTHON) bash scripts/pex.sh $$c; done
 
 # ---- models -------------------------------------------------------------------
 # the spiral's pi model, generated from plutile/model/spiral.py (committed; a test regenerates it)
-models:
+models: | venv
 	$(PYTHON) -m plutile.model.spiral lib models/inductor3.lib
 
 # ---- sizing ---------------------------------------------------------------------
 # device tables from ngspice runs of the kit's models (generated, committed)
-devices:
+devices: | venv
 	$(PYTHON) -m plutile.sizing.devices
-crossings:
+crossings: | venv
 	$(PYTHON) -m plutile.sizing.devices --crossings
 # the sizes (pure Python on the tables and the spiral model): design/vco.sizes.json
-sizes:
+sizes: | venv
 	$(PYTHON) -m plutile.sizing
 # second calculation: an ngspice AC run of the sized tank from kit devices, 2 %
-check-tank:
+check-tank: | venv
 	$(PYTHON) -m plutile.sizing.check_tank
 
 # ---- own checks -----------------------------------------------------------
@@ -88,17 +100,17 @@ check-tank:
 # sum over the drawn GDS against the closed form, must pass; the model at the
 # kit PCell's default geometry against the PCell's stated estimates stands as a
 # listed miss (signoff/pending row plutile:check:spiral_model_vs_kit), printed here.
-spiral-model: gds
+spiral-model: gds | venv
 	$(PYTHON) -m plutile.checks.spiral_model spice
 	$(PYTHON) -m plutile.checks.spiral_neumann $(BUILD)/gds/spiral.gds --cell spiral
 	$(call listed_miss,plutile:check:spiral_model_vs_kit,$(PYTHON) -m plutile.checks.spiral_model kit)
 
-rings: gds
+rings: gds | venv
 	$(PYTHON) -m plutile.checks.rings $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
 # LVS of the device-free ring cells, which signoff's analog LVS refuses
 # (pending rows primitives:lvs:ring_p and primitives:lvs:ring_n, reason 'tool:')
-one-net: gds netlists
+one-net: gds netlists | venv
 	$(PYTHON) -m plutile.checks.one_net $(foreach c,ring_p ring_n,$(c) $(BUILD)/gds/$(c).gds $(BUILD)/netlist/$(c).spice)
 
 # ---- sign-off: the `signoff` command; only a last line SIGNOFF PASS is signed off
@@ -111,7 +123,7 @@ signoff: gds netlists pex
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff: $$last"; exit 1;; esac
 	exit $$rc
 
-pytest:
+pytest: | venv
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -119,7 +131,7 @@ pending:
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
 # The README's test command, and CI's: every step with its wall time.
-test:
+test: venv
 	for t in gds netlists pex spiral-model check-tank rings one-net pytest signoff; do
 	  s=$$SECONDS
 	  $(MAKE) --no-print-directory $$t PYTHON=$(PYTHON)
@@ -131,7 +143,7 @@ test:
 pictures: gds
 	$(KLAYOUT) -zz -r scripts/picture.py
 
-symbols:
+symbols: | venv
 	$(PYTHON) scripts/xschem_symbols.py
 
 clean:

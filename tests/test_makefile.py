@@ -37,5 +37,14 @@ def test_fault_commands_name_real_targets():
 
 
 def test_a_lost_rule_is_found():
-    text = MAKEFILE.replace("\nrings: gds\n", "\n")
+    text = MAKEFILE.replace("\nrings: gds | venv\n", "\n")
+    assert text != MAKEFILE
     assert "rings" not in set(re.findall(r"^([A-Za-z0-9_.-]+)\s*:(?!=)", text, re.M))
+
+
+def test_make_and_make_test_make_the_venv():
+    # the README's two commands must each set up a fresh machine
+    for target in ("all", "test"):
+        line = re.search(rf"^{target}:(.*)$", MAKEFILE, re.M)
+        assert line and "venv" in line.group(1).split(), target
+    assert re.search(r"^\$\(VENV\)/\.made: pyproject\.toml$", MAKEFILE, re.M)

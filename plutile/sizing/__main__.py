@@ -103,6 +103,8 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
                 "switch": {"w_um": tank.sw_w_um, "l_um": tank.sw_l_um, "nf": tank.sw_nf},
                 "r_bias_rppd": {"w_um": tk.RPPD_W_UM, "l_um": tank.r_bias_sq * tk.RPPD_W_UM,
                                 "r_tt_ohm": tank.r_bias_sq * tt.rppd_ohm_per_sq, "per_node": 1},
+                "inverter": {"nmos": {"w_um": tk.INV_NMOS_W_UM, "l_um": tk.INV_L_UM},
+                             "pmos": {"w_um": tk.INV_PMOS_W_UM, "l_um": tk.INV_L_UM}},
             },
         },
         "varactor": {"w_um": tank.var_w_um, "l_um": tank.var_l_um, "nf": tank.var_nf, "vg_v": tank.vg_v,
@@ -119,6 +121,9 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
                  "i_reg_ma": {c: {str(code): wins[c]["codes"][code]["i_reg_max_ma"] for code in CODES}
                               for c in wins},
                  "v_reg_v": amp.V_REG_V},
+        "mirror": {"ratio_n": amp.MIRROR_N, "unit": dict(amp.MIRROR_UNIT),
+                   "segments_units": list(amp.MIRROR_SEGMENTS), "r_degen_rppd": dict(amp.MIRROR_R_DEGEN),
+                   "switch": dict(amp.MIRROR_SWITCH)},
         "bias_budget_ma": {c: p["bias_budget_ma"] for c, p in per_corner.items()},
         "pair_provisional": {"w_um": tk.PAIR_W_UM, "l_um": tt.nmos_l_um, "cdec_ff": tk.CDEC_F * 1e15},
     }

@@ -41,6 +41,15 @@ PHI_RAD = math.pi / 4
 V_REG_V = 0.9                      # the regulated amplitude (plan section 2, R13: "near 0.9 V")
 VDD_MINUS_VB_V = tk.VDD_MINUS_VB_V  # VB = VDD - 0.45 V, VDD-referenced (R5; plan section 2)
 MIRROR_N = 20                      # tail mirror 1:N: the loop's input branch costs 1/20 (5 %) of the tail
+# The mirror's unit device and its parts, provisional until the core sizing sets
+# them: 2 fingers of 5 um at L 0.5 um; 20 output units split into an always-on
+# segment and three segments that the wake switches (1, 2, 4 units); a 1 x 1 um
+# rppd in every unit's source (about 0.3 kOhm, 50 mV at the full-scale unit
+# current); each segment's drain switch 4 um wide a unit, so it drops about 10 mV.
+MIRROR_UNIT = {"w_um": 5.0, "l_um": 0.5, "nf": 2}
+MIRROR_SEGMENTS = (13, 1, 2, 4)
+MIRROR_R_DEGEN = {"w_um": 1.0, "l_um": 1.0}
+MIRROR_SWITCH = {"w_um_per_unit": 4.0, "l_um": 0.13}
 # Start-up: small-signal loop gain k gm R_p/2 at the wake current >= 2 at every
 # corner and code.  Twice the threshold of eq. 1.3 covers what the table's point
 # leaves out (gm at Vds = VDD/2; the pair's mismatch; the gate bias resistors'

@@ -123,6 +123,11 @@ SWITCH_FINGER_W_UM = devices.NMOS_W_UM / devices.NMOS_NG
 VAR_FINGER_W_UM = devices.VAR_W_UM / devices.VAR_NG
 GRID_UM = 0.005                    # the kit's 5 nm grid
 VMID_OVER_VDD = 0.5                # R4: the off switch's S/D at VDD/2 (thesis section 2.3.1)
+# The VMID inverter of a bank unit drives only the two bias rppd and the switch's
+# leakage, so it takes small devices: 0.5 um nmos, 1 um pmos, minimum length.
+INV_NMOS_W_UM = 0.5
+INV_PMOS_W_UM = 1.0
+INV_L_UM = 0.13
 # VB = VDD - 0.45 V, VDD-referenced (R5; plan section 2): the pair's peak |Vgd| is
 # (VDD - VB) + V_diff, so the stress row caps V_diff at 1.65 - 0.45 = 1.2 V.
 VDD_MINUS_VB_V = 0.45
