@@ -27,7 +27,12 @@ PYTHON ?= $(VENV)/bin/python
 VENV_PYTHON ?= $(lastword $(sort $(wildcard /root/.pyenv/versions/3.12*/bin/python)))
 KLAYOUT ?= klayout
 XSCHEM ?= xschem
-CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral
+CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral varactor varactor_pair capcell mirror
+# blocks with a schematic and no layout yet; `make netlists CELLS=...` builds only those cells
+BLOCKS := vco_tank
+ifeq ($(origin CELLS),command line)
+BLOCKS :=
+endif
 BUILD := build
 
 .PHONY: all venv gds netlists pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean
@@ -56,9 +61,14 @@ $(BUILD)/xschem/sizes.tcl: plutile/cells.py design/vco.sizes.json | venv
 	mkdir -p $(BUILD)/xschem
 	$(PYTHON) -m plutile.cells tcl > $@
 
-netlists: $(BUILD)/xschem/sizes.tcl
+# the sizing's bias points for the benches (signoff reads them through $$ROOT)
+$(BUILD)/bench/sizes.sp: plutile/cells.py design/vco.sizes.json | venv
+	mkdir -p $(BUILD)/bench
+	$(PYTHON) -m plutile.cells spice > $@
+
+netlists: $(BUILD)/xschem/sizes.tcl $(BUILD)/bench/sizes.sp
 	mkdir -p $(BUILD)/netlist $(HOME)/.xschem
-	for c in $(CELLS); do
+	for c in $(CELLS) $(BLOCKS); do
 	  rm -f $(BUILD)/netlist/$$c.spice
 	  $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
 	    --tcl "set undo_type memory; set lvs_netlist 1; set top_subckt 1; source $(BUILD)/xschem/sizes.tcl" \
@@ -114,14 +124,17 @@ one-net: gds netlists | venv
 	$(PYTHON) -m plutile.checks.one_net $(foreach c,ring_p ring_n,$(c) $(BUILD)/gds/$(c).gds $(BUILD)/netlist/$(c).spice)
 
 # ---- sign-off: the `signoff` command; only a last line SIGNOFF PASS is signed off
+# The primitives, then the VCO block.
 signoff: gds netlists pex
-	set +e
-	signoff run signoff/primitives.toml | tee $(BUILD)/signoff-primitives.txt
-	rc=$${PIPESTATUS[0]}
-	set -e
-	last=$$(tail -n 1 $(BUILD)/signoff-primitives.txt)
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff: $$last"; exit 1;; esac
-	exit $$rc
+	for config in primitives vco; do
+	  set +e
+	  signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt
+	  rc=$${PIPESTATUS[0]}
+	  set -e
+	  last=$$(tail -n 1 $(BUILD)/signoff-$$config.txt)
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff $$config: $$last"; exit 1;; esac
+	  [ $$rc -eq 0 ] || exit $$rc
+	done
 
 pytest: | venv
 	$(PYTHON) -m pytest -q tests

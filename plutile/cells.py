@@ -1,10 +1,4 @@
-"""The cells Plutile builds and signs off, with their parameters.
-
-The pair's sizes are provisional (issue 2: "10 fingers of 3 um per side at
-L = 0.13 um") until the sizing code sizes it; the spiral comes from the sizing
-code's design/vco.sizes.json.  Every view takes its sizes from here: the layout (scripts/build_layout.py) and the xschem schematics
-(through the Tcl include that `python -m plutile.cells tcl` writes).
-"""
+"""Cells and their sizes"""
 import json
 import os
 import sys
@@ -28,6 +22,46 @@ def _sized_spiral():
 
 SPIRAL = _sized_spiral()
 
+
+def _sized_varactor():
+    """A side of the tank's varactor pair; its gate bias vg_v is the benches' and the tank's."""
+    with open(SIZES_PATH) as f:
+        sized = json.load(f)["sizes"]["varactor"]
+    return {"w_um": sized["w_um"], "l_um": sized["l_um"], "nf": sized["nf"]}
+
+
+VARACTOR = _sized_varactor()
+
+
+def _sized_capcell():
+    """The bank unit: one cap_cmim a side and one rppd a switch node, as capcell draws them."""
+    with open(SIZES_PATH) as f:
+        unit = json.load(f)["sizes"]["bank"]["unit"]
+    cap, switch, res, inv = unit["cap_cmim"], unit["switch"], unit["r_bias_rppd"], unit["inverter"]
+    if cap["per_side"] != 1 or res["per_node"] != 1:
+        raise ValueError(f"{SIZES_PATH}: capcell draws one cap a side and one rppd a node, the sizes ask "
+                         f"{cap['per_side']} and {res['per_node']}")
+    return {"cap_w_um": cap["w_um"], "cap_l_um": cap["l_um"],
+            "sw_w_um": switch["w_um"], "sw_l_um": switch["l_um"], "sw_nf": switch["nf"],
+            "r_w_um": res["w_um"], "r_l_um": res["l_um"],
+            "inv_nmos_w_um": inv["nmos"]["w_um"], "inv_nmos_l_um": inv["nmos"]["l_um"],
+            "inv_pmos_w_um": inv["pmos"]["w_um"], "inv_pmos_l_um": inv["pmos"]["l_um"]}
+
+
+CAPCELL = _sized_capcell()
+
+def _sized_mirror():
+    """The tail mirror: unit, segments, degeneration and switches as mirror draws them."""
+    with open(SIZES_PATH) as f:
+        m = json.load(f)["sizes"]["mirror"]
+    return {"ratio_n": m["ratio_n"], "w_um": m["unit"]["w_um"], "l_um": m["unit"]["l_um"],
+            "nf": m["unit"]["nf"], "segments_units": list(m["segments_units"]),
+            "r_w_um": m["r_degen_rppd"]["w_um"], "r_l_um": m["r_degen_rppd"]["l_um"],
+            "switch_w_um_per_unit": m["switch"]["w_um_per_unit"], "switch_l_um": m["switch"]["l_um"]}
+
+
+MIRROR = _sized_mirror()
+
 CELLS = {
     "ring_p": ("ring", {"kind": "p", "inner_w_um": 4.0, "inner_h_um": 4.0,
                         "width_um": RING["width_um"], "cont_rows": RING["cont_rows"]}),
@@ -40,6 +74,13 @@ CELLS = {
     "xpair_2d": ("xpair", dict(PAIR_2D, cross=False, ring_width_um=RING["width_um"],
                                ring_cont_rows=RING["cont_rows"])),
     "spiral": ("spiral", dict(SPIRAL, ring_width_um=RING["width_um"], ring_cont_rows=RING["cont_rows"])),
+    "mirror": ("mirror", dict(MIRROR, rows=3, ring_width_um=RING["width_um"],
+                              ring_cont_rows=RING["cont_rows"])),
+    "varactor": ("varactor", dict(VARACTOR, pair=False, ring_width_um=RING["width_um"],
+                                  ring_cont_rows=RING["cont_rows"])),
+    "varactor_pair": ("varactor", dict(VARACTOR, pair=True, ring_width_um=RING["width_um"],
+                                       ring_cont_rows=RING["cont_rows"])),
+    "capcell": ("capcell", dict(CAPCELL, ring_width_um=RING["width_um"], ring_cont_rows=RING["cont_rows"])),
 }
 
 
@@ -55,6 +96,12 @@ def schematic_values():
     for name, (kind, p) in CELLS.items():
         if kind == "spiral":
             out[name] = _spiral_values(p)
+        if kind == "varactor":
+            out[name] = _varactor_values(p)
+        if kind == "capcell":
+            out[name] = _capcell_values(p)
+        if kind == "mirror":
+            out[name] = _mirror_values(p)
         if kind != "xpair":
             continue
         on_d1, on_d2 = 2 * ((p["rows"] + 1) // 2), 2 * (p["rows"] // 2)
@@ -64,13 +111,90 @@ def schematic_values():
     return out
 
 
+# mirror.sch draws the always-on segment and three switched ones (EN1..EN3, the bank bits)
+MIRROR_SEGMENTS = 4
+
+
+def _mirror_values(p):
+    """Per segment one device of all its units' fingers and one rppd of m = its units (their
+    sources are joined); the switches; the dummies (gate, drain, source on VSS) and their rppd."""
+    from plutile.primitives import mirror
+    units = p["segments_units"]
+    if len(units) != MIRROR_SEGMENTS:
+        raise ValueError(f"{SIZES_PATH}: mirror.sch draws {MIRROR_SEGMENTS} segments, "
+                         f"the sizes ask {len(units)} ({units})")
+    unit_w, nf = p["w_um"] * p["nf"], p["nf"]
+    dummies = mirror.dummy_count(p["ratio_n"], p["rows"])
+    out = {"l": f"{p['l_um']:g}u", "rw": f"{p['r_w_um']:g}u", "rl": f"{p['r_l_um']:g}u",
+           "swl": f"{p['switch_l_um']:g}u", "w_in": f"{unit_w:g}u", "ng_in": str(nf),
+           "wd": f"{unit_w * dummies:g}u", "ngd": str(nf * dummies), "md": str(dummies)}
+    for j, n in enumerate(units):
+        out[f"w{j}"], out[f"ng{j}"], out[f"m{j}"] = f"{unit_w * n:g}u", str(nf * n), str(n)
+        if j:
+            out[f"sww{j}"], out[f"swng{j}"] = f"{p['switch_w_um_per_unit'] * n:g}u", str(n)
+    return out
+
+
 def _spiral_values(p):
     return {"w": f"{p['w_um']:g}u", "s": f"{p['s_um']:g}u", "d": f"{p['d_um']:g}u", "nr_r": str(p["turns"])}
 
 
+def _capcell_values(p):
+    """Each cap, the switch (sw_nf fingers in one device), each rppd, the inverter's two devices.
+
+    The rppd's value is the sizing's, for the symbol's label; LVS compares w and l."""
+    um = lambda key: f"{p[key]:g}u"  # noqa: E731
+    r_ohm = _sizes()["sizes"]["bank"]["unit"]["r_bias_rppd"]["r_tt_ohm"]
+    return {"cw": um("cap_w_um"), "cl": um("cap_l_um"), "sww": um("sw_w_um"), "swl": um("sw_l_um"),
+            "swng": str(p["sw_nf"]), "rw": _metres(p["r_w_um"]), "rl": _metres(p["r_l_um"]), "rr": f"{r_ohm:.6g}",
+            "nw": um("inv_nmos_w_um"), "nl": um("inv_nmos_l_um"), "pw": um("inv_pmos_w_um"),
+            "pl": um("inv_pmos_l_um")}
+
+
+def _varactor_values(p):
+    """A side is nf fingers of w_um; the two dummies, one finger each, are one device of 2 fingers."""
+    return {"w": f"{p['w_um'] * p['nf']:g}u", "l": f"{p['l_um']:g}u", "ng": str(p["nf"]),
+            "wd": f"{p['w_um'] * 2:g}u", "ngd": "2"}
+
+
+def _sizes():
+    with open(SIZES_PATH) as f:
+        return json.load(f)
+
+
+def block_values():
+    """Sizes of the devices that the blocks' schematics place themselves (vco_tank)."""
+    s = _sizes()["sizes"]
+    fix, var = s["cfix"], s["varactor"]
+    cc, rg = var["cc_cmim"], var["r_gate_rppd"]
+    return {"vco_tank": {"cfix_w": f"{fix['w_um']:g}u", "cfix_l": f"{fix['l_um']:g}u",
+                         "cc_w": f"{cc['w_um']:g}u", "cc_l": f"{cc['l_um']:g}u",
+                         "rg_w": _metres(rg["w_um"]), "rg_l": _metres(rg["l_um"]), "rg_r": f"{rg['r_tt_ohm']:.6g}"}}
+
+
+def _metres(value_um):
+    """A length for the kit's rppd symbol, whose value expression needs plain numbers (0.5e-06, not 0.5u)."""
+    return f"{value_um * 1e-6:.6g}"
+
+
+def bench_params():
+    """The sizing's bias points that the benches apply, as SPICE parameters."""
+    s = _sizes()["sizes"]
+    lines = ["* Generated by `python -m plutile.cells spice` from design/vco.sizes.json; do not edit.",
+             f".param vmid_over_vdd = {s['vmid']['over_vdd']:g}",
+             f".param vg_tank = {s['varactor']['vg_v']:g}"]
+    control, mirror = _sizes()["control"], CELLS["mirror"][1]
+    lines += [f".param mirror_iin_max = {control['i_mirror_in_max_ua']:g}u"
+              f" mirror_iin_min = {control['i_mirror_in_min_ua']:g}u",
+              f".param mirror_n = {mirror['ratio_n']} mirror_n_on = {mirror['segments_units'][0]}",
+              f".param mirror_w = {mirror['w_um'] * mirror['nf']:g}u mirror_l = {mirror['l_um']:g}u"
+              f" mirror_nf = {mirror['nf']} mirror_rw = {mirror['r_w_um']:g}u mirror_rl = {mirror['r_l_um']:g}u"]
+    return "\n".join(lines) + "\n"
+
+
 def tcl():
     lines = ["# Generated by `python -m plutile.cells tcl` from plutile/cells.py; do not edit."]
-    for cell, values in schematic_values().items():
+    for cell, values in {**schematic_values(), **block_values()}.items():
         for key, value in values.items():
             lines.append(f"set ::plutile({cell},{key}) {value}")
     return "\n".join(lines) + "\n"
@@ -80,7 +204,9 @@ if __name__ == "__main__":
     what = sys.argv[1] if len(sys.argv) > 1 else "json"
     if what == "tcl":
         sys.stdout.write(tcl())
+    elif what == "spice":
+        sys.stdout.write(bench_params())
     elif what == "json":
         json.dump(CELLS, sys.stdout, indent=1, sort_keys=True)
     else:
-        sys.exit(f"usage: python -m plutile.cells [tcl|json]; got {what!r}")
+        sys.exit(f"usage: python -m plutile.cells [tcl|spice|json]; got {what!r}")

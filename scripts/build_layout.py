@@ -12,9 +12,11 @@ sys.path.insert(0, root)
 import klayout.db as kdb  # noqa: E402
 
 from plutile import cells, pcells  # noqa: E402
-from plutile.primitives import ring, spiral, xpair  # noqa: E402
+from plutile.primitives import capcell, ring, spiral, varactor, xpair  # noqa: E402
+from plutile.primitives import mirror  # noqa: E402
 
-GENERATORS = {"ring": ring.draw, "spiral": spiral.draw, "xpair": xpair.draw}
+GENERATORS = {"ring": ring.draw, "spiral": spiral.draw, "xpair": xpair.draw, "varactor": varactor.draw,
+              "mirror": mirror.draw, "capcell": capcell.draw}
 
 
 def build(name, out_dir):

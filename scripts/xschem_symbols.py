@@ -1,9 +1,4 @@
-"""Writes the xschem symbols of Plutile's cells (xschem/plutile/CELL.sym).
-
-Generator of those files: `make symbols` runs it, and a test compares its output
-with the committed symbols.  Pins are listed in port order, which xschem keeps
-in the netlist's .subckt line: the order of signoff's LVS and of every bench.
-"""
+"""xschem symbol writer"""
 import os
 import sys
 
@@ -21,8 +16,22 @@ SYMBOLS = {
                  "matched sg13_lv_nmos pair in two rows, 2-D common centroid, p+ ring"),
     "spiral": ([("LA", "inout", "l"), ("LB", "inout", "l"), ("LC", "inout", "r"), ("VSS", "inout", "r")],
                "differential octagonal spiral (kit inductor3), centre tap LC, p+ ring"),
+    "capcell": ([("P", "inout", "l"), ("N", "inout", "l"), ("B", "in", "l"), ("VMID", "inout", "r"),
+                 ("VDD", "inout", "r"), ("VSS", "inout", "r")],
+                "switched cap_cmim bank unit, S/D biased from VMID through rppd"),
+    "vco_tank": ([("OUTP", "inout", "r"), ("OUTN", "inout", "r"), ("VDD", "inout", "l"), ("VSS", "inout", "l"),
+                  ("B0", "in", "l"), ("B1", "in", "l"), ("B2", "in", "l"), ("VTUNE", "in", "l"),
+                  ("VMID", "inout", "r"), ("VG", "inout", "r")],
+                 "VCO tank: spiral, fixed MIM, 3-bit bank, varactor pair"),
+    "mirror": ([("IIN", "inout", "l"), ("IOUT", "inout", "r"), ("VSS", "inout", "r"), ("EN1", "in", "l"),
+                ("EN2", "in", "l"), ("EN3", "in", "l")],
+               "1:N sg13_lv_nmos tail mirror, rppd-degenerated units, switched segments, p+ ring"),
     "ring_p": ([("VSS", "inout", "l")], "closed p+ substrate-tie ring"),
     "ring_n": ([("W", "inout", "l")], "closed n-well ring with n+ tap"),
+    "varactor": ([("G", "inout", "l"), ("SD", "inout", "r"), ("W", "inout", "r")],
+                 "inversion-mode sg13_lv_pmos varactor (S = D), n-well ring"),
+    "varactor_pair": ([("G1", "inout", "l"), ("G2", "inout", "l"), ("SD", "inout", "r"), ("W", "inout", "r")],
+                      "two varactors, ABBA common centroid, one n-well ring"),
 }
 
 

@@ -1,8 +1,4 @@
-"""Every deliberate test bug in tests/faults/ says so and still applies to the tree.
-
-signoff's faults check plants them in a copy; a patch that no longer applies
-would only show there, as an error (no catch).  This finds it first.
-"""
+"""Fault patches"""
 import pathlib
 import shutil
 import subprocess
@@ -32,5 +28,5 @@ def test_patch_applies_cleanly(patch, tmp_path):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
 def test_patch_is_listed_as_a_fault(patch):
-    config = (ROOT / "signoff" / "primitives.toml").read_text()
-    assert f'patch = "tests/faults/{patch.name}"' in config
+    configs = "".join((ROOT / "signoff" / name).read_text() for name in ("primitives.toml", "vco.toml"))
+    assert f'patch = "tests/faults/{patch.name}"' in configs

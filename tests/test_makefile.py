@@ -1,8 +1,4 @@
-"""Every step that `make test` runs, and every target that signoff's faults call, has a rule.
-
-A .PHONY target without a rule makes `make TARGET` do nothing and succeed, so a
-lost rule would pass the step silently (a fault's command included).
-"""
+"""Makefile rules"""
 import pathlib
 import re
 import tomllib
@@ -28,8 +24,9 @@ def test_phony_targets_have_rules():
 
 
 def test_fault_commands_name_real_targets():
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    for fault in config.get("fault", []):
+    faults = [fault for name in ("primitives.toml", "vco.toml")
+              for fault in tomllib.loads((ROOT / "signoff" / name).read_text()).get("fault", [])]
+    for fault in faults:
         for field in ("build", "command"):
             words = fault.get(field, "").split()
             if words[:1] == ["make"]:

@@ -1,13 +1,4 @@
-"""Tank sizing and amplitude window (plutile/sizing/tank.py, amplitude.py, __main__.py)
-and the tank's second calculation (plutile/sizing/check_tank.py).
-
-Bounds are fed values just inside and just outside; a missing or garbled device
-table must fail with a clear error; every pick of a worst corner, code or bias
-is given unequal values in both orders.  The design procedure runs on a STUB
-table (tests/cases/sizing/make_stub.py, written at test time); `make sizes` is
-reproduced from the real design/devices.json; the ngspice check runs once for
-real (a missing ngspice fails it, never skips it).
-"""
+"""Tests of the sizing"""
 import copy
 import json
 import math
@@ -168,6 +159,16 @@ def test_the_bounds_are_the_locked_rows():
     b = tk.BOUNDS
     assert (b["band"].lo, b["varactor_range"].lo, b["supply_current"].hi, b["amplitude"].lo,
             b["device_stress"].hi) == (0, 1.2, 4.0, 0.8, 1.65)
+
+
+@pytest.mark.parametrize("drop", ["4.5 to 5.0 GHz", "4.75 GHz"])
+def test_limits_lacking_either_band_phrase_are_refused(tmp_path, drop):
+    text = open(tk.LIMITS_PATH).read()
+    assert text.count(drop) >= 1
+    path = tmp_path / "vco.limits.toml"
+    path.write_text(text.replace(drop, "somewhere"))
+    with pytest.raises(tk.TableError, match="band row"):
+        tk.read_limits(str(path))
 
 
 def test_equations():
@@ -397,3 +398,57 @@ def test_check_tank_runs_ngspice_once(tmp_path):
     assert [r["name"] for r in rows] == ["code0_vtune0", "code0_vtune1p2", "code7_vtune0", "code7_vtune1p2"]
     for r in rows:
         assert r["ok"], r
+
+
+# ---- the fixed capacitor's window (R14) ------------------------------------------------------
+def _tank_with_cfix(committed, tables, side_um):
+    tank = tk.Tank.from_sizes(committed, tables["tt"])
+    tank.cfix_side_um = side_um
+    return tank
+
+
+@pytest.mark.parametrize("kvco_code", [0, 7])
+def test_kvco_is_the_slope_of_f(committed, kvco_code):
+    tables = tk.load_tables()
+    tt = tables["tt"]
+    tank = tk.Tank.from_sizes(committed, tt)
+    k = tk.kvco_mhz_per_v(tank, tt)[kvco_code]
+    f = committed["tank"]["tt"]["band"]["codes"][str(kvco_code)]["f_ghz_at_vtune"]
+    assert k["mean"] == pytest.approx((f["1.2"] - f["0"]) * 1e3 / 1.2, rel=1e-4)
+    assert k["mean"] < 0 and abs(k["steepest"]) >= abs(k["mean"])
+
+
+def test_codes_in_band_counts_overlap_only():
+    ranges = {0: (5.01e9, 5.3e9), 1: (4.9e9, 5.1e9), 2: (4.4e9, 4.6e9), 3: (4.2e9, 4.49e9)}
+    assert tk.codes_in_band(ranges) == 2
+
+
+def test_committed_cfix_lies_in_its_window(committed):
+    lo, hi = tk.cfix_window_hz()
+    m = committed["margins"]["cfix_reach_above_mhz"]
+    assert lo / 1e6 <= m["value"] <= hi / 1e6
+    assert committed["sizes"]["cfix"]["count"] == tk.CFIX_COUNT and committed["sizes"]["cfix"]["w_um"] > 0
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_a_fixed_c_just_past_each_end_is_refused(committed, end):
+    """The committed bank with its fixed MIMs resized so that the least reach above
+    5.0 GHz sits 2 MHz inside, then 2 MHz outside, one end of the window."""
+    from scipy.optimize import brentq
+    tables = tk.load_tables()
+    lo, hi = tk.cfix_window_hz()
+    side0 = committed["sizes"]["cfix"]["w_um"]
+
+    def reach(side):
+        return tk.least_reach_above_hz(_tank_with_cfix(committed, tables, side), tables)[1]
+
+    inside, outside = (hi - 2e6, hi + 2e6) if end == "high" else (lo + 2e6, lo - 2e6)
+    for target, ok in ((inside, True), (outside, False)):
+        side = brentq(lambda x: reach(x) - target, 0.85 * side0, 1.1 * side0, xtol=1e-7)
+        print(f"{end} end: side {side:.4f} um gives {reach(side) / 1e6:.2f} MHz, window {lo / 1e6:g}..{hi / 1e6:g}")
+        tank = _tank_with_cfix(committed, tables, side)
+        if ok:
+            tk.check_cfix(tank, tables)
+        else:
+            with pytest.raises(ValueError, match="cfix="):
+                tk.check_cfix(tank, tables)

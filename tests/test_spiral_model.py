@@ -1,7 +1,4 @@
-"""The spiral's pi model (plutile/model/spiral.py) and its checks (plutile/checks/spiral_model.py).
-
-ngspice runs here; a missing ngspice fails these tests, it never skips them.
-"""
+"""Spiral model and its checks"""
 import math
 import os
 import re
@@ -353,3 +350,15 @@ def test_spice_check_passes_on_the_library(tmp_path):
     for tag in ("spiral_m40c", "spiral_27c", "spiral_85c", "kit_default_m40c", "kit_default_27c",
                 "kit_default_85c"):
         assert f"{tag}_q_error_pct" in text and f"{tag}_l_error_pct" in text
+
+
+def test_plate_only_oxide_c_by_hand():
+    # kit default geometry: two octagonal turns at a mean diameter of (25.84 + 38.04)/2 um,
+    # 8 tan(22.5 deg) = 3.314 diameters a turn; 60 um of leads; oxide 11.2 um under
+    # TopMetal2 and 4.8 um less under TopMetal1 ("SG13G2 Process Specification", 2.16)
+    eps = 8.854e-12 * 4.1
+    turns_m = 2 * 3.314 * 31.94e-6
+    hand = eps * 2e-6 * (turns_m / 11.23e-6 + 60e-6 / 6.43e-6) / 2 * 1e15
+    got = dict(spiral.figures(spiral.geometry(2.0, 2.1, 25.84, 2)))["c_ox_side_plate_only_ff"]
+    print(f"plate-only C_ox a side: model {got:.4g} fF, hand {hand:.4g} fF")
+    assert got == pytest.approx(hand, rel=0.1)

@@ -1,5 +1,4 @@
-"""Tests of the schematic views: the xschem symbols, the sizes include that
-`python -m plutile.cells tcl` writes, and the xschem netlists LVS reads."""
+"""Schematic views"""
 import os
 import re
 import shutil
@@ -24,6 +23,10 @@ PORTS = {
     "ring_p": ["VSS"],
     "ring_n": ["W"],
     "spiral": ["LA", "LB", "LC", "VSS"],
+    "mirror": ["IIN", "IOUT", "VSS", "EN1", "EN2", "EN3"],
+    "varactor": ["G", "SD", "W"],
+    "varactor_pair": ["G1", "G2", "SD", "W"],
+    "capcell": ["P", "N", "B", "VMID", "VDD", "VSS"],
 }
 
 PAIRS = sorted(name for name, (kind, _) in cells.CELLS.items() if kind == "xpair")
@@ -119,3 +122,43 @@ def test_netlist(cell, tmp_path):
             assert drain not in dummies, devices
         else:
             assert f"w={w} l={v['l']} ng={ng}" in dummies[drain], devices
+
+
+BLOCK_PORTS = {"vco_tank": ["OUTP", "OUTN", "VDD", "VSS", "B0", "B1", "B2", "VTUNE", "VMID", "VG"]}
+
+
+def _netlist(cell, tmp_path):
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    sizes = tmp_path / "sizes.tcl"
+    sizes.write_text(cells.tcl())
+    env = dict(os.environ, HOME=str(home), PDK=kit.KIT)
+    run = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
+         "--tcl", f"set undo_type memory; set lvs_netlist 1; set top_subckt 1; source {sizes}",
+         "-o", str(tmp_path), "-N", cell + ".spice", f"xschem/plutile/{cell}.sch"],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return (tmp_path / (cell + ".spice")).read_text()
+
+
+def test_vco_tank_netlist(tmp_path):
+    import json
+    text = _netlist("vco_tank", tmp_path)
+    top = text.split(".ends")[0].splitlines()
+    assert [l for l in top if l.lower().startswith(".subckt")] == [" ".join([".subckt", "vco_tank"]
+                                                                         + BLOCK_PORTS["vco_tank"])]
+    # B0 x1, B1 x2, B2 x4 capcells, each on OUTP/OUTN with its own bit
+    bank = [l.split() for l in top if l.split()[-1:] == ["capcell"]]
+    assert sorted(w[3] for w in bank) == ["B0", "B1", "B1", "B2", "B2", "B2", "B2"]
+    assert all(w[1:3] == ["OUTP", "OUTN"] and w[4:7] == ["VMID", "VDD", "VSS"] for w in bank)
+    sizes = json.load(open(ROOT / "design" / "vco.sizes.json"))["sizes"]
+    fix = sizes["cfix"]
+    fixed = [l.split() for l in top if "cap_cmim" in l and f"w={fix['w_um']:g}u" in l]
+    assert len(fixed) == fix["count"] == 2 and {tuple(w[1:3]) for w in fixed} == {("OUTP", "OUTN"), ("OUTN", "OUTP")}
+    cc = sizes["varactor"]["cc_cmim"]
+    coupling = [l.split()[1:3] for l in top if f"cap_cmim w={cc['w_um']:g}u l={cc['l_um']:g}u" in l]
+    assert sorted(coupling) == [["OUTN", "G2"], ["OUTP", "G1"]]
+    assert [l.split()[1:5] for l in top if l.split()[-1:] == ["varactor_pair"]] == [["G1", "G2", "VTUNE", "VDD"]]
+    assert [l.split()[1:5] for l in top if l.split()[-1:] == ["spiral"]] == [["OUTP", "OUTN", "VDD", "VSS"]]
+    assert "IS MISSING" not in text and "=?" not in text

@@ -1,17 +1,4 @@
-"""`python -m plutile.sizing` (make sizes): the VCO's sizes from the device tables.
-
-Reads design/devices.json (the five locked corners) through the device tables'
-loader, and design/crossings_devices.json when it exists (the 80 crossings of
-R12); writes design/vco.sizes.json: every size, every margin, the band at each
-corner, the amplitude window and the crossings found worse than the locked
-five.  Pure Python: no simulator runs here.  The output is deterministic:
-sorted keys, every float at 6 significant figures, no path outside the
-repository and no time stamp.
-
-    python -m plutile.sizing [--devices PATH] [--crossings PATH|none] [--out PATH] [--markdown]
-
---markdown prints the tables of docs/sizing.md from the written file's figures.
-"""
+"""Sizing command (make sizes)"""
 import argparse
 import hashlib
 import math
@@ -129,6 +116,9 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
     }
 
     sizes["bank"]["lsb_step_ff"] = {c: band[c]["largest_step_f"] * 1e15 for c in band}
+    sizes["cfix"] = {"w_um": tank.cfix_side_um, "l_um": tank.cfix_side_um, "count": tk.CFIX_COUNT,
+                     "c_tt_ff": tank.c_fix_f(tt) * 1e15,
+                     "reach_above_without_mhz": notes["cfix_reach_free_hz"] / 1e6}
 
     # ---- tank figures at each corner
     tank_corners = {}
@@ -140,19 +130,31 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
         off = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um,
                              tank.r_bias_sq * c.rppd_ohm_per_sq, False)
         f_floor = notes["f_floor_hz"]
+        r_bias = tank.r_bias_sq * c.rppd_ohm_per_sq
+        on_floor = tk.bank_unit_y(f_floor, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, True)
+        on_bare = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, True,
+                                 layout=False)
+        off_bare = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, False,
+                                  layout=False)
         r_sw = c.ron_ohm_um / tank.sw_w_um
         c_pair, k = tk.pair_c_diff_f(c)
-        vcs = [tank.y_var(c, tk.F_RATIO_HZ, i).imag / w for i in range(len(c.vtune_v))]
         b = band[c.name]
+        vcs = [tank.y_var(c, tk.F_RATIO_HZ, i).imag / w for i in range(len(c.vtune_v))]
         bl = tk.band_figures(tank, c, amp.V_REG_V)
+        kvco = tk.kvco_mhz_per_v(tank, c)
         tank_corners[c.name] = {
+            "c_fix_ff": tank.c_fix_f(c) * 1e15,
+            "kvco_mhz_per_v": {str(code): k for code, k in kvco.items()},
+            "codes_in_band": tk.codes_in_band(b["codes"]),
             "c_fixed_ff": {"pair": c_pair * 1e15, "load": tk.C_LOAD_SIDE_F / 2 * 1e15,
                            "wiring": tk.WIRING_C_SIDE_F / 2 * 1e15, "spiral": sp.c_self_f * 1e15,
                            "total": tank.c_fixed_f(c) * 1e15, "cdec_k": k},
+            # with the capcell's layout allowance; devices_only leaves it out
             "bank_unit": {"c_on_ff": on.imag / w * 1e15, "c_off_ff": off.imag / w * 1e15,
-                          "r_on_ohm": r_sw,
-                          # thesis section 2.3.1: on, the unit is C/2 in series with R_on
-                          "q_on_at_floor": 1.0 / (2 * math.pi * f_floor * r_sw * c_mim / 2.0)},
+                          "r_on_ohm": r_sw, "q_on": on.imag / on.real,
+                          "q_on_at_floor": on_floor.imag / on_floor.real,
+                          "devices_only": {"c_on_ff": on_bare.imag / w * 1e15, "c_off_ff": off_bare.imag / w * 1e15,
+                                           "q_on": on_bare.imag / on_bare.real}},
             "lsb_ff": b["largest_step_f"] * 1e15,
             "varactor_diff_ff": {"min": min(vcs) * 1e15, "max": max(vcs) * 1e15},
             "var_to_step": b["var_to_step"],
@@ -189,6 +191,8 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
     mc, mv = pick({n: t["band"]["cover_margin_mhz"] for n, t in tank_corners.items()}, "min")
     rc, rv = pick({n: t["var_to_step"] for n, t in tank_corners.items()}, "min")
     margins = {
+        "cfix_reach_above_mhz": {"value": notes["cfix_reach_hz"] / 1e6, "corner": notes["cfix_reach_corner"],
+                                 "window_mhz": [x / 1e6 for x in tk.cfix_window_hz()]},
         "band_cover_margin_mhz": {"value": mv, "corner": mc, "locked_min": BOUNDS["band"].lo,
                                   "target_below_mhz": tk.BAND_MARGIN_FRAC * tk.BAND_LO_HZ / 1e6,
                                   "target_above_mhz": tk.BAND_MARGIN_FRAC * tk.BAND_HI_HZ / 1e6},
@@ -311,6 +315,9 @@ def markdown(data):
                f"{v['cc_cmim']['c_tt_ff']:.4g} fF at tt |")
     out.append(f"| varactor gate rppd (a side) | {v['r_gate_rppd']['w_um']:g} × {v['r_gate_rppd']['l_um']:.4g} µm, "
                f"{v['r_gate_rppd']['r_tt_ohm'] / 1e3:.4g} kΩ at tt |")
+    fx = s["cfix"]
+    out.append(f"| fixed capacitor cap_cmim ({fx['count']} in antiparallel) | {fx['w_um']:g} × {fx['l_um']:g} µm each, "
+               f"{fx['c_tt_ff']:.4g} fF in all at tt |")
     out.append(f"| VMID | VDD/2: " + ", ".join(f"{c} {x:.3g} V" for c, x in s["vmid"]["v"].items()) + " |")
     out.append(f"| tail mirror | 1:{s['tail']['mirror_ratio_n']}; loop command {s['tail']['i_command_min_ma']:.3g}"
                f"–{s['tail']['i_command_max_ma']:.3g} mA (wake at full scale {s['tail']['i_wake_ma']:.3g} mA) |")
@@ -324,6 +331,17 @@ def markdown(data):
                    f"{x['varactor_diff_ff']['max'] - x['varactor_diff_ff']['min']:.4g} | {x['var_to_step']:.3g} | "
                    f"{b['reach_below_4g5_mhz']:.4g} | {b['reach_above_5g0_mhz']:.4g} | {b['cover_margin_mhz']:.4g} | "
                    f"{b['overlap_min_mhz']:.4g} |")
+    out += ["", "| corner | " + " | ".join(f"code {k} (GHz)" for k in CODES) + " | codes in band |",
+            "|---|" + "---|" * (len(CODES) + 1)]
+    for c, x in t.items():
+        b = x["band"]["codes"]
+        out.append(f"| {c} | " + " | ".join(f"{b[str(k)]['f_min_ghz']:.3f}–{b[str(k)]['f_max_ghz']:.3f}" for k in CODES)
+                   + f" | {x['codes_in_band']} |")
+    out += ["", "| corner | " + " | ".join(f"code {k}" for k in CODES) + " |", "|---|" + "---|" * len(CODES)]
+    for c, x in t.items():
+        kv = x["kvco_mhz_per_v"]
+        out.append(f"| {c} | " + " | ".join(f"{kv[str(k)]['mean']:.0f} ({kv[str(k)]['steepest']:.0f})" for k in CODES)
+                   + " |")
     out += ["", "| corner | code 0 (GHz) | code 7 (GHz) | R_p code 0, least C (Ω) | R_p code 7, most C (Ω) |",
             "|---|---|---|---|---|"]
     for c, x in t.items():
@@ -347,6 +365,9 @@ def markdown(data):
             f"({m['band_cover_margin_mhz']['corner']}) | ≥ 0 (locked); sizing target "
             f"{m['band_cover_margin_mhz']['target_below_mhz']:.4g} / "
             f"{m['band_cover_margin_mhz']['target_above_mhz']:.4g} MHz |",
+            f"| least reach above 5.0 GHz (sets the fixed C) | {m['cfix_reach_above_mhz']['value']:.4g} MHz "
+            f"({m['cfix_reach_above_mhz']['corner']}) | {m['cfix_reach_above_mhz']['window_mhz'][0]:.4g}–"
+            f"{m['cfix_reach_above_mhz']['window_mhz'][1]:.4g} MHz (one to two band margins) |",
             f"| varactor range / step | {m['var_to_step']['value']:.4g} ({m['var_to_step']['corner']}) | "
             f"≥ 1.2 (locked); sizing target {m['var_to_step']['target']:g} |",
             f"| regulated amplitude to floor | {m['amplitude_v_reg_to_floor_v']['value']:.3g} V | 0.8 V (locked) |",

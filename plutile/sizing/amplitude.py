@@ -1,29 +1,4 @@
-"""Amplitude window: R_p at each code and corner, the tail-current bounds of the
-amplitude floor and the stress ceiling, the regulated amplitude and the tail
-range its loop must command, the mirror, the bias budget and start-up.
-
-"Plutile architecture and plan", section 4, step 3, and findings R3, R4, R5,
-R10, R13.  Equations from "Design of a 5 GHz class-C oscillator with a stacked
-amplification stage in 22 nm FDSOI CMOS technology" (the thesis):
-  eq. 1.3    start-up: gm > 2/R (here k gm R_p/2 > 1, k the Cdec divider);
-  eq. 1.17   class-C amplitude A = I R_p sinc(Phi/pi), conduction angle 2 Phi;
-  eq. 1.18   its limit A = I R_p for narrow pulses;
-  eq. 1.23   Q = R_p/(omega L) of the parallel tank;
-  eq. 1.27   1/Q_tot = 1/Q_L + 1/Q_C (each loss a parallel conductance);
-  eq. 1.29   the varactor's loss lowered by 1 + C_1/C_var (here exact: each
-             element's conductance is computed across the tank);
-  eq. 2.3    Rael-Abidi current I = pi V/(2 R_p) (the current-limited,
-             square-wave drive: A = (2/pi) I R_p).
-R_p is every loss across OUTP-OUTN in parallel: the spiral's (its model at
-the corner's temperature, TC1 of TopMetal2 and TopMetal1: R10), the bank's
-and the varactors' (their admittances in plutile.sizing.tank) and the pair's
-output conductance gds/2 (the nmos table at Id = I_tail/2 a side).
-
-Where a term is uncertain each bound takes its pessimistic side: the floor,
-the regulated current and the supply use the stated conduction angle and the
-pair's gds (more current); the stress ceiling uses eq. 1.18 and no gds (the
-most amplitude a current can give).
-"""
+"""Amplitude window and tail range"""
 import math
 
 from scipy.optimize import brentq
@@ -42,14 +17,16 @@ V_REG_V = 0.9                      # the regulated amplitude (plan section 2, R1
 VDD_MINUS_VB_V = tk.VDD_MINUS_VB_V  # VB = VDD - 0.45 V, VDD-referenced (R5; plan section 2)
 MIRROR_N = 20                      # tail mirror 1:N: the loop's input branch costs 1/20 (5 %) of the tail
 # The mirror's unit device and its parts, provisional until the core sizing sets
-# them: 2 fingers of 5 um at L 0.5 um; 20 output units split into an always-on
-# segment and three segments that the wake switches (1, 2, 4 units); a 1 x 1 um
-# rppd in every unit's source (about 0.3 kOhm, 50 mV at the full-scale unit
-# current); each segment's drain switch 4 um wide a unit, so it drops about 10 mV.
-MIRROR_UNIT = {"w_um": 5.0, "l_um": 0.5, "nf": 2}
+# them.  A unit is 4 fingers of 10 um at L 1 um, so that at the full-scale unit
+# current (176 uA) it stays in saturation with its drain near 0.3 V.  The 20
+# output units form an always-on segment of 13 and three segments that the wake
+# switches (1, 2 and 4 units).  Every unit has a 1 x 1 um rppd in its source
+# (about 0.3 kOhm, 50 mV at that current), and each segment's drain switch is
+# 16 um wide a unit.
+MIRROR_UNIT = {"w_um": 10.0, "l_um": 1.0, "nf": 4}
 MIRROR_SEGMENTS = (13, 1, 2, 4)
 MIRROR_R_DEGEN = {"w_um": 1.0, "l_um": 1.0}
-MIRROR_SWITCH = {"w_um_per_unit": 4.0, "l_um": 0.13}
+MIRROR_SWITCH = {"w_um_per_unit": 16.0, "l_um": 0.13}
 # Start-up: small-signal loop gain k gm R_p/2 at the wake current >= 2 at every
 # corner and code.  Twice the threshold of eq. 1.3 covers what the table's point
 # leaves out (gm at Vds = VDD/2; the pair's mismatch; the gate bias resistors'

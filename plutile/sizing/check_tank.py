@@ -1,37 +1,4 @@
-"""Second calculation of the tank (issue 4, item 7): an ngspice AC run of the
-tank built from the kit's devices at the sizes of design/vco.sizes.json, against
-the sizing's resonant frequency at tt, codes 0 and 7, Vtune 0 and 1.2 V; 2 %.
-
-The bench, one deck a point, `ngspice -b`, one thread, in its own folder with
-the kit's .spiceinit (PDK=ihp-sg13g2), models from cornerMOSlv (mos_tt),
-cornerRES (res_typ), cornerCAP (cap_typ), the spiral from models/inductor3.lib:
-  spiral   X1 OUTP VDD OUTN 0 inductor3 w s d nr_r (centre tap on an ideal VDD;
-           its shunt C is in the model, at shunt=1);
-  bank     every unit cell drawn: cap_cmim - sg13_lv_nmos - cap_cmim across
-           OUTP/OUTN, the switch's source and drain each through its rppd to an
-           ideal source at 0 V (bit on, gate at VDD) or VMID = VDD/2 (bit off,
-           gate at 0 V);
-  varactor per side: cap_cmim Cc from the output to the gate of an sg13_lv_pmos
-           (source = drain on an ideal VTUNE source, n-well on VDD), the gate
-           through its rppd to an ideal vg source;
-  the rest the sizing's C_fixed less the spiral's own C, as ideal capacitors:
-           the pair's and the wiring's differential C across OUTP/OUTN, and the
-           specification's 20 fF load from each output to ground.  The pair is
-           not drawn as transistors: the sizing takes its C at a bias point
-           (1 mA a side) that an AC bench without the tail would not hold.
-A differential AC current of 1 A into OUTP and out of OUTN makes V(OUTP, OUTN)
-the tank's impedance; the resonance is the peak of |Z| (a parabola through
-the largest sample and its neighbours of a 2001-point linear sweep over
-+-12 % of the sizing's frequency).  |Z| at the peak is the tank's R_p without
-the pair's gds, printed beside the sizing's for the reader (no bound: the
-kit's quasi-static MOS model carries no varactor channel loss, which the
-sizing states at Q_var = 20).
-
-    python -m plutile.sizing.check_tank [SIZES] [--workdir DIR]
-
-prints `name = value` lines and exits 1 if a frequency differs by more than
-2 % or a run fails; the test runs it once.
-"""
+"""Second calculation of the tank"""
 import argparse
 import json
 import math
@@ -109,7 +76,13 @@ def deck(sizes, code, vtune_v, f_centre_hz):
         f"Vdd vdd 0 dc {vdd}",
         f"X1 outp vdd outn 0 inductor3 w={sp['w_um']:g}u s={sp['s_um']:g}u d={sp['d_um']:g}u nr_r={sp['turns']}",
         "* the pair's and the wiring's differential C, and the load (the sizing's C_fixed less the spiral's own C)",
-        f"Cfix outp outn {(cf['pair'] + cf['wiring']) * 1e-15:.9g}",
+        f"Cpar outp outn {(cf['pair'] + cf['wiring']) * 1e-15:.9g}",
+        "* the fixed capacitor: cap_cmim in antiparallel",
+    ]
+    fix = s["cfix"]
+    lines += [f"Xfix{i} {'outp outn' if i % 2 == 0 else 'outn outp'} cap_cmim w={fix['w_um']:g}u l={fix['l_um']:g}u"
+              for i in range(fix["count"])]
+    lines += [
         f"Cloadp outp 0 {tk.C_LOAD_SIDE_F:.9g}",
         f"Cloadn outn 0 {tk.C_LOAD_SIDE_F:.9g}",
         "* the bank: B0 x1, B1 x2, B2 x4 unit cells",
@@ -117,15 +90,20 @@ def deck(sizes, code, vtune_v, f_centre_hz):
     cap = f"cap_cmim w={unit['cap_cmim']['w_um']:g}u l={unit['cap_cmim']['l_um']:g}u"
     sw = f"sg13_lv_nmos w={unit['switch']['w_um']:g}u l={unit['switch']['l_um']:g}u ng={unit['switch']['nf']}"
     rb = f"rppd w={unit['r_bias_rppd']['w_um']:g}u l={unit['r_bias_rppd']['l_um']:g}u"
+    c_node = tk.BANK_NODE_C_F_PER_UM * unit["switch"]["w_um"]
     u = 0
     for bit, weight in enumerate(tk.BITS):
         on = bool(code >> bit & 1)
         lines.append(f"Vg{bit} g{bit} 0 dc {vdd if on else 0}")
         lines.append(f"Vb{bit} b{bit} 0 dc {0 if on else vmid}")
         for _ in range(weight):
-            lines += [f"Xcp{u} outp p{u} {cap}", f"Xcn{u} outn n{u} {cap}",
+            # the sizing's layout allowance as ideal elements: series R, node C, plate C
+            lines += [f"Rsp{u} outp tp{u} {tk.BANK_R_SERIES_OHM / 2:.6g}", f"Rsn{u} outn tn{u} {tk.BANK_R_SERIES_OHM / 2:.6g}",
+                      f"Xcp{u} tp{u} p{u} {cap}", f"Xcn{u} tn{u} n{u} {cap}",
                       f"Xsw{u} p{u} g{bit} n{u} 0 {sw}",
-                      f"Xrp{u} p{u} b{bit} 0 {rb}", f"Xrn{u} n{u} b{bit} 0 {rb}"]
+                      f"Xrp{u} p{u} b{bit} 0 {rb}", f"Xrn{u} n{u} b{bit} 0 {rb}",
+                      f"Cnp{u} p{u} 0 {c_node:.6g}", f"Cnn{u} n{u} 0 {c_node:.6g}",
+                      f"Cpp{u} outp 0 {tk.BANK_PLATE_C_SIDE_F:.6g}", f"Cpn{u} outn 0 {tk.BANK_PLATE_C_SIDE_F:.6g}"]
             u += 1
     cc = f"cap_cmim w={var['cc_cmim']['w_um']:g}u l={var['cc_cmim']['l_um']:g}u"
     pm = f"sg13_lv_pmos w={var['w_um'] * var['nf']:g}u l={var['l_um']:g}u ng={var['nf']}"

@@ -1,29 +1,4 @@
-"""Tank sizing: spiral, 3-bit bank, varactor pair, at the five locked corners.
-
-From the device tables (design/devices.json, the contract of
-plutile/sizing/__init__.py) and the spiral's pi model (plutile/model/spiral.py)
-to the sizes of "Plutile architecture and plan", section 4, step 2.  The
-reference is "Design of a 5 GHz class-C oscillator with a stacked amplification
-stage in 22 nm FDSOI CMOS technology" (cited below as "the thesis").
-
-Everything is differential across OUTP-OUTN: C_diff, R_p and the spiral's L
-(LA to LB).  A capacitor C to ground on each side counts C/2; a capacitor
-across OUTP-OUTN counts in full.  f = 1/(2 pi sqrt(L C)) with L the spiral
-winding's effective L at 5 GHz (the model's series network, LA to LB) and C
-holding the spiral's own shunt C once, taken from the model's self-resonance.
-
-The tank, per side or across:
-  pair M1/M2 (provisional 30 um a side, plutile/cells.py PAIR): drain, gate
-    (through Cdec, cross-coupled) and gate-drain capacitances from the nmos
-    table at the quiescent point Id = 1 mA a side;
-  load: 20 fF on each of OUTP and OUTN (the specification's bench condition);
-  wiring: a stated estimate (WIRING_C_SIDE_F);
-  spiral: its shunt C from its self-resonance;
-  bank: B0 x1, B1 x2, B2 x4 unit cells, each cap_cmim - sg13_lv_nmos - cap_cmim
-    across OUTP/OUTN, S/D biased through rppd to 0 V (on) or VMID = VDD/2 (off);
-  varactor pair: sg13_lv_pmos in inversion (n-well VDD, S = D on VTUNE), gate
-    AC-coupled by a MIM Cc and DC-biased at vg through rppd.
-"""
+"""Tank sizing"""
 import json
 import math
 import os
@@ -62,11 +37,11 @@ PAIR_ID_HALF_A = 1e-3
 # until the core sizing (plan section 4, step 4) sets it: 1 pF, about 25x the
 # pair's gate capacitance, so the gate sees k = Cdec/(Cdec + Cgg) of the swing.
 CDEC_F = 1e-12
-# Wiring from the spiral's leads to the pair, bank and varactors: about 180 um
-# of 5 um TopMetal1 a side at 0.11 fF/um (plate over 6.4 um of oxide plus the
-# Sakurai-Tamaru fringe term the spiral model uses), 20 fF a side.  An estimate
-# that the extraction replaces; it is not a run.
-WIRING_C_SIDE_F = 20e-15
+# Wiring allowance on each tank node (design review V6): about 25 fF, the figure
+# the review gives for the leads from the spiral to the pair, bank and
+# varactors.  It is an estimate, not a run, and the first klayout-pex run of
+# vco_tank replaces it.
+WIRING_C_SIDE_F = 25e-15
 
 # The spiral (plutile/primitives/spiral.py draws it through the kit's inductor3
 # PCell, which enlarges a diameter under its minimum; the primitive measures the
@@ -99,10 +74,24 @@ BAND_MARGIN_FRAC = 0.03
 VAR_TO_STEP_TARGET = 1.5
 # Bank switch width from the on-state Q (thesis section 2.3.1: on, the unit is
 # C/2 in series with R_on; eq. 1.27: 1/Q_tot = 1/Q_L + 1/Q_C): at the amplitude
-# floor (slow, code 7) the bank's loss is held to a tenth of the spiral's, so
-# Q_C of the bank >= 10 Q_L and the tank keeps 1/1.1 of the spiral's R_p.
-BANK_Q_OVER_QL = 10.0
+# floor (slow, code 7) the bank's loss is held to a fifth of the spiral's, so
+# Q_C of the bank >= 5 Q_L and the tank keeps 1/1.2 of the spiral's R_p.  A
+# tenth cannot be had with the capcell's layout allowance below: the switch
+# then grows until its own node C takes the bank's range and the band's top
+# falls under 5.0 GHz at the slow corners, whatever the fixed C.
+BANK_Q_OVER_QL = 5.0
 R_MIM_OHM = 0.055                  # the kit's cap_cmim model: 55 mOhm in series with the plate
+# Layout allowance of a bank unit, from the first extraction of the capcell
+# (Magic RC, signoff run of 2026-12-23 at a 97.8 fF unit cap and a 51 um
+# switch): each switch node carried 50 fF against the device table's 29.8 fF
+# (stripes, buses and the top plate's stack; 0.39 fF a um of switch); each
+# tank node 6.2 fF more to ground (the bottom plate and the port), which adds
+# to C_on and C_off alike; and the via stacks and contacts 3.6 ohm in series
+# with the on switch's 12.6 ohm.  The sizing carries them so that the unit it
+# sizes is the one drawn; docs/capcell.md compares the two.
+BANK_NODE_C_F_PER_UM = 0.39e-15
+BANK_PLATE_C_SIDE_F = 6.2e-15
+BANK_R_SERIES_OHM = 3.6
 R_BIAS_OHM = 20e3                  # rppd from each switch node to the VMID inverter: 20 kOhm
 RPPD_W_UM = 0.5                    # rppd width for the bias resistors
 # Cc = 10 x the varactor's largest C: the series pair keeps (10/11)^2 = 83 % of
@@ -395,21 +384,27 @@ def spiral_candidates():
 
 
 # ---- element admittances (differential, across OUTP-OUTN) -----------------------------------
-def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, on):
+def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, on, layout=True):
     """Y of one unit cell cap - switch - cap (thesis section 2.3.1, figure 2.3).
 
     Each half: R_mim + cap, then the switch node with C_par = coff W to ground
     in parallel with the bias rppd.  On, the switch R_on = ron/W joins the two
     nodes and its middle is the differential zero (R_on/2 a half); off, the
     node's C_par is in series with the cap: C_off = C C_par/(C + C_par) a half.
+    layout=True adds the capcell's layout allowance (BANK_NODE_C_F_PER_UM,
+    BANK_PLATE_C_SIDE_F, BANK_R_SERIES_OHM); False gives the devices alone.
     """
     w = 2 * math.pi * f_hz
-    z_node = 1.0 / (1j * w * coff_f_per_um * w_sw_um + 1.0 / r_bias_ohm)
+    c_node = coff_f_per_um * w_sw_um + (BANK_NODE_C_F_PER_UM * w_sw_um if layout else 0.0)
+    z_node = 1.0 / (1j * w * c_node + 1.0 / r_bias_ohm)
     if on:
         r_half = ron_ohm_um / w_sw_um / 2.0
         z_node = 1.0 / (1.0 / r_half + 1.0 / z_node)
-    z_half = R_MIM_OHM + 1.0 / (1j * w * c_mim_f) + z_node
-    return 1.0 / (2.0 * z_half)
+    z_half = R_MIM_OHM + (BANK_R_SERIES_OHM / 2.0 if layout else 0.0) + 1.0 / (1j * w * c_mim_f) + z_node
+    y = 1.0 / (2.0 * z_half)
+    if layout:
+        y += 1j * w * BANK_PLATE_C_SIDE_F / 2.0
+    return y
 
 
 def varactor_y(f_hz, c_var_f, cc_f, r_gate_ohm):
@@ -441,8 +436,9 @@ class Tank:
     """A sized tank; figures at a corner (a Corner) for a code and a vtune index."""
 
     def __init__(self, spiral, c_mim_f_typ, cap_w_um, cap_l_um, sw_w_um, sw_l_um, var_w_um, var_l_um, var_nf,
-                 vg_v, cc_w_um, cc_l_um, r_bias_sq, r_gate_sq):
+                 vg_v, cc_w_um, cc_l_um, r_bias_sq, r_gate_sq, cfix_side_um=0.0):
         self.spiral = spiral
+        self.cfix_side_um = cfix_side_um
         # the rppd bias resistors in squares, drawn for R_BIAS_OHM and R_GATE_OHM at tt
         self.r_bias_sq, self.r_gate_sq = r_bias_sq, r_gate_sq
         self.cap_w_um, self.cap_l_um = cap_w_um, cap_l_um
@@ -462,7 +458,7 @@ class Tank:
         return cls(spiral, tt.cmim_f(cap["w_um"], cap["l_um"]), cap["w_um"], cap["l_um"], unit["switch"]["w_um"],
                    unit["switch"]["l_um"], var["w_um"], var["l_um"], var["nf"], var["vg_v"], var["cc_cmim"]["w_um"],
                    var["cc_cmim"]["l_um"], unit["r_bias_rppd"]["l_um"] / unit["r_bias_rppd"]["w_um"],
-                   var["r_gate_rppd"]["l_um"] / var["r_gate_rppd"]["w_um"])
+                   var["r_gate_rppd"]["l_um"] / var["r_gate_rppd"]["w_um"], s["cfix"]["w_um"])
 
     @property
     def sw_nf(self):
@@ -472,8 +468,21 @@ class Tank:
     def var_area_um2(self):
         return self.var_w_um * self.var_l_um * self.var_nf
 
+    def c_fix_f(self, corner):
+        """The fixed MIMs' differential C at a corner (0 without them)."""
+        if self.cfix_side_um <= 0:
+            return 0.0
+        return CFIX_COUNT * corner.cmim_f(self.cfix_side_um, self.cfix_side_um)
+
+    def y_fix(self, corner, f_hz):
+        if self.cfix_side_um <= 0:
+            return 0j
+        w = 2 * math.pi * f_hz
+        one = corner.cmim_f(self.cfix_side_um, self.cfix_side_um)
+        return CFIX_COUNT / (R_MIM_OHM + 1.0 / (1j * w * one))
+
     def c_fixed_f(self, corner):
-        """Differential C that no control moves: pair, load, wiring, spiral."""
+        """Differential C of the parts outside the tank's capacitors: pair, load, wiring, spiral."""
         c_pair, _ = pair_c_diff_f(corner)
         return c_pair + C_LOAD_SIDE_F / 2 + WIRING_C_SIDE_F / 2 + self.spiral.c_self_f
 
@@ -504,7 +513,8 @@ class Tank:
                           corner.cmim_f(self.cc_w_um, self.cc_l_um), r_gate)
 
     def y_caps(self, corner, f_hz, code, vt_index, diff_amp_v=0.0):
-        return self.y_bank(corner, f_hz, code) + self.y_var(corner, f_hz, vt_index, diff_amp_v)
+        return (self.y_fix(corner, f_hz) + self.y_bank(corner, f_hz, code)
+                + self.y_var(corner, f_hz, vt_index, diff_amp_v))
 
     def c_tank_f(self, corner, f_hz, code, vt_index, diff_amp_v=0.0):
         w = 2 * math.pi * f_hz
@@ -608,6 +618,27 @@ def band_ends_ok(code_ranges, margin_frac=0.0):
     return below >= margin_frac * BAND_LO_HZ and above >= margin_frac * BAND_HI_HZ
 
 
+def codes_in_band(code_ranges):
+    """How many codes' ranges reach into 4.5-5.0 GHz."""
+    return sum(1 for lo, hi in code_ranges.values() if hi >= BAND_LO_HZ and lo <= BAND_HI_HZ)
+
+
+def kvco_mhz_per_v(tank, corner):
+    """{code: (mean, steepest)} tuning slope in MHz/V over the Vtune points.
+
+    The mean is (f(1.2 V) - f(0 V))/1.2 V; the steepest is the largest
+    magnitude between adjacent points, with its sign.  Negative: f falls as
+    Vtune rises, because the inversion-mode varactor's C grows with Vtune."""
+    vt = corner.vtune_v
+    out = {}
+    for code in CODES:
+        f = [tank.f_hz(corner, code, i) for i in range(len(vt))]
+        slopes = [(f[i + 1] - f[i]) / (vt[i + 1] - vt[i]) / 1e6 for i in range(len(vt) - 1)]
+        mean = (f[-1] - f[0]) / (vt[-1] - vt[0]) / 1e6
+        out[code] = {"mean": mean, "steepest": max(slopes, key=abs)}
+    return out
+
+
 def overlaps_hz(code_ranges):
     """{code: overlap of code's range with code + 1's} (negative: a gap): the top of the
     lower-lying range less the bottom of the higher-lying one."""
@@ -671,8 +702,75 @@ class Infeasible(Exception):
     pass
 
 
-def design_for_spiral(tables, spiral, f_floor_hz=4.2e9):
-    """Size bank and varactor for a spiral.  Returns (Tank, notes)."""
+# ---- the fixed capacitor (design review R14; thesis section 2.3.1, figure 2.1) ----------------
+# Drawn as two equal cap_cmim in antiparallel across OUTP-OUTN, so that each
+# node carries one top and one bottom plate and the tank stays symmetric.
+CFIX_COUNT = 2
+
+
+def cfix_window_hz():
+    """(least, most) allowed for the least reach above 5.0 GHz over the corners:
+    one band margin to two."""
+    m = BAND_MARGIN_FRAC * BAND_HI_HZ
+    return m, 2.0 * m
+
+
+def least_reach_above_hz(tank, tables):
+    """(corner, least over the corners of the covered span's reach above 5.0 GHz)."""
+    return pick({c.name: cover_reach_hz(tank.code_ranges_hz(c).values())[1] for c in tables.values()}, "min")
+
+
+def check_cfix(tank, tables):
+    """ValueError naming the fixed C when the least reach above 5.0 GHz lies outside its window."""
+    lo, hi = cfix_window_hz()
+    corner, reach = least_reach_above_hz(tank, tables)
+    if not lo <= reach <= hi:
+        raise ValueError(f"cfix={tank.c_fix_f(tables['tt']) * 1e15:.4g} fF: least reach above 5.0 GHz "
+                         f"{reach / 1e6:.4g} MHz ({corner}) lies outside {lo / 1e6:.4g}..{hi / 1e6:.4g} MHz")
+    return corner, reach
+
+
+def design_with_cfix(tables, spiral, f_floor_hz=4.2e9):
+    """Size the bank and varactor around a fixed C chosen for the top of the band.
+
+    The fixed C is searched on its square MIM's side so that the least reach
+    above 5.0 GHz comes to the middle of its window; the bank is re-sized at
+    each step, because a larger fixed C lets a smaller bank reach the bottom.
+    Returns (Tank, notes)."""
+    lo, hi = cfix_window_hz()
+    target = 0.5 * (lo + hi)
+
+    def reach(side_um):
+        # a bank that cannot reach the bottom with this little fixed C counts as a top too high
+        try:
+            tank, notes = design_for_spiral(tables, spiral, f_floor_hz, side_um)
+        except Infeasible:
+            return math.inf, None, None
+        return least_reach_above_hz(tank, tables)[1], tank, notes
+
+    r0, tank, notes = reach(0.0)
+    if r0 < lo:
+        raise Infeasible(f"the band's top reaches only {r0 / 1e6:.4g} MHz past 5.0 GHz without a fixed C")
+    side = 0.0
+    if r0 > hi:
+        a, b = 0.0, 4.0
+        while reach(b)[0] > target:
+            a, b = b, 1.5 * b
+            if b > 400.0:
+                raise Infeasible("no fixed MIM under 400 um square brings the top of the band down")
+        side = _round_up(brentq(lambda x: min(reach(x)[0], 1e12) - target, a, b, xtol=GRID_UM))
+        _, tank, notes = reach(side)
+        if tank is None:
+            raise Infeasible(f"the bank cannot reach the bottom with {side:g} um fixed MIMs")
+    corner, reach_hz = check_cfix(tank, tables)
+    notes = dict(notes, cfix_side_um=side, cfix_reach_free_hz=min(r0, 1e12), cfix_reach_hz=reach_hz,
+                 cfix_reach_corner=corner)
+    return tank, notes
+
+
+def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0):
+    """Size bank and varactor for a spiral and a fixed C (two square MIMs of cfix_side_um).
+    Returns (Tank, notes)."""
     tt, slow = tables["tt"], tables["slow"]
     vg, vg_tried = choose_vg(tables)
     var_l_um = tt.var_l_um
@@ -706,7 +804,7 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9):
             side = _square_cap(tt, c_mim_typ_f)
             w_sw = SWITCH_FINGER_W_UM * math.ceil(switch_w(tt.cmim_f(side, side)) / SWITCH_FINGER_W_UM - 1e-9)
             t = Tank(spiral, tt.cmim_f(side, side), side, side, w_sw, tt.nmos_l_um, VAR_FINGER_W_UM, var_l_um,
-                     1, vg, 1.0, 1.0, r_bias_sq, r_gate_sq)
+                     1, vg, 1.0, 1.0, r_bias_sq, r_gate_sq, cfix_side_um)
             # varactor: the ratio target at every corner (section 2.3.2: its range a little
             # more than the bank step), Cc = CC_OVER_CVAR x its largest C; the range grows
             # nearly in proportion to the area, so a few rescalings settle it
@@ -744,7 +842,7 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9):
         cmax = max(c.var_curve(vg).max() for c in tables.values()) * VAR_FINGER_W_UM * var_l_um * nf
         cc_side = _round_up(math.sqrt(CC_OVER_CVAR * cmax / tt.cmim_f_per_um2))
         cap_grid_tank = Tank(spiral, t.c_mim_f_typ, t.cap_w_um, t.cap_l_um, t.sw_w_um, t.sw_l_um, VAR_FINGER_W_UM,
-                             var_l_um, nf, vg, cc_side, cc_side, r_bias_sq, r_gate_sq)
+                             var_l_um, nf, vg, cc_side, cc_side, r_bias_sq, r_gate_sq, cfix_side_um)
         lo_idx = {c.name: cap_grid_tank.vtune_ends(c)[1] for c in tables.values()}
         f_new = cap_grid_tank.f_hz(slow, 7, lo_idx["slow"])
         if abs(f_new - f_floor_hz) < 1e3:
@@ -794,7 +892,7 @@ def size_tank(tables):
         for geom, _ in ranked:
             sp = Spiral(*geom)
             try:
-                tank, notes = design_for_spiral(tables, sp, f_floor)
+                tank, notes = design_with_cfix(tables, sp, f_floor)
             except Infeasible as exc:
                 tried.append((geom, str(exc)))
                 continue

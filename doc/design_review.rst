@@ -1,0 +1,485 @@
+===================
+Design review table
+===================
+
+Plutile builds an NMOS-only class-C LC VCO at 1.2 V for IHP SG13G2 from its
+own layout primitives: a spiral, a switched capacitor bank, inversion-mode
+varactors, a cross-coupled pair, a tail mirror under amplitude control and a
+beta-multiplier bias. This table lists every fault and bench rule found by
+"Design review of the Plutile plan" and says, for each, what in this project
+covers it today.
+
+The figures in the failing-case column are those of "Design review of the
+Plutile plan", which names the run or hand calculation behind each. Section
+numbers refer to "Plutile architecture and plan" unless another document is
+named.
+
+Severity and state
+==================
+
+Severity is given by one rule. A row is **serious** when, as the plan stood, a
+locked row of the specification would fail on the design, could pass on a
+design that fails it in silicon, or could not be judged at all (a run past its
+time limit, a check that cannot fail). A row is **minor** when a figure, a
+budget or a work estimate is off without any of these. The V rows carry the
+severity that the review gave them. By the rule above V7 would be serious,
+because a sample that regulates high reaches 90 % of the nominal amplitude
+before 90 % of its own, so its start-up time reads short.
+
+The state column takes one of three values.
+
+- **covered**: a test or run of this project covers the whole row and
+  passes. The test is named as ``file::function`` and the run by its command
+  and date.
+- **covered on paper**: the sizing code (``make sizes``) holds the row, but
+  the circuit that the row concerns is not built.
+- **open**: nothing covers the whole row yet. The key that holds it in the
+  project's pending list (``signoff/pending``) is named. "open (in work: ...)"
+  marks a row that the work now in progress is building.
+
+The tests named below passed in
+``.venv/bin/python -m pytest -q tests/test_trap.py tests/test_spiral_model.py tests/test_pex_netlist.py tests/test_spiral_rows.py tests/test_sizing.py``
+(158 passed) and in a run of the two tests of ``tests/test_devices.py`` named
+below with ``tests/test_faults.py`` (6 passed), both on 2026-12-23. The blocks vco_tank, vco_core, vco_bias and vco
+are not built, so no row that needs the running oscillator is covered yet.
+
+Faults R1 to R17
+================
+
+R1 to R13 come from the first round of "Design review of the Plutile plan".
+R14 to R17 come from its section "Revision 2 (after the first cells, the
+spiral and the tank sizing)" and the probe that closes it.
+
+.. list-table:: Faults R1 to R17
+   :header-rows: 1
+   :widths: 5 25 8 22 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - Every bench was priced at 60 ns, but a cold start from noise needs
+       about 350–450 ns before a settled window. At the stand-in's 0.64 s per
+       simulated ns the benches came to about 44,000 CPU-s before extraction,
+       and one run of eight wakes outlasted signoff's 30-minute run limit.
+     - serious
+     - Bench shapes of section 5: one cold start per corner with codes and
+       Vtune stepped by PWL, eight wakes in one run, one wake per mismatch
+       sample. The budget is counted in simulated time (see R16).
+     - Nothing yet. No bench of the VCO exists.
+     - open, ``unbuilt:budget:cost_gate``
+   * - R2
+     - klayout-pex keeps the spiral as a device and writes only the pins' C,
+       while signoff wants an own netlist to hold at least half of Magic's C.
+       For the kit's inductor3 at w 5, s 2.1, d 60 µm it held 1.442 fF
+       against 11.11 fF, so pex failed, and lc_err would miss that C too.
+     - serious
+     - The extracted netlist keeps the inductor3 at ``shunt=0`` and gets the
+       spiral's shunt C and substrate R as elements from the model code. The
+       model draws its shunt branch only at ``shunt=1``.
+     - ``make pex`` (``plutile.pex_netlist``).
+       ``tests/test_spiral_model.py::test_shunt_c_is_counted_once_with_shunt0_plus_elements``,
+       ``tests/test_pex_netlist.py::test_shunt_elements_go_inside_the_subckt_once``.
+       In a run of ``make gds netlists pex CELLS=spiral`` and then
+       ``signoff run`` with ``--only lvs,pex`` on a scratch configuration
+       holding the spiral's blocks of the primitives' configuration
+       (2026-12-23), lvs and pex passed with 221.7 fF of wiring.
+     - covered
+   * - R3
+     - The amplitude was budgeted at band centre (R_p ≈ 350 Ω). At slow,
+       code 7, Vtune at most C (about 4.05 GHz, TopMetal2 at 1.22 times its
+       27 °C resistance) R_p is about 200–230 Ω, so 0.8 V needs 3.8–4.5 mA of
+       tail alone, past the 4 mA row.
+     - serious
+     - Size at the worst point with the metal's temperature coefficient, take
+       a larger L (about 1.5–1.8 nH) with wide turns, and test the sizing just
+       past each bound.
+     - ``make sizes`` sets the floor at slow, code 7, most C at 85 °C with the
+       metal's TC ("Tank sizing and amplitude window", section "Amplitude
+       window"). ``tests/test_sizing.py::test_floor_current_is_the_bound``,
+       ``::test_amplitude_floor_bound``, ``::test_current_budget_bound``,
+       ``::test_startup_margin_bound``,
+       ``::test_committed_file_meets_the_targets``. The rows on the circuit are
+       ``vco:spec:amplitude`` and ``vco:spec:supply_current``.
+     - covered on paper
+   * - R4
+     - An off bank switch with its source and drain at VDD sees VDD plus the
+       coupled swing across its gate: 1.67 V at fast with only 0.8 V of swing
+       (ff, −40 °C, 120 fF MIM, 25 µm switch), and about 1.8 V at the larger
+       swings of fast.
+     - serious
+     - The off switch's source and drain are biased from VMID ≈ VDD/2 through
+       rppd, gated by EN, and the sizing computes an amplitude ceiling at
+       fast, code 0.
+     - The capcell primitive biases the off switch's source and drain from
+       VMID through rppd (``plutile/primitives/capcell.py``, docs/capcell.md):
+       with B low they sit at VMID at every corner in its bench
+       (``signoff run signoff/primitives.toml``, 2026-12-23). ``make sizes``
+       holds VMID = VDD/2 and includes the off switch's voltages in the
+       ceiling (``tests/test_sizing.py::test_committed_file_meets_the_targets``).
+       The stress row on the running VCO is not judged yet.
+     - open, ``vco:spec:device_stress``
+   * - R5
+     - A ground-referenced VB must be at most 0.72 V for saturation at slow
+       and at least 0.685 V for \|Vgd\| at fast. A replica bias missed that
+       35 mV window at both ends (0.727 V at ss 85 °C, 0.662 V at ff −40 °C).
+     - serious
+     - VB is referenced to VDD (about VDD − 0.45 V, made from IREF), and both
+       inequalities are in the sizing code.
+     - The sizing takes VB = VDD − 0.45 V as a stated value and holds the
+       \|Vgd\| side at every corner
+       (``tests/test_sizing.py::test_stress_ceiling_bound``,
+       ``::test_ceiling_current_is_the_bound``). The saturation side at slow
+       is not computed yet, and the bias that makes VB is not built.
+     - open, ``unbuilt:cell:vco_bias``
+   * - R6
+     - Work items 2, 3 and 5 of the first plan were each many times three
+       hours. The schematic corner pass of item 3 alone was about 12
+       CPU-hours at the stand-in's cost.
+     - minor
+     - The work order of section 10 is split into items of about three hours.
+     - No test or run applies to a work order. Each issue's closing note
+       records its wall time.
+     - open, no pending key
+   * - R7
+     - Three faults could not be caught. A layout-only change made signoff
+       report an error (no catch) or simulate a stale netlist, and a dead
+       oscillator's start-up either passed against its own noise floor or
+       printed nothing.
+     - serious
+     - Fault table of section 7: layout-only faults fail lvs, design twins
+       fail spec rows by value, and layout faults rebuild with
+       ``make gds netlists pex``. Post-processors print failing figures for
+       dead runs.
+     - ``tests/test_faults.py`` checks that each fault patch applies and is
+       listed, but the only patch today is guard_ring_deleted. None of the
+       VCO's faults and no post-processor exists.
+     - open, ``unbuilt:fault:pair_gm_short``, ``unbuilt:fault:startup_open``,
+       ``unbuilt:fault:startup_removed``, ``unbuilt:fault:msb_switch_open``,
+       ``unbuilt:fault:msb_switch_removed``,
+       ``unbuilt:check:post_processors``
+   * - R8
+     - A varactor with source, drain and n-well tied has a U-shaped C–V (121,
+       29, 65 and 117 fF at V_GW −1.2, 0, +0.8 and +1.2 V for 10/1 µm at tt).
+       The gate's swing enters accumulation near Vtune 0, so K_VCO changes
+       sign inside a code.
+     - serious
+     - Inversion-mode primitive (n-well on VDD, S = D on VTUNE, gate
+       AC-coupled and biased through rppd), a monotonic C–V check at every
+       corner, and at least five Vtune points on the tank bench.
+     - The varactor primitive is inversion-mode (``plutile/primitives/varactor.py``,
+       docs/varactor.md). Its C–V check (``plutile/checks/varactor_cv.py``,
+       ``tests/test_varactor_cv.py``) runs as the rows
+       ``varactor_cv_monotonic`` and ``varactor_pair_cv_monotonic`` of
+       ``signoff/primitives.toml`` at all five corners, and the tank bench
+       sweeps 13 Vtune points (``benches/tank.sp``). ``make sizes`` chooses
+       the gate bias where the tables' C–V is monotonic
+       (``tests/test_sizing.py::test_choose_vg_follows_the_curve``).
+     - covered
+   * - R9
+     - A beta multiplier without its start-up device restarted by itself from
+       power-down (half current in 45–61 ns) and after both ramps at all
+       three original corners, so a missing start-up would pass every bench.
+     - serious
+     - A copy without the start-up device is probed at every corner for
+       10 µs before the topology is fixed. If it starts, the bias benches
+       carry a stated leak that keeps the copy off.
+     - Nothing yet. The bias is not built.
+     - open, ``unbuilt:sizing:bias_selfstart_probe``,
+       ``unbuilt:fault:startup_removed``
+   * - R10
+     - The spiral model had no temperature term. At 85 °C it overstated R_p
+       by about 22 % (a 0.8 V amplitude would be about 0.66 V in silicon),
+       and at −40 °C it understated it by about 25 %, which hides stress. The
+       TopMetal2 sheet spread lies in no kit corner.
+     - serious
+     - TC1 of 3800 and 3700 ppm/K ("SG13G2 Process Specification", section
+       2.13) in the model, a SPICE against Python check at −40, 27 and
+       85 °C, and a datasheet that states the sheet spread lies outside the
+       corners.
+     - The model part is covered:
+       ``tests/test_spiral_model.py::test_temperature_scales_each_resistor_by_its_tc1``,
+       ``::test_effective_tc_is_within_one_percent_of_the_skin_expression``,
+       ``::test_ngspice_element_values_equal_python``, and the run
+       ``.venv/bin/python -m plutile.checks.spiral_model spice``
+       (2026-12-23, pass, worst error 3e-11 %). The datasheet is not built.
+     - open, ``unbuilt:view:cace_datasheet``
+   * - R11
+     - A start-up time measured against the amplitude at the end of its own
+       short window can never exceed that window, and "final" may be taken
+       mid-growth, so such a bench cannot fail.
+     - serious
+     - The on-time is set from the bound, "final" holds only when the
+       envelope moves less than 1 % over the last 100 ns, and otherwise the
+       start-up time printed is the record length. The tests use records that
+       settle slowly, never start, or settle at 299 and 301 ns. S3 shows that the slope test alone
+       can still pass a slow creep.
+     - Nothing yet. The post-processors are not built.
+     - open, ``unbuilt:check:post_processors``
+   * - R12
+     - The original corners paired hot with high R and cold with low R, which
+       cancels a beta multiplier's 1/(μCox·R²). A probe bias moved −3.5 % and
+       −2 % there, but +44 % at ss/85 °C/low R/1.32 V and −31 % at
+       ss/−40 °C/high R/1.08 V.
+     - serious
+     - Two crossing corners are locked (hot_lowr, cold_highr), and the sizing
+       code sweeps every MOS × R × C × VDD × temperature combination and
+       reports any worse than the locked five.
+     - ``make crossings`` and ``make sizes`` ("Tank sizing and amplitude
+       window", section "Crossings (R12)").
+       ``tests/test_devices.py::test_files_hold_the_locked_corners_and_the_80_crossings``,
+       ``tests/test_sizing.py::test_worse_than_in_both_orders``. The bias's
+       own spread over the crossings waits for the bias circuit.
+     - covered on paper
+   * - R13
+     - A fixed tail cannot hold the amplitude window. A schematic run with an
+       ideal 3 mA tail gave 0.78 V at slow, code 7 and 1.89 V at fast, code 0,
+       where the pair's \|Vgd\| reached 2.27 V. Holding 0.87–0.94 V took
+       3.3–3.5 mA at slow, code 7 and 1.2 mA at fast, code 0.
+     - serious
+     - Amplitude control: a peak detector against a reference from the bias
+       sets the tail mirror's input. The sizing code gives the current range
+       it must command at each code and corner.
+     - ``make sizes`` finds no fixed tail that spans the window and sizes the
+       loop's command range over the corners and crossings
+       (``tests/test_sizing.py::test_amplitude_plan_picks_by_value``,
+       ``::test_committed_file_meets_the_targets``). The loop on the circuit is
+       held by ``unbuilt:cell:vco_bias`` and ``vco:spec:startup``.
+     - covered on paper
+   * - R14
+     - Without the thesis's fixed capacitor, the least unit cap that reaches
+       the bottom of the band left code 0 at 5.7–6.7 GHz. Codes 0 to 2 lay
+       above 5.0 GHz at every corner, K_VCO was near 640 MHz/V at code 0, the
+       bank switch was 162 µm, and the tail had to span R_p from 392 to
+       1063 Ω.
+     - minor
+     - A fixed MIM across the tank, chosen by the sizing code so that the
+       least top reach over the corners lies between the band margin and
+       twice it.
+     - ``make sizes`` chooses two antiparallel fixed MIMs (295 fF at tt) so that
+       the least reach above 5.0 GHz is 223.5 MHz, inside 150–300 MHz
+       (docs/sizing.md). ``tests/test_sizing.py::test_a_fixed_c_just_past_each_end_is_refused``,
+       ``::test_committed_cfix_lies_in_its_window``; vco_tank's schematic
+       carries the MIMs (``tests/test_views.py::test_vco_tank_netlist``). K_VCO
+       at code 0 fell from 640–740 to 244–313 MHz/V, and 5 or 6 codes reach
+       into the band at every corner. The band on the circuit waits for the
+       tune bench.
+     - covered on paper; circuit open, ``vco:spec:band``
+   * - R15
+     - Every wake started at the loop's full scale (3.61 mA). At code 0 that
+       current settles the tank at 2.6–3.2 V, and the envelope grows in
+       1–2 ns, so the amplitude passes the 1.2 V ceiling (pair \|Vgd\|
+       1.65 V) long before a detector can cut the tail, at every wake.
+     - serious
+     - Wake from below: the wake current is made by mirror output segments
+       that follow B[2:0], and the loop raises it (V1 revises the wake
+       current).
+     - The mirror primitive has the switched output segments
+       (``plutile/primitives/mirror.py``, docs/mirror.md). The sizing still
+       wakes at the loop's full scale; the wake current from below is the
+       core sizing's.
+     - open, ``unbuilt:sizing:core``, ``unbuilt:case:wake_stress_transient``
+   * - R16
+     - The cost gate of R1 was a number of seconds per simulated ns, which a
+       shared, noisy machine cannot hold from run to run.
+     - minor
+     - The budget is held in counts (simulated time, step count, MOS and node
+       count per bench). The CPU time per step is recorded, not gated.
+     - Nothing yet. No bench of the VCO exists. The pending row still
+       describes the gate in seconds.
+     - open, ``unbuilt:budget:cost_gate``
+   * - R17
+     - Every extractor writes one MOS instance per finger. xpair_x in an ideal
+       LC tank, 20 ns at 5 ps, took 0.35 s as a schematic, 1.94 s from Magic
+       C-only, 2.62 s from Magic RC, 13.5 s from klayout-pex RC and 3.31 s
+       after its TICER reduction. At 80 µs of benches the extracted vco would
+       take tens of CPU-hours, far past CI's 60 minutes.
+     - serious
+     - The extraction form is part of the design (section 8): the
+       extractors' own reduction first, fingers merged where their terminals
+       are joined, R kept on the tank nets and the pair's gates, and a check
+       at every landing against the full RC netlist within 0.5 % in f and
+       amplitude.
+     - Nothing in this project yet. The pair is still signed off with
+       signoff's Magic RC extraction, one instance per finger.
+     - open, no pending key (nearest ``unbuilt:cell:vco``,
+       ``unbuilt:budget:cost_gate``)
+
+Bench rules S1 to S6
+====================
+
+S1 to S6 are the six cases of issue 6 ("Cases from a second review of the
+plan"), which "Design review of the Plutile plan" lists in its section
+"Revision 2". The reasoning and hand calculations for each case are on the
+page "Issue 6: the six cases against the plan". Each is now a bench rule in
+section 1 of the plan. None of the benches concerned exists yet.
+
+.. list-table:: Bench rules S1 to S6
+   :header-rows: 1
+   :widths: 5 25 8 22 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - S1
+     - Stress was judged only in steady oscillation. A wake at full current
+       reached about 2.3 V of \|Vgd\| at fast, code 0, with every row
+       passing.
+     - serious
+     - The peak \|Vgs\|, \|Vgd\| and \|Vds\| of every MOS over every wake and
+       enable record, from each EN edge, are held to 1.65 V.
+     - Nothing yet. The wake bench is not built.
+     - open, ``unbuilt:case:wake_stress_transient``
+   * - S2
+     - The start-up benches fixed no code. R_p goes as ω², so code 7 grows
+       about 4.3 times slower than code 0 at slow, and an untested slow code
+       could miss 300 ns.
+     - serious
+     - The eight wakes run one at each code with Vtune at its slow end, and
+       ``enable`` runs at the slowest code found.
+     - Nothing yet. The wake and enable benches are not built.
+     - open, ``unbuilt:case:wake_every_code``
+   * - S3
+     - A record that ends while the amplitude still creeps (a detector that
+       droops slowly) gives a false 90 % reference. With a 2 µs recovery,
+       a start-up over 1.1 µs passes the 1 % in 100 ns test while 15 % low.
+     - serious
+     - The 90 % reference comes from one long run per corner and code.
+     - Nothing yet. The post-processor and the benches are not built.
+     - open, ``unbuilt:case:final_amp_long_reference``
+   * - S4
+     - A start-up device that never lets go raises IREF in the operating
+       point too, so the IREF ratio of the same netlist reads 1.00 where it
+       should read 1.20.
+     - serious
+     - The denominator is IREF of a copy without the start-up device, held
+       in its running state by nodeset.
+     - Nothing yet. The bias and its ramp bench are not built.
+     - open, ``unbuilt:case:iref_ratio_reference``
+   * - S5
+     - A short sleep leaves the detector's hold node and the start-up's sense
+       node at their running values (99 % after 20 ns at a 2 µs droop), so
+       the start-up does not inject and the tail stays low.
+     - serious
+     - EN low resets both nodes, and wakes after sleeps of 5, 20 and 40 ns
+       are held to 300 ns.
+     - Nothing yet. The bias and the wake bench are not built.
+     - open, ``unbuilt:case:short_sleep_wake``
+   * - S6
+     - The trapezoidal rule runs a simulated oscillator slow by (ωh)²/12,
+       7.5 MHz at 4.5 GHz with a 5 ps step and 19 MHz with 8 ps, and the band
+       row absorbs that silently at the 4.5 GHz edge.
+     - serious
+     - The ``tune`` post-processor corrects each frequency for the step used
+       before the margin, and fails a record whose step was not held.
+     - The correction exists: ``plutile.post.trap.correct_frequency``,
+       ``tests/test_trap.py::test_study_corrected_8ps_agrees_with_0p5ps``,
+       and the study ``python3 studies/trap_step/run.py`` (2026-12-23) read
+       7.47 and 19.04 MHz low at 5 and 8 ps and corrected every step to
+       within 1 kHz. The ``tune`` post-processor that must apply it is not
+       built.
+     - open, ``unbuilt:case:band_timestep_correction``
+
+Faults V1 to V7
+===============
+
+V1 to V7 come from one reviewer's reading of revision 2 at limits, errors and
+mode changes, in "Design review of the Plutile plan", section "Revision 2".
+The severity is the review's own.
+
+.. list-table:: Faults V1 to V7
+   :header-rows: 1
+   :widths: 5 25 8 22 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - V1
+     - R15's wake current is each code's least ceiling current, so the corner
+       that sets it wakes at the ceiling itself: fast, code 0 at 1.29 mA gives
+       1.2 V and a pair \|Vgd\| of 1.65 V, where 0.9 V needs about 0.97 mA.
+       Any extra current (Ctail charging, IREF 44 % high at hot_lowr, a
+       mismatch sample) passes 1.65 V.
+     - serious
+     - The wake current is the least current over corners and crossings, with
+       IREF's spread, that gives the regulated amplitude. The loop moves both
+       ways, and the pair is sized for start-up at that current on the
+       extracted R_p.
+     - Nothing yet. The committed sizing still wakes at full scale.
+     - open, ``unbuilt:sizing:core``, ``unbuilt:cell:vco_bias``,
+       ``unbuilt:case:wake_stress_transient``
+   * - V2
+     - With the detector reset at each wake (S5), an integrating loop sees
+       full error while the oscillation grows from noise (8–12 ns at fast,
+       code 0) and adds 0.13–0.2 mA. That gives 1.32–1.39 V and a \|Vgd\| of
+       1.77–1.84 V. A proportional loop sits at full scale, which is R15's
+       case again.
+     - serious
+     - The loop is held at its wake value until the detector first crosses
+       about 70 % of the reference, then released at a limited rate. The
+       sizing checks the current the loop can add during the fastest growth
+       against the ceiling margin.
+     - Nothing yet. Neither the loop nor that sizing check exists.
+     - open, ``unbuilt:cell:vco_bias``, ``unbuilt:case:wake_stress_transient``
+   * - V3
+     - A reference made from IREF·R spans at least 1.77 times over the
+       crossings, wider than the 1.5 times window from 0.8 to 1.2 V. A loop
+       that holds 0.8 V at cold_highr then regulates near 1.42 V at hot_lowr
+       (\|Vgd\| about 1.87 V).
+     - serious
+     - The reference is flat over temperature and supply within about ±7 %,
+       the detector has a replica at the same bias, and the sizing computes
+       the regulated amplitude and \|Vgd\| at every crossing.
+     - Nothing yet. The sizing takes the regulated amplitude as a fixed
+       0.9 V.
+     - open, ``unbuilt:cell:vco_bias``
+   * - V4
+     - The budget left out S3's long runs and S5's wakes, about 25 µs more
+       (about 73 µs, 43 min on 2 cores at 0.07 s/ns), and a count-only gate
+       fails nothing before CI times out.
+     - serious
+     - S3's references come from ``tune``. Everything is counted, the
+       faults' reruns and copies too (about 80 µs), and the cost per step is
+       measured on the extracted vco before its layout closes.
+     - Nothing yet. No bench of the VCO exists.
+     - open, ``unbuilt:budget:cost_gate``
+   * - V5
+     - Wakes ran only at each code's lowest-frequency end, where R_p is least.
+       At code 0 R_p is about 8 % higher at the other end, so a wake that
+       peaks at 1.29 V there (\|Vgd\| 1.74 V) reads 1.19 V on the bench and
+       passes.
+     - serious
+     - One more wake per corner at code 0 with Vtune at its highest-frequency
+       end, and the short-sleep wakes there too.
+     - Nothing yet. The wake bench is not built.
+     - open, ``unbuilt:case:wake_every_code``, ``unbuilt:case:short_sleep_wake``
+   * - V6
+     - The fixed-C rule leaves one to two band margins above 5.0 GHz, but
+       about 25 fF of extracted wiring on the tank nodes lowers the top by
+       about 100 MHz.
+     - minor
+     - The top end carries a wiring allowance from a first klayout-pex run of
+       vco_tank, rerun on the extracted tank before its layout closes.
+     - The sizing states a wiring allowance of 25 fF on each tank node
+       (``plutile/sizing/tank.py``, docs/sizing.md); the klayout-pex run of
+       vco_tank that replaces it waits for the layout.
+     - open, ``unbuilt:cell:vco_tank``
+   * - V7
+     - Timing every ``enable`` sample against the nominal amplitude makes a
+       sample that regulates 3 % low about 50 ns late and one 10 % low never
+       start, while high samples pass early.
+     - minor
+     - Each ``enable`` sample runs long enough to be its own reference, and
+       the budget counts it.
+     - Nothing yet. The enable bench is not built.
+     - open, ``vco:spec:startup_mismatch``,
+       ``unbuilt:case:final_amp_long_reference``

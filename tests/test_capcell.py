@@ -1,0 +1,252 @@
+"""Tests of capcell: its parameter bounds, a build at the smallest sizes, and its post-processor."""
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import klayout_script
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from plutile import cells  # noqa: E402
+from plutile.checks import rings  # noqa: E402
+from plutile.post import capcell as post  # noqa: E402
+from plutile.primitives import capcell  # noqa: E402
+
+OK = dict(cap_w_um=8.02, cap_l_um=8.02, sw_w_um=51.0, sw_l_um=0.13, sw_nf=17, r_w_um=0.5, r_l_um=38.925,
+          inv_nmos_w_um=0.5, inv_nmos_l_um=0.13, inv_pmos_w_um=1.0, inv_pmos_l_um=0.13,
+          ring_width_um=0.5, ring_cont_rows=1)
+
+
+def check(**change):
+    return capcell.check(**dict(OK, **change))
+
+
+# ---- parameter bounds ----------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    dict(cap_w_um=2.4, cap_l_um=2.4), dict(cap_w_um=75.0, cap_l_um=75.0),
+    dict(sw_w_um=0.7, sw_nf=1), dict(sw_w_um=10.0, sw_nf=1), dict(sw_w_um=70.0, sw_nf=100),
+    dict(sw_l_um=0.13), dict(sw_l_um=10.0),
+    dict(r_w_um=0.5), dict(r_w_um=10.0), dict(r_l_um=0.5), dict(r_l_um=1000.0),
+    dict(inv_nmos_w_um=0.5), dict(inv_nmos_w_um=10.0), dict(inv_pmos_w_um=0.5), dict(inv_pmos_w_um=10.0),
+    dict(inv_nmos_l_um=0.13), dict(inv_nmos_l_um=10.0), dict(inv_pmos_l_um=0.13), dict(inv_pmos_l_um=10.0),
+    dict(ring_width_um=0.3), dict(ring_cont_rows=4, ring_width_um=1.32),
+], ids=str)
+def test_inside(change):
+    check(**change)
+
+
+def test_sizes_in_nm():
+    p = check()
+    assert (p["cap_w"], p["sw_finger"], p["sw_nf"], p["r_l"], p["inv_pmos"]) == (8020, 3000, 17, 38925, (1000, 130))
+
+
+OUTSIDE = [
+    (dict(cap_w_um=2.395), "cap_w_um=2.395", "minimum 2.4 um"),            # the PCell's plate, TM1.a
+    (dict(cap_l_um=2.395), "cap_l_um=2.395", "minimum 2.4 um"),
+    (dict(cap_w_um=75.0, cap_l_um=75.005), "5625.38 um2", "maximum 5625 um2"),  # MIM.g
+    (dict(cap_w_um=8.021), "cap_w_um=8.021", "5 nm grid"),
+    (dict(sw_nf=0), "sw_nf=0", "minimum 1"),
+    (dict(sw_nf=101, sw_w_um=101.0), "sw_nf=101", "maximum 100"),
+    (dict(sw_nf=17.0), "sw_nf=17.0", "not an integer"),
+    (dict(sw_nf=True), "sw_nf=True", "not an integer"),
+    (dict(sw_w_um=51.005), "sw_w_um=51.005", "5 nm grid"),
+    (dict(sw_w_um=0.695, sw_nf=1), "0.695 um a finger", "minimum 0.7 um"),
+    (dict(sw_w_um=10.005, sw_nf=1), "10.005 um a finger", "maximum 10.0 um"),
+    (dict(sw_l_um=0.125), "sw_l_um=0.125", "minimum 0.13 um"),
+    (dict(sw_l_um=10.005), "sw_l_um=10.005", "maximum 10.0 um"),
+    (dict(r_w_um=0.495), "r_w_um=0.495", "minimum 0.5 um"),
+    (dict(r_w_um=10.005), "r_w_um=10.005", "maximum 10.0 um"),
+    (dict(r_l_um=0.495), "r_l_um=0.495", "minimum 0.5 um"),
+    (dict(r_l_um=1000.005), "r_l_um=1000.005", "maximum 1000.0 um"),
+    (dict(inv_nmos_w_um=0.495), "inv_nmos_w_um=0.495", "minimum 0.5 um"),
+    (dict(inv_pmos_w_um=0.495), "inv_pmos_w_um=0.495", "minimum 0.5 um"),
+    (dict(inv_pmos_w_um=10.005), "inv_pmos_w_um=10.005", "maximum 10.0 um"),
+    (dict(inv_nmos_l_um=0.125), "inv_nmos_l_um=0.125", "minimum 0.13 um"),
+    (dict(inv_pmos_l_um=10.005), "inv_pmos_l_um=10.005", "maximum 10.0 um"),
+    (dict(r_l_um="abc"), "r_l_um='abc'", "not a number"),
+    (dict(cap_w_um=None), "cap_w_um=None", "not a number"),
+    (dict(ring_width_um=0.295), "ring_width_um=0.295", "minimum 0.3 um"),
+    (dict(ring_cont_rows=0), "ring_cont_rows=0", "minimum 1"),
+]
+
+
+@pytest.mark.parametrize("change, name, bound", OUTSIDE, ids=[c[1] for c in OUTSIDE])
+def test_outside(change, name, bound):
+    with pytest.raises(ValueError) as refused:
+        check(**change)
+    assert name in str(refused.value) and bound in str(refused.value)
+
+
+def test_cells_entry_reads_the_sizes():
+    with open(cells.SIZES_PATH) as f:
+        unit = json.load(f)["sizes"]["bank"]["unit"]
+    p = cells.CELLS["capcell"][1]
+    assert (p["cap_w_um"], p["sw_w_um"], p["sw_nf"], p["r_l_um"]) == \
+        (unit["cap_cmim"]["w_um"], unit["switch"]["w_um"], unit["switch"]["nf"], unit["r_bias_rppd"]["l_um"])
+    check(**{k: v for k, v in p.items()})
+
+
+# ---- a build at the smallest sizes, under KLayout --------------------------------
+
+SMALLEST = """
+import klayout.db as kdb
+from plutile import pcells
+from plutile.primitives import capcell
+layout = pcells.new_layout()
+top = capcell.draw(layout, cap_w_um=2.4, cap_l_um=2.4, sw_w_um=0.7, sw_l_um=0.13, sw_nf=1, r_w_um=0.5,
+                   r_l_um=0.5, inv_nmos_w_um=0.5, inv_nmos_l_um=0.13, inv_pmos_w_um=0.5, inv_pmos_l_um=0.13,
+                   name="capcell_small")
+options = kdb.SaveLayoutOptions()
+options.write_context_info = False
+options.select_cell(top.cell_index())
+layout.write(os.path.join(os.environ["PLUTILE_GDS_DIR"], "capcell_small.gds"), options)
+print("built")
+"""
+
+
+def test_smallest_build_has_its_rings(tmp_path):
+    print("building capcell at its smallest sizes under KLayout")
+    run = klayout_script.run_snippet(SMALLEST, tmp_path, "small.py", env={"PLUTILE_GDS_DIR": str(tmp_path)})
+    assert run.returncode == 0 and "built" in run.stdout, run.stdout + run.stderr
+    ok, lines = rings.check(str(tmp_path / "capcell_small.gds"))
+    assert ok, lines
+    assert "2 NMOS gates, 1 PMOS gates, all inside a closed ring of their kind" in lines[0], lines
+
+
+# ---- the post-processor ------------------------------------------------------------
+
+LOG = """Circuit: capcell
+f_ghz = 4.750000e+00
+sp_on_mv = 1.963900e-02
+c_on_ff = 5.196000e+01
+q_on = 4.215700e+01
+c_off_ff = 1.961000e+01,0.000000e+00
+q_off = 4.533500e+01
+"""
+
+
+def test_read_bench():
+    got = post.read_bench(LOG)
+    assert got == {"f_ghz": 4.75, "c_on_ff": 51.96, "q_on": 42.157, "c_off_ff": 19.61}
+
+
+@pytest.mark.parametrize("log, why", [
+    (LOG.replace("c_off_ff", "c_offx_ff"), "no c_off_ff"),
+    (LOG.replace("q_on = 4.215700e+01", "q_on = nan"), "not finite"),
+    (LOG.replace("q_on = 4.215700e+01", "q_on = 4.2x"), "not a number"),
+    (LOG + "c_on_ff = 5.0e+01\n", "printed twice"),
+    ("", "no f_ghz"),
+], ids=["missing", "nan", "garbled", "twice", "empty"])
+def test_read_bench_refuses(log, why):
+    with pytest.raises(post.InputError, match=why):
+        post.read_bench(log)
+
+
+SIZES = {"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": 10.0, "q_on": 40.0}}}}
+
+
+def test_sizing_figures_at_the_band_centre():
+    assert post.sizing_figures(SIZES, "tt", 4.75e9) == {"c_on": 50.0, "c_off": 10.0, "q_on": 40.0}
+
+
+@pytest.mark.parametrize("sizes, corner, f_hz", [
+    (SIZES, "slow", 4.75e9),
+    (SIZES, "tt", 4.0e9),
+    ({"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": -1.0, "q_on": 40.0}}}}, "tt", 4.75e9),
+    ({"tank": {"tt": {"bank_unit": {"c_on_ff": "x", "c_off_ff": 1.0, "q_on": 40.0}}}}, "tt", 4.75e9),
+    ({"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": 10.0}}}}, "tt", 4.75e9),
+], ids=["no corner", "other frequency", "negative", "garbled", "no q_on"])
+def test_sizing_refuses(sizes, corner, f_hz):
+    with pytest.raises(post.InputError):
+        post.sizing_figures(sizes, corner, f_hz)
+
+
+def test_hand_c_on():
+    # 8.02 um square: 1.5 fF/um2 x 64.32 um2 + 0.04 fF/um x 32.08 um = 97.76 fF, halved
+    assert post.hand_c_on_ff(8.02, 8.02, "typ") == pytest.approx(48.882, abs=1e-3)
+    assert post.hand_c_on_ff(8.02, 8.02, "wcs") == pytest.approx((1.65 * 64.3204 + 1.2832) / 2, rel=1e-9)
+    assert post.hand_c_on_ff(8.02, 8.02, "bcs") < post.hand_c_on_ff(8.02, 8.02, "typ")
+    with pytest.raises(post.InputError, match="cap corner"):
+        post.hand_c_on_ff(8.02, 8.02, "nokit")
+
+
+SIZING = {"c_on": 50.0, "c_off": 10.0, "q_on": 40.0}
+BENCH = {"c_on_ff": 50.0, "c_off_ff": 10.0, "q_on": 40.0}
+
+
+def judged(hand=50.0, **bench):
+    return post.judge(dict(BENCH, **bench), SIZING, hand)
+
+
+@pytest.mark.parametrize("key, figure, inside, past", [
+    ("c_on", "c_on_ff", 47.51, 47.49), ("c_on", "c_on_ff", 54.99, 55.01),
+    ("c_off", "c_off_ff", 8.51, 8.49), ("c_off", "c_off_ff", 11.49, 11.51),
+    ("q_on", "q_on", 32.01, 31.99),
+], ids=["c_on low", "c_on high", "c_off low", "c_off high", "q_on low"])
+def test_tolerance_edges(key, figure, inside, past):
+    assert judged(**{figure: inside})[f"{key}_ok"] == 1
+    assert judged(**{figure: past})[f"{key}_ok"] == 0
+
+
+def test_high_q_passes_and_errors_keep_their_sign():
+    got = judged(q_on=400.0, c_off_ff=12.0)
+    assert got["q_on_ok"] == 1 and got["q_on_err_pct"] == pytest.approx(900.0)
+    assert got["c_off_err_pct"] == pytest.approx(20.0) and got["c_off_ok"] == 0
+    assert judged(c_off_ff=8.0)["c_off_err_pct"] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("hand, ok", [(45.46, 1), (45.44, 0), (55.55, 1), (55.57, 0), (25.0, 0), (100.0, 0)])
+def test_hand_tolerance(hand, ok):
+    # the bench's 50 fF against a hand figure: within 10 % of it passes; a factor 2 either way fails
+    assert judged(hand=hand)["c_on_hand_ok"] == ok
+
+
+def _environ(tmp_path, log=LOG):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_CAP": "typ"}
+
+
+def test_run_on_the_sizes_file(tmp_path):
+    got = post.run(_environ(tmp_path))
+    assert set(got) >= {"c_on_ok", "c_off_ok", "q_on_ok", "c_on_hand_ok", "c_off_err_pct"}
+    assert all(math.isfinite(v) for v in got.values())
+
+
+@pytest.mark.parametrize("drop", ["SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_CAP"])
+def test_run_without_environment(tmp_path, drop):
+    env = _environ(tmp_path)
+    del env[drop]
+    with pytest.raises(post.InputError, match="must be set"):
+        post.run(env)
+
+
+def test_run_without_log(tmp_path):
+    with pytest.raises(post.InputError, match="no bench log"):
+        post.run(_environ(tmp_path, log=None))
+
+
+def test_run_unknown_corner(tmp_path):
+    env = dict(_environ(tmp_path), SIGNOFF_CORNER="nokit")
+    with pytest.raises(post.InputError, match="no bank unit figures"):
+        post.run(env)
+
+
+def test_command_line(tmp_path):
+    env = dict(os.environ, **_environ(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert "c_off_ok" in names and all(" = " in line for line in done.stdout.splitlines())
+    (tmp_path / "run.log").write_text("garbage\n")
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == "" and "cannot judge" in done.stderr
