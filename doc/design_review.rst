@@ -37,11 +37,11 @@ The state column takes one of three values.
   project's pending list (``signoff/pending``) is named. "open (in work: ...)"
   marks a row that the work now in progress is building.
 
-The tests named below passed in
-``.venv/bin/python -m pytest -q tests/test_trap.py tests/test_spiral_model.py tests/test_pex_netlist.py tests/test_spiral_rows.py tests/test_sizing.py``
-(158 passed) and in a run of the two tests of ``tests/test_devices.py`` named
-below with ``tests/test_faults.py`` (6 passed), both on 2026-12-23. The blocks vco_tank, vco_core, vco_bias and vco
-are not built, so no row that needs the running oscillator is covered yet.
+The tests named below passed in ``make test`` on 2026-12-23 (pytest: 662
+passed, one listed miss), and the runs named are that command's
+``signoff run signoff/primitives.toml`` and ``signoff run signoff/vco.toml``.
+vco_tank has a schematic and its tank bench; vco_core, vco_bias and vco are
+not built, so no row that needs the running oscillator is covered yet.
 
 Faults R1 to R17
 ================

@@ -55,6 +55,26 @@ def via_array(cell, layout, n, area, enc_x=kit.VIA_ENDCAP, enc_y=kit.VIA_ENDCAP)
 
 
 
+# gate contact beyond the Activ edge (5.8 Gat.d, 5.14 Cnt.d and Cnt.e)
+GATE_PAD = kit.CNT_W + 2 * kit.CNT_GAT_ENC             # 300: poly pad around one contact
+GATE_CNT_OFF = 230                                     # contact edge from Activ: >= Cnt.e 140
+GATE_PAD_IN = GATE_CNT_OFF - kit.CNT_GAT_ENC           # 160: pad edge from Activ
+
+
+def gate_pad(cell, layout, gate, y_edge, up):
+    """Poly pad and contact beyond one end of a gate; returns (contact x centre, contact bottom)."""
+    cx = gate.center().x
+    if up:
+        py0, cy0 = y_edge + GATE_PAD_IN, y_edge + GATE_CNT_OFF
+    else:
+        py0, cy0 = y_edge - GATE_PAD_IN - GATE_PAD, y_edge - GATE_CNT_OFF - kit.CNT_W
+    poly = layer(layout, kit.GATPOLY)
+    cell.shapes(poly).insert(kdb.Box(cx - GATE_PAD // 2, py0, cx + GATE_PAD // 2, py0 + GATE_PAD))
+    cell.shapes(poly).insert(kdb.Box(gate.left, min(py0, gate.bottom), gate.right, max(py0 + GATE_PAD, gate.top)))
+    cell.shapes(layer(layout, kit.CONT)).insert(kdb.Box(cx - kit.CNT_W // 2, cy0, cx + kit.CNT_W // 2, cy0 + kit.CNT_W))
+    return cx, cy0
+
+
 def snap(value):
     return int(value) // kit.GRID * kit.GRID
 

@@ -84,21 +84,9 @@ def test_sizes_tcl():
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_netlist(cell, tmp_path):
-    xschem = shutil.which("xschem")
-    assert xschem, "xschem is not on PATH: the netlists cannot be written"
+    assert shutil.which("xschem"), "xschem is not on PATH: the netlists cannot be written"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the kit's xschemrc cannot be read"
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    sizes = tmp_path / "sizes.tcl"
-    sizes.write_text(cells.tcl())
-    env = dict(os.environ, HOME=str(home), PDK=kit.KIT)
-    run = subprocess.run(
-        [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-         "--tcl", f"set undo_type memory; set lvs_netlist 1; set top_subckt 1; source {sizes}",
-         "-o", str(tmp_path), "-N", cell + ".spice", f"xschem/plutile/{cell}.sch"],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    text = (tmp_path / (cell + ".spice")).read_text()
+    text = _netlist(cell, tmp_path)
     assert [l for l in text.splitlines() if l.lower().startswith(".subckt")] == \
         [" ".join([".subckt", cell] + PORTS[cell])]
     assert "=?" not in text, "a size the schematic did not resolve"

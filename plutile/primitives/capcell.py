@@ -40,9 +40,8 @@ RPPD_MAX_L_UM = 1000.0
 SWITCH_MIN_W_UM = 0.7          # a finger's end pad of two Via1 (5.19): END_MIN
 INV_MIN_W_UM = 0.5             # a drain stripe with its via pad: M1.d (5.16); the B bar to it: Mn.b (5.17)
 
-PAD = kit.CNT_W + 2 * kit.CNT_GAT_ENC                  # poly pad around one gate contact
-PAD_IN = 160                                           # pad edge from the Activ
-CNT_OFF = 230                                          # contact edge from the Activ: >= Cnt.e 140
+PAD = route.GATE_PAD
+PAD_IN = route.GATE_PAD_IN
 STRAP_IN = kit.M1_S                                    # strap from the stripes' ends: M1.b
 STRAP_H = kit.CNT_W + 2 * kit.M1_ENDCAP_CNT
 END_MIN = 2 * kit.VIA_W + kit.VIA_S + 2 * kit.VIA_ENDCAP
@@ -150,19 +149,6 @@ def _stripes(layout, dev):
     return sorted((p.bbox() for p in merged.each()), key=lambda b: b.left)
 
 
-def _gate_pad(cell, layout, gate, y_edge, up):
-    """Poly pad, contact and Metal1 strap piece beyond a gate end; returns the contact's x centre."""
-    cx = gate.center().x
-    if up:
-        py0, cy0 = y_edge + PAD_IN, y_edge + CNT_OFF
-    else:
-        py0, cy0 = y_edge - PAD_IN - PAD, y_edge - CNT_OFF - kit.CNT_W
-    route.box(cell, layout, kit.GATPOLY, cx - PAD // 2, py0, cx + PAD // 2, py0 + PAD)
-    route.box(cell, layout, kit.GATPOLY, gate.left, min(py0, gate.bottom), gate.right, max(py0 + PAD, gate.top))
-    route.box(cell, layout, kit.CONT, cx - kit.CNT_W // 2, cy0, cx + kit.CNT_W // 2, cy0 + kit.CNT_W)
-    return cx
-
-
 def _switch(cell, layout, finger, l, nf):
     """The switch: one multi-finger nmos at the origin, its gates strapped below the row.
 
@@ -180,7 +166,7 @@ def _switch(cell, layout, finger, l, nf):
                            f"expected {nf} and {nf + 1}")
 
     # gates contacted finger by finger into one Metal1 strap below the row
-    xs = [_gate_pad(cell, layout, g, 0, up=False) for g in gates]
+    xs = [route.gate_pad(cell, layout, g, 0, up=False)[0] for g in gates]
     odd = [s.center().x for s in stripes[1::2]]
     b_x = route.snap(min(odd, key=lambda x: abs(x - (xs[0] + xs[-1]) // 2)))
     strap = route.box(cell, layout, kit.METAL1, min(xs + [b_x]) - PAD // 2, -STRAP_IN - STRAP_H,
@@ -308,7 +294,7 @@ def _inverter(cell, layout, nmos, pmos, x_centre, top, ring_width, cont_rows):
         stripes = [origin * b for b in _stripes(layout, dev)]
         if len(stripes) != 2:
             raise RuntimeError(f"{kind}mos PCell drew {len(stripes)} stripes, expected 2")
-        cx = _gate_pad(cell, layout, gate, dy, up=True)
+        cx = route.gate_pad(cell, layout, gate, dy, up=True)[0]
         out["gates"].append(route.box(cell, layout, kit.METAL1, cx - 250, dy + STRAP_IN, cx + 250,
                                       dy + STRAP_IN + STRAP_H))
 

@@ -18,9 +18,7 @@ MAX_L_UM = 10.0
 MAX_GATES = 100
 
 # gate contacts above and below the Activ, as in xpair (5.8, 5.14, 5.16)
-PAD = kit.CNT_W + 2 * kit.CNT_GAT_ENC
-CNT_OFF = 230
-PAD_IN = CNT_OFF - kit.CNT_GAT_ENC
+PAD = route.GATE_PAD
 STRAP_IN = kit.M1_S
 STRAP_H = kit.CNT_W + 2 * kit.M1_ENDCAP_CNT
 END = kit.CNT_W // 2 + kit.M1_ENDCAP_CNT
@@ -80,7 +78,6 @@ def draw(layout, w_um=2.0, l_um=0.5, nf=8, pair=False, ring_width_um=0.5, ring_c
                            f"expected {ng} and {ng + 1}")
     top, bottom = w, 0
     m1, m2 = route.layer(layout, kit.METAL1), route.layer(layout, kit.METAL2)
-    poly, cnt = route.layer(layout, kit.GATPOLY), route.layer(layout, kit.CONT)
 
     # join every stripe but the dummies' outer ones on one Metal2 track
     half_pad = kit.VIA_W // 2 + kit.VIA_ENC
@@ -103,14 +100,7 @@ def draw(layout, w_um=2.0, l_um=0.5, nf=8, pair=False, ring_width_um=0.5, ring_c
         else:
             neighbour = halves[1] if k == 0 else halves[-2]
             above = neighbour == "B"
-        cx = g.center().x
-        if above:
-            py0, cy0 = top + PAD_IN, top + CNT_OFF
-        else:
-            py0, cy0 = bottom - PAD_IN - PAD, bottom - CNT_OFF - kit.CNT_W
-        cell.shapes(poly).insert(kdb.Box(cx - PAD // 2, py0, cx + PAD // 2, py0 + PAD))
-        cell.shapes(poly).insert(kdb.Box(g.left, min(py0, g.bottom), g.right, max(py0 + PAD, g.top)))
-        cell.shapes(cnt).insert(kdb.Box(cx - kit.CNT_W // 2, cy0, cx + kit.CNT_W // 2, cy0 + kit.CNT_W))
+        cx, cy0 = route.gate_pad(cell, layout, g, top if above else bottom, above)
         if half:
             straps[half].append(cx)
         else:

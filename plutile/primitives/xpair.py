@@ -29,11 +29,10 @@ MIN_W_UM = 1.5     # three Metal2 tracks with a via each over one finger (5.17, 
 MIN_L_UM = 0.13    # Gat.a1 (5.8): 1.2 V NFET channel length
 
 # gate contact geometry above/below the Activ edge (5.8, 5.14, 5.16)
-PAD = kit.CNT_W + 2 * kit.CNT_GAT_ENC                  # 300: poly pad around one contact
-CNT_OFF = 230                                          # contact edge from Activ: >= Cnt.e 140
+PAD = route.GATE_PAD
 STRAP_IN = kit.M1_S                                    # strap from the stripes' ends: M1.b
 STRAP_H = kit.CNT_W + 2 * 50                           # contact + M1.c1 endcap both sides
-PAD_IN = CNT_OFF - kit.CNT_GAT_ENC                     # 160
+PAD_IN = route.GATE_PAD_IN
 ROW_EXTENT = max(PAD_IN + PAD, STRAP_IN + STRAP_H)     # 460: reach beyond Activ on each side
 ROW_GAP = 1200                                         # pad to pad >= Gat.b, strap to strap >= M1.b
 TRACK_S = kit.MN_WIDE_S                                # Mn.e 0.24: tracks may be wider than 0.39
@@ -98,20 +97,12 @@ def _row(cell, layout, w, l, fingers, swap, y, cross):
 
     # gate contacts: half 1 above (G1), half 2 below (G2); dummies on VSS,
     # the left one contacted above, the right one below (the G straps leave that corner free)
-    poly, cnt = route.layer(layout, kit.GATPOLY), route.layer(layout, kit.CONT)
     straps = {"G1": [], "G2": []}
     dummy_pads = []
     for k, g in enumerate(gates):
         half = halves[k]
         above = (half == "1") if half else (k == 0)
-        cx = g.center().x
-        if above:
-            py0, cy0 = top + PAD_IN, top + CNT_OFF
-        else:
-            py0, cy0 = bottom - PAD_IN - PAD, bottom - CNT_OFF - kit.CNT_W
-        cell.shapes(poly).insert(kdb.Box(cx - PAD // 2, py0, cx + PAD // 2, py0 + PAD))
-        cell.shapes(poly).insert(kdb.Box(g.left, min(py0, g.bottom), g.right, max(py0 + PAD, g.top)))
-        cell.shapes(cnt).insert(kdb.Box(cx - kit.CNT_W // 2, cy0, cx + kit.CNT_W // 2, cy0 + kit.CNT_W))
+        cx, cy0 = route.gate_pad(cell, layout, g, top if above else bottom, above)
         if half:
             straps["G" + half].append(cx)
         else:
