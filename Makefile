@@ -29,7 +29,7 @@ KLAYOUT ?= klayout
 XSCHEM ?= xschem
 CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral varactor varactor_pair capcell mirror
 # blocks with a schematic and no layout yet; `make netlists CELLS=...` builds only those cells
-BLOCKS := vco_tank
+BLOCKS := vco_tank vco_bias
 ifeq ($(origin CELLS),command line)
 BLOCKS :=
 endif

@@ -160,13 +160,46 @@ def _varactor_values(p):
 
 
 def block_values():
-    """Sizes of the devices that the blocks' schematics place themselves (vco_tank)."""
+    """Sizes of the devices that the blocks' schematics place themselves (vco_tank, vco_bias)."""
     sized = _sizes()["sizes"]
     fix, var = sized["cfix"], sized["varactor"]
     cc, rg = var["cc_cmim"], var["r_gate_rppd"]
-    return {"vco_tank": {"cfix_w": f"{fix['w_um']:g}u", "cfix_l": f"{fix['l_um']:g}u",
-                         "cc_w": f"{cc['w_um']:g}u", "cc_l": f"{cc['l_um']:g}u",
-                         "rg_w": _metres(rg["w_um"]), "rg_l": _metres(rg["l_um"]), "rg_r": f"{rg['r_tt_ohm']:.6g}"}}
+    out = {"vco_tank": {"cfix_w": f"{fix['w_um']:g}u", "cfix_l": f"{fix['l_um']:g}u",
+                        "cc_w": f"{cc['w_um']:g}u", "cc_l": f"{cc['l_um']:g}u",
+                        "rg_w": _metres(rg["w_um"]), "rg_l": _metres(rg["l_um"]), "rg_r": f"{rg['r_tt_ohm']:.6g}"}}
+    out.update(_bias_values(sized["bias"]))
+    return out
+
+
+# vco_bias.sch draws the VMID / VG chain as 2 + 1 + 1 equal rppd
+BIAS_CHAIN_UNITS = (2, 1, 1)
+
+
+def _bias_values(bias):
+    """vco_bias and its start-up: each MOS as one device of nf fingers, each rppd with its value."""
+    chain = bias["chain"]
+    units = (chain["units_above_vmid"], chain["units_vmid_to_vg"], chain["units_below_vg"])
+    if units != BIAS_CHAIN_UNITS:
+        raise ValueError(f"{SIZES_PATH}: vco_bias.sch draws the VMID / VG chain as {BIAS_CHAIN_UNITS} units, "
+                         f"the sizes ask {units}")
+
+    def mos(prefix, d):
+        return {f"{prefix}_w": f"{d['w_um']:g}u", f"{prefix}_l": f"{d['l_um']:g}u", f"{prefix}_ng": str(d["nf"])}
+
+    def res(prefix, d):
+        return {f"{prefix}_w": _metres(d["w_um"]), f"{prefix}_l": _metres(d["l_um"]), f"{prefix}_r": f"{d['r_tt_ohm']:.6g}"}
+
+    core = {}
+    for prefix, key in (("gp", "gate_pmos"), ("gn", "gate_nmos"), ("p", "pmos"), ("sw", "switch_pmos"),
+                        ("m1", "m1"), ("m2", "m2"), ("vbs", "vb_sink"), ("vrd", "vref_diode"),
+                        ("ss", "source_switch")):
+        core.update(mos(prefix, bias[key]))
+    for prefix, key in (("rbm", "r_bm"), ("rvb", "r_vb"), ("rref", "r_vref"), ("rc", "chain")):
+        core.update(res(prefix, bias[key]))
+    startup = {}
+    for prefix, key in (("inj", "inject"), ("pu", "pullup"), ("sen", "sense"), ("rst", "gate_nmos")):
+        startup.update(mos(prefix, bias[key]))
+    return {"vco_bias": core, "vco_bias_startup": startup}
 
 
 def _metres(value_um):

@@ -127,9 +127,11 @@ def test_floor_current_is_the_bound(stub_tables, stub_design):
 
 
 def test_stress_ceiling_bound():
-    assert amp.pair_vgd_peak_v(1.2) == pytest.approx(1.65)
-    assert amp.stress_ok(amp.pair_vgd_peak_v(1.2 - EPS))
-    assert not amp.stress_ok(amp.pair_vgd_peak_v(1.2 + EPS))
+    # VDD - VB = 0.66 V leaves 0.99 V of differential swing under 1.65 V of |Vgd|
+    assert amp.VDD_MINUS_VB_V == pytest.approx(0.66)
+    assert amp.pair_vgd_peak_v(0.99) == pytest.approx(1.65)
+    assert amp.stress_ok(amp.pair_vgd_peak_v(0.99 - EPS))
+    assert not amp.stress_ok(amp.pair_vgd_peak_v(0.99 + EPS))
 
 
 def test_ceiling_current_is_the_bound(stub_tables, stub_design):
@@ -321,8 +323,8 @@ def test_stub_design_meets_its_targets(stub_tables, stub_design):
 def test_stub_startup_holds_at_the_wake_current(stub_tables, stub_design):
     _, per, ctl = amp.amplitude_plan(stub_design[0], stub_tables)
     assert ctl["startup_gain_min"] >= amp.STARTUP_GAIN_MIN - 1e-6 or \
-        ctl["i_wake_ma"] >= 0.99 * min(c.nmos["id_a_per_um"][-1] for c in stub_tables.values()) * tk.PAIR_W_UM * 2e3
-    assert ctl["i_wake_ma"] >= ctl["i_reg_top_ma"] - 1e-9
+        ctl["i_full_scale_ma"] >= 0.99 * min(c.nmos["id_a_per_um"][-1] for c in stub_tables.values()) * stub_design[0].pair_w_um * 2e3
+    assert ctl["i_full_scale_ma"] >= ctl["i_reg_top_ma"] - 1e-9
 
 
 def test_frequency_agrees_with_the_exact_resonance(committed):

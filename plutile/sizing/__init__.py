@@ -29,7 +29,12 @@ written by `python -m plutile.sizing.devices`, `make devices`):
       },
       "cmim_f_per_um2": <area capacitance of cap_cmim>, "cmim_f_per_um": <perimeter term>,
       "rppd_ohm_per_sq": <rppd sheet resistance, from a long resistor>,
-      "leak_a_per_um": {"nmos_off_85c": <Id at Vgs 0, Vds VDD, 85 C>, "pmos_off_85c": <...>}
+      "leak_a_per_um": {"nmos_off_85c": <Id at Vgs 0, Vds VDD, 85 C>, "pmos_off_85c": <...>},
+      "bias_mos": {                 # the bias block's sg13_lv_nmos and sg13_lv_pmos, L = 1 um,
+                                    # bulk on source, |Vds| = VDD/2, per um of width
+        "l_um": 1.0, "vds_v": VDD/2, "vgs_v": [...|Vgs|...],
+        "nmos_id_a_per_um": [...], "pmos_id_a_per_um": [...]
+      }
     }
   }
 }

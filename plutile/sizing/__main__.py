@@ -6,6 +6,8 @@ import os
 import sys
 
 from plutile.sizing import amplitude as amp
+from plutile.sizing import core
+from plutile.sizing import bias as bias_sizing
 from plutile.sizing import tank as tk
 from plutile.sizing.tank import BOUNDS, CODES, pick
 
@@ -36,7 +38,7 @@ FIGURES = {
 }
 
 
-def corner_figures(tank, corner, i_wake_a):
+def corner_figures(tank, corner, i_wake_a, mirror_n=amp.MIRROR_N):
     band = tk.band_figures(tank, corner)
     win = amp.window(tank, corner, i_wake_a)
     codes = win["codes"]
@@ -47,7 +49,7 @@ def corner_figures(tank, corner, i_wake_a):
         "i_floor_max_ma": max(e["i_floor_ma"] for e in codes.values()),
         "i_ceiling_min_ma": min(e["i_ceiling_ma"] for e in codes.values()),
         "i_reg_max_ma": i_reg,
-        "bias_budget_ma": BOUNDS["supply_current"].hi - i_reg * (1.0 + 1.0 / amp.MIRROR_N),
+        "bias_budget_ma": BOUNDS["supply_current"].hi - i_reg * (1.0 + 1.0 / mirror_n),
         "startup_gain_min": min(e["startup_gain"] for e in codes.values()),
     }
 
@@ -72,8 +74,11 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
     cross_tables = None
     if crossings_path and os.path.exists(crossings_path):
         cross_tables = tk.load_tables(crossings_path, locked=False, generator_prefix=generator_prefix)
-    tank, notes, band = tk.size_tank(tables)
-    wins, per_corner, control = amp.amplitude_plan(tank, tables, cross_tables)
+    iref = core.iref_map(tables, cross_tables)
+    tank, notes, band, pair_nf, core_figures = core.size_core(tables, cross_tables, iref)
+    core_sizes = core.sizes(tank, tables, pair_nf, core_figures, iref)
+    mirror_n = core_sizes["wake"]["base_units"] + 7 * core_sizes["wake"]["step_units"]
+    wins, per_corner, control = amp.amplitude_plan(tank, tables, cross_tables, mirror_n)
     tt, slow = tables["tt"], tables["slow"]
     sp = tank.spiral
     unmet = []
@@ -103,22 +108,35 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
                      "vg_tried": {f"{vg:g}": (v if isinstance(v, str) else float(v))
                                   for vg, v in notes["vg_tried"].items()}},
         "vmid": {"over_vdd": tk.VMID_OVER_VDD, "v": {c.name: tk.VMID_OVER_VDD * c.vdd_v for c in tables.values()}},
-        "tail": {"mirror_ratio_n": amp.MIRROR_N, "i_wake_ma": control["i_wake_ma"],
+        "tail": {"mirror_ratio_n": mirror_n, "i_full_scale_ma": control["i_full_scale_ma"],
                  "i_command_max_ma": control["i_command_max_ma"], "i_command_min_ma": control["i_command_min_ma"],
                  "i_reg_ma": {c: {str(code): wins[c]["codes"][code]["i_reg_max_ma"] for code in CODES}
                               for c in wins},
                  "v_reg_v": amp.V_REG_V},
-        "mirror": {"ratio_n": amp.MIRROR_N, "unit": dict(amp.MIRROR_UNIT),
-                   "segments_units": list(amp.MIRROR_SEGMENTS), "r_degen_rppd": dict(amp.MIRROR_R_DEGEN),
+        "mirror": {"ratio_n": mirror_n, "unit": dict(amp.MIRROR_UNIT),
+                   "segments_units": [core_sizes["wake"]["base_units"]]
+                   + [k * core_sizes["wake"]["step_units"] for k in tk.BITS],
+                   "r_degen_rppd": dict(amp.MIRROR_R_DEGEN),
                    "switch": dict(amp.MIRROR_SWITCH)},
         "bias_budget_ma": {c: p["bias_budget_ma"] for c, p in per_corner.items()},
-        "pair_provisional": {"w_um": tk.PAIR_W_UM, "l_um": tt.nmos_l_um, "cdec_ff": tk.CDEC_F * 1e15},
+        "pair": core_sizes["pair"],
+        "core": {k: v for k, v in core_sizes.items() if k != "pair"},
     }
+    unmet += core.unmet(core_sizes)
+    # the mirror's input at the loop's top and bottom, from the core's command range
+    control["i_mirror_in_max_ua"] = core_sizes["command"]["i_unit_max_ua"]
+    control["i_mirror_in_min_ua"] = core_sizes["command"]["i_unit_min_ua"]
 
     sizes["bank"]["lsb_step_ff"] = {c: band[c]["largest_step_f"] * 1e15 for c in band}
     sizes["cfix"] = {"w_um": tank.cfix_side_um, "l_um": tank.cfix_side_um, "count": tk.CFIX_COUNT,
                      "c_tt_ff": tank.c_fix_f(tt) * 1e15,
                      "reach_above_without_mhz": notes["cfix_reach_free_hz"] / 1e6}
+
+    # ---- bias block (plutile/sizing/bias.py)
+    bias_plan = bias_sizing.size_bias(tables, cross_tables, vg_v=tank.vg_v, vdd_minus_vb_v=tk.VDD_MINUS_VB_V)
+    sizes["bias"] = bias_plan["sizes"]
+    unmet += [dict(u, item=f"bias: {u['item']}") for u in bias_plan["unmet"]]
+    unmet += core.vb_spread_unmet(core_sizes, bias_plan)
 
     # ---- tank figures at each corner
     tank_corners = {}
@@ -137,7 +155,7 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
         off_bare = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, False,
                                   layout=False)
         r_sw = c.ron_ohm_um / tank.sw_w_um
-        c_pair, k = tk.pair_c_diff_f(c)
+        c_pair, k = tk.pair_c_diff_f(c, tank.pair_w_um, cdec_f=tank.cdec_f)
         b = band[c.name]
         vcs = [tank.y_var(c, tk.F_RATIO_HZ, i).imag / w for i in range(len(c.vtune_v))]
         bl = tk.band_figures(tank, c, amp.V_REG_V)
@@ -209,7 +227,7 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
         "bias_budget_ma": {"value": control["bias_budget_min_ma"], "corner": control["bias_budget_corner"],
                            "locked_max_supply_ma": BOUNDS["supply_current"].hi},
         "startup_gain": {"value": control["startup_gain_min"], "corner": control["startup_corner"],
-                         "target": amp.STARTUP_GAIN_MIN, "at_ma": control["i_wake_ma"]},
+                         "target": amp.STARTUP_GAIN_MIN, "at_ma": control["i_full_scale_ma"]},
         "fixed_tail_window_ma": {"value": control["fixed_tail_window_ma"],
                                  "floor": {"corner": control["fixed_tail_floor_corner"],
                                            "ma": control["fixed_tail_floor_ma"]},
@@ -235,9 +253,9 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
     # ---- crossings (R12)
     crossings = None
     if cross_tables is not None:
-        i_wake = control["i_wake_ma"] / 1e3
-        locked = {c.name: corner_figures(tank, c, i_wake) for c in tables.values()}
-        others = {n: corner_figures(tank, c, i_wake) for n, c in cross_tables.items()}
+        i_wake = control["i_full_scale_ma"] / 1e3
+        locked = {c.name: corner_figures(tank, c, i_wake, mirror_n) for c in tables.values()}
+        others = {n: corner_figures(tank, c, i_wake, mirror_n) for n, c in cross_tables.items()}
         crossings = {"source": _rel(crossings_path), "sha256": _sha256(crossings_path),
                      "combinations": len(others), "locked": locked, "figures": worse_than(locked, others)}
         for fig, bound, key in (("cover_margin_mhz", BOUNDS["band"], "band"),
@@ -281,6 +299,7 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
         "control": control,
         "margins": margins,
         "crossings": crossings,
+        "bias": {k: v for k, v in bias_plan.items() if k != "sizes"},
         "unmet": unmet,
     }
 
@@ -320,7 +339,7 @@ def markdown(data):
                f"{fx['c_tt_ff']:.4g} fF in all at tt |")
     out.append(f"| VMID | VDD/2: " + ", ".join(f"{c} {x:.3g} V" for c, x in s["vmid"]["v"].items()) + " |")
     out.append(f"| tail mirror | 1:{s['tail']['mirror_ratio_n']}; loop command {s['tail']['i_command_min_ma']:.3g}"
-               f"–{s['tail']['i_command_max_ma']:.3g} mA (wake at full scale {s['tail']['i_wake_ma']:.3g} mA) |")
+               f"–{s['tail']['i_command_max_ma']:.3g} mA (full scale {s['tail']['i_full_scale_ma']:.3g} mA) |")
     out.append(f"| regulated amplitude | {s['tail']['v_reg_v']:g} V |")
     out += ["", "| corner | C_fixed (fF) | LSB step (fF) | varactor range (fF) | var/step | reach below 4.5 GHz (MHz) "
                 "| reach above 5.0 GHz (MHz) | cover margin (MHz) | least overlap (MHz) |",

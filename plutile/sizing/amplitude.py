@@ -14,17 +14,15 @@ from plutile.sizing.tank import BOUNDS, CODES, pick
 # stated figure until the core bench measures it.
 PHI_RAD = math.pi / 4
 V_REG_V = 0.9                      # the regulated amplitude (plan section 2, R13: "near 0.9 V")
-VDD_MINUS_VB_V = tk.VDD_MINUS_VB_V  # VB = VDD - 0.45 V, VDD-referenced (R5; plan section 2)
-MIRROR_N = 20                      # tail mirror 1:N: the loop's input branch costs 1/20 (5 %) of the tail
-# The mirror's unit device and its parts, provisional until the core sizing sets
-# them.  A unit is 4 fingers of 10 um at L 1 um, so that at the full-scale unit
-# current (176 uA) it stays in saturation with its drain near 0.3 V.  The 20
-# output units form an always-on segment of 13 and three segments that the wake
-# switches (1, 2 and 4 units).  Every unit has a 1 x 1 um rppd in its source
-# (about 0.3 kOhm, 50 mV at that current), and each segment's drain switch is
-# 16 um wide a unit.
+VDD_MINUS_VB_V = tk.VDD_MINUS_VB_V  # VDD-referenced VB (R5; plan section 2)
+MIRROR_N = 20                      # a 1:N tail mirror where no core sizing gives N (the tests' stub)
+# The mirror's unit device and its parts, provisional until a layout of the
+# core asks otherwise.  A unit is 4 fingers of 10 um at L 1 um, so that at the
+# loop's top unit current it stays in saturation with its drain near 0.3 V.
+# The segments are the core sizing's (core.wake_units).  Every unit has a
+# 1 x 1 um rppd in its source (about 0.3 kOhm), and each segment's drain
+# switch is 16 um wide a unit.
 MIRROR_UNIT = {"w_um": 10.0, "l_um": 1.0, "nf": 4}
-MIRROR_SEGMENTS = (13, 1, 2, 4)
 MIRROR_R_DEGEN = {"w_um": 1.0, "l_um": 1.0}
 MIRROR_SWITCH = {"w_um_per_unit": 16.0, "l_um": 0.13}
 # Start-up: small-signal loop gain k gm R_p/2 at the wake current >= 2 at every
@@ -91,11 +89,11 @@ def _passive_losses(tank, corner, code, vt_index):
     return cache[key]
 
 
-def pair_gds_diff_s(corner, i_tail_a):
+def pair_gds_diff_s(corner, i_tail_a, w_um):
     """The pair's output conductance across the tank: each side's gds to its source
     (an AC ground of the differential mode) at Id = I_tail/2, so gds/2 differential."""
-    n = corner.nmos_at_id(i_tail_a / 2.0 / tk.PAIR_W_UM)
-    return n["gds_s_per_um"] * tk.PAIR_W_UM / 2.0
+    n = corner.nmos_at_id(i_tail_a / 2.0 / w_um)
+    return n["gds_s_per_um"] * w_um / 2.0
 
 
 def losses(tank, corner, code, vt_index, i_tail_a=None):
@@ -108,7 +106,7 @@ def losses(tank, corner, code, vt_index, i_tail_a=None):
     w = 2 * math.pi * base["f_hz"]
     l_h = tank.spiral.l_h
     g = {k: base[k] for k in ("spiral", "bank", "varactor")}
-    g["pair"] = 0.0 if i_tail_a is None else pair_gds_diff_s(corner, i_tail_a)
+    g["pair"] = 0.0 if i_tail_a is None else pair_gds_diff_s(corner, i_tail_a, tank.pair_w_um)
     g_total = sum(g.values())
     out = {"f_hz": base["f_hz"], "c_f": base["c_f"], "r_p_ohm": 1.0 / g_total}
     for k, v in g.items():
@@ -120,9 +118,9 @@ def losses(tank, corner, code, vt_index, i_tail_a=None):
 
 def startup_gain(tank, corner, code, vt_index, i_tail_a):
     """Eq. 1.3 as a loop gain: k gm R_p/2, gm of one side at I_tail/2, k the Cdec divider."""
-    n = corner.nmos_at_id(i_tail_a / 2.0 / tk.PAIR_W_UM)
-    _, k = tk.pair_c_diff_f(corner)
-    return k * n["gm_s_per_um"] * tk.PAIR_W_UM * losses(tank, corner, code, vt_index, i_tail_a)["r_p_ohm"] / 2.0
+    n = corner.nmos_at_id(i_tail_a / 2.0 / tank.pair_w_um)
+    _, k = tk.pair_c_diff_f(corner, tank.pair_w_um, cdec_f=tank.cdec_f)
+    return k * n["gm_s_per_um"] * tank.pair_w_um * losses(tank, corner, code, vt_index, i_tail_a)["r_p_ohm"] / 2.0
 
 
 def tail_for_amplitude_a(v_amp_v, tank, corner, code, vt_index, phi_rad=PHI_RAD, with_gds=True):
@@ -133,8 +131,8 @@ def tail_for_amplitude_a(v_amp_v, tank, corner, code, vt_index, phi_rad=PHI_RAD,
 
     def excess(i_a):
         return i_a * losses(tank, corner, code, vt_index, i_a)["r_p_ohm"] * factor - v_amp_v
-    i_max = corner.nmos["id_a_per_um"][-1] * tk.PAIR_W_UM * 2.0 * 0.999
-    i_min = corner.nmos["id_a_per_um"][0] * tk.PAIR_W_UM * 2.0 * 1.001
+    i_max = corner.nmos["id_a_per_um"][-1] * tank.pair_w_um * 2.0 * 0.999
+    i_min = corner.nmos["id_a_per_um"][0] * tank.pair_w_um * 2.0 * 1.001
     i_min = max(i_min, 1e-6)
     if excess(i_max) < 0:
         raise tk.Infeasible(f"{corner.name} code {code}: {v_amp_v} V needs more than the table's "
@@ -230,7 +228,7 @@ def wake_current_a(tank, tables, i_reg_top_a):
         return min(startup_gain(tank, c, code, i, i_a) for c, code, i in points)
     if least_gain(i_reg_top_a) >= STARTUP_GAIN_MIN:
         return i_reg_top_a, least_gain(i_reg_top_a)
-    i_top = 0.999 * min(c.nmos["id_a_per_um"][-1] for c in tables.values()) * tk.PAIR_W_UM * 2.0
+    i_top = 0.999 * min(c.nmos["id_a_per_um"][-1] for c in tables.values()) * tank.pair_w_um * 2.0
     if least_gain(i_top) < STARTUP_GAIN_MIN:
         return i_top, least_gain(i_top)
     i_a = brentq(lambda x: least_gain(x) - STARTUP_GAIN_MIN, i_reg_top_a, i_top, xtol=1e-8)
@@ -239,7 +237,7 @@ def wake_current_a(tank, tables, i_reg_top_a):
     return i_a, least_gain(i_a)
 
 
-def amplitude_plan(tank, tables, crossings=None):
+def amplitude_plan(tank, tables, crossings=None, mirror_n=MIRROR_N):
     """The window at every corner and the amplitude control's figures.
 
     crossings: {name: Corner} of the crossing combinations (R12), or None.  The
@@ -260,7 +258,7 @@ def amplitude_plan(tank, tables, crossings=None):
         ceil_code, i_ceil = pick({c: e["i_ceiling_ma"] for c, e in codes.items()}, "min")
         reg_code, i_reg = pick({c: e["i_reg_max_ma"] for c, e in codes.items()}, "max")
         su_code, gain = pick({c: e["startup_gain"] for c, e in codes.items()}, "min")
-        i_supply = i_reg * (1.0 + 1.0 / MIRROR_N)
+        i_supply = i_reg * (1.0 + 1.0 / mirror_n)
         per_corner[name] = {
             "i_floor_max_ma": i_floor, "i_floor_worst_code": floor_code,
             "i_ceiling_min_ma": i_ceil, "i_ceiling_worst_code": ceil_code,
@@ -283,9 +281,9 @@ def amplitude_plan(tank, tables, crossings=None):
         "margin_to_ceiling_v": vceil - V_REG_V, "ceiling_corner": vceil_corner,
         "i_reg_top_ma": i_reg_top * 1e3, "i_command_max_ma": i_fs * 1e3, "i_command_min_ma": i_min,
         "command_range_ratio": i_fs * 1e3 / i_min,
-        "mirror_ratio_n": MIRROR_N,
-        "i_mirror_in_max_ua": i_fs * 1e6 / MIRROR_N, "i_mirror_in_min_ua": i_min * 1e3 / MIRROR_N,
-        "i_wake_ma": i_fs * 1e3,
+        "mirror_ratio_n": mirror_n,
+        "i_mirror_in_max_ua": i_fs * 1e6 / mirror_n, "i_mirror_in_min_ua": i_min * 1e3 / mirror_n,
+        "i_full_scale_ma": i_fs * 1e3,
         "bias_budget_min_ma": budget, "bias_budget_corner": budget_corner,
         "fixed_tail_window_ma": fixed_ceil - fixed_floor,
         "fixed_tail_floor_ma": fixed_floor, "fixed_tail_floor_corner": fixed_floor_corner,

@@ -1,7 +1,7 @@
 """Device tables from small ngspice runs of the kit's models (design/devices.json).
 
 The layout of the file is the contract in plutile/sizing/__init__.py.  For one
-corner description (process, vdd_v, temp_c, res, cap) five decks run, each in
+corner description (process, vdd_v, temp_c, res, cap) six decks run, each in
 its own folder under build/devices/, `ngspice -b`, one thread, fixed options:
 
 nmos      sg13_lv_nmos, L 0.13 um, W 30 um as 10 fingers of 3 um (the finger of
@@ -53,6 +53,9 @@ leak      At 85 C whatever the corner's temperature, the corner's process and
           VDD and drain at 0 V.  The drain terminal's current, per um.  The
           deck also prints the currents at |Vgs| 0.1 and 0.2 V (the
           subthreshold line, for the check).
+bias      sg13_lv_nmos and sg13_lv_pmos W 10 um as 2 fingers, L 1 um (the bias
+          block's length), bulk on source, |Vds| = VDD/2: id per um against
+          |Vgs| from 0 to VDD on the 10 mV grid, for the crossings too.
 
 Usage: python -m plutile.sizing.devices               design/devices.json, the five locked corners
        python -m plutile.sizing.devices --crossings   design/crossings_devices.json, 80 combinations
@@ -111,6 +114,15 @@ RPPD_L_UM = (20.0, 40.0)
 RPPD_I_A = 10e-6
 LEAK_W_UM = 1.0
 LEAK_TEMP_C = 85.0
+# The bias block's devices: long channel, so that the beta multiplier's two
+# nmos, whose drains sit at different voltages, see little DIBL.
+BIAS_L_UM = 1.0
+BIAS_W_UM = 10.0
+BIAS_NG = 2
+BIAS_STEP_V = 0.01
+# At abstol 1e-15 every point of this sweep fell through gmin and source
+# stepping (77 s a corner); 1e-14 runs in a second and prints the same currents.
+BIAS_OPTIONS = ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 gmin=1e-15"
 # Fixed simulator settings: tight tolerances so that gm by differences on a
 # 1 mV grid is not tolerance noise; gmin stays far under the leakage's pA to nA.
 # (abstol 1e-16 made the first operating points need gmin and source stepping.)
@@ -380,8 +392,26 @@ def leak_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+def bias_deck(corner):
+    vdd = corner["vdd_v"]
+    nd = f"sg13_lv_nmos w={BIAS_W_UM:g}u l={BIAS_L_UM:g}u ng={BIAS_NG} m=1"
+    pd = f"sg13_lv_pmos w={BIAS_W_UM:g}u l={BIAS_L_UM:g}u ng={BIAS_NG} m=1"
+    lines = _head(f"sg13_lv_nmos and sg13_lv_pmos {BIAS_W_UM:g} um / {BIAS_NG} fingers, L {BIAS_L_UM:g} um: "
+                  "id against |Vgs| at |Vds| = VDD/2, bulk on source", corner, ["mos"], corner["temp_c"])
+    lines = [BIAS_OPTIONS if line == OPTIONS else line for line in lines]
+    lines += [f"Vdd vdd 0 dc {vdd:.9g}",
+              f"Xn dn g 0 0 {nd}", f"Vdn dn 0 dc {vdd / 2:.9g}",
+              f"Xp dp gp vdd vdd {pd}", f"Vdp dp 0 dc {vdd / 2:.9g}",
+              "Vg g 0 dc 0", "Egp gp vdd g 0 -1"]
+    lines += _control_head()
+    lines += [f"dc vg 0 {vdd:.9g} {BIAS_STEP_V:g}",
+              "let bias_vgs_v = v(g)", "let bias_n_id_a = -i(vdn)", "let bias_p_id_a = i(vdp)",
+              "print line bias_vgs_v bias_n_id_a bias_p_id_a", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {"nmos": nmos_deck, "switch": switch_deck, "varactor": varactor_deck,
-         "passives": passives_deck, "leak": leak_deck}
+         "passives": passives_deck, "leak": leak_deck, "bias": bias_deck}
 
 
 # ---- running and reading --------------------------------------------------------------
@@ -475,6 +505,7 @@ EXPECTED = {
     "varactor": ["var_vtune_v"] + [f"var_c{i}_f_per_um2" for i in range(len(VAR_VG_V))],
     "passives": [f"rppd_r{i}_ohm" for i in range(len(RPPD_L_UM))] + [f"cmim_c{i}_f" for i in range(len(CMIM_SIDES_UM))],
     "leak": [f"leak_{k}{i}_a" for i in range(3) for k in "np"],
+    "bias": ["bias_vgs_v", "bias_n_id_a", "bias_p_id_a"],
 }
 
 
@@ -632,6 +663,22 @@ def leak_table(out):
     return {"nmos_off_85c": n, "pmos_off_85c": p}
 
 
+def bias_table(corner, out):
+    """Long-channel nmos and pmos of the bias block: id per um against |Vgs| at |Vds| = VDD/2."""
+    grid = vgs_grid(corner["vdd_v"], BIAS_STEP_V)
+    vgs = out["bias_vgs_v"]
+    for key in ("bias_n_id_a", "bias_p_id_a"):
+        if len(out[key]) != len(vgs):
+            raise NgspiceError(f"{key} has {len(out[key])} points, the sweep {len(vgs)}")
+    idx = [_index_of(vgs, v) for v in grid]
+    n = [out["bias_n_id_a"][i] / BIAS_W_UM for i in idx]
+    p = [out["bias_p_id_a"][i] / BIAS_W_UM for i in idx]
+    _positive("bias nmos id_a_per_um", n)
+    _positive("bias pmos id_a_per_um", p)
+    return {"l_um": BIAS_L_UM, "vds_v": corner["vdd_v"] / 2, "vgs_v": grid,
+            "nmos_id_a_per_um": n, "pmos_id_a_per_um": p}
+
+
 def assemble(corner, raw, step_v=VGS_STEP_V):
     """One corner's table in the contract's layout, rounded as written."""
     passives = passives_table(raw["passives"])
@@ -643,6 +690,7 @@ def assemble(corner, raw, step_v=VGS_STEP_V):
         "cmim_f_per_um2": passives["cmim_f_per_um2"], "cmim_f_per_um": passives["cmim_f_per_um"],
         "rppd_ohm_per_sq": passives["rppd_ohm_per_sq"],
         "leak_a_per_um": leak_table(raw["leak"]),
+        "bias_mos": bias_table(corner, raw["bias"]),
     })
     return _rounded(table)
 

@@ -117,9 +117,12 @@ VMID_OVER_VDD = 0.5                # R4: the off switch's S/D at VDD/2 (thesis s
 INV_NMOS_W_UM = 0.5
 INV_PMOS_W_UM = 1.0
 INV_L_UM = 0.13
-# VB = VDD - 0.45 V, VDD-referenced (R5; plan section 2): the pair's peak |Vgd| is
-# (VDD - VB) + V_diff, so the stress row caps V_diff at 1.65 - 0.45 = 1.2 V.
-VDD_MINUS_VB_V = 0.45
+# VB is VDD-referenced (R5; plan section 2).  VDD - VB = 0.66 V is the middle of
+# the window that the core sizing finds over the corners and crossings
+# (core.vb_window_v: saturation at the class-C peak current, and the pair's
+# |Vgd| at the reference's upper spread); the pair's peak |Vgd| is
+# (VDD - VB) + V_diff, so the stress row caps V_diff at 1.65 - 0.66 = 0.99 V.
+VDD_MINUS_VB_V = 0.66
 
 
 class TableError(ValueError):
@@ -436,9 +439,11 @@ class Tank:
     """A sized tank; figures at a corner (a Corner) for a code and a vtune index."""
 
     def __init__(self, spiral, c_mim_f_typ, cap_w_um, cap_l_um, sw_w_um, sw_l_um, var_w_um, var_l_um, var_nf,
-                 vg_v, cc_w_um, cc_l_um, r_bias_sq, r_gate_sq, cfix_side_um=0.0):
+                 vg_v, cc_w_um, cc_l_um, r_bias_sq, r_gate_sq, cfix_side_um=0.0, pair_w_um=PAIR_W_UM,
+                 cdec_f=CDEC_F):
         self.spiral = spiral
         self.cfix_side_um = cfix_side_um
+        self.pair_w_um, self.cdec_f = pair_w_um, cdec_f
         # the rppd bias resistors in squares, drawn for R_BIAS_OHM and R_GATE_OHM at tt
         self.r_bias_sq, self.r_gate_sq = r_bias_sq, r_gate_sq
         self.cap_w_um, self.cap_l_um = cap_w_um, cap_l_um
@@ -458,7 +463,8 @@ class Tank:
         return cls(spiral, tt.cmim_f(cap["w_um"], cap["l_um"]), cap["w_um"], cap["l_um"], unit["switch"]["w_um"],
                    unit["switch"]["l_um"], var["w_um"], var["l_um"], var["nf"], var["vg_v"], var["cc_cmim"]["w_um"],
                    var["cc_cmim"]["l_um"], unit["r_bias_rppd"]["l_um"] / unit["r_bias_rppd"]["w_um"],
-                   var["r_gate_rppd"]["l_um"] / var["r_gate_rppd"]["w_um"], s["cfix"]["w_um"])
+                   var["r_gate_rppd"]["l_um"] / var["r_gate_rppd"]["w_um"], s["cfix"]["w_um"],
+                   s["pair"]["w_um"], s["pair"]["cdec_ff"] * 1e-15)
 
     @property
     def sw_nf(self):
@@ -483,7 +489,7 @@ class Tank:
 
     def c_fixed_f(self, corner):
         """Differential C of the parts outside the tank's capacitors: pair, load, wiring, spiral."""
-        c_pair, _ = pair_c_diff_f(corner)
+        c_pair, _ = pair_c_diff_f(corner, self.pair_w_um, cdec_f=self.cdec_f)
         return c_pair + C_LOAD_SIDE_F / 2 + WIRING_C_SIDE_F / 2 + self.spiral.c_self_f
 
     def y_bank(self, corner, f_hz, code):
@@ -730,7 +736,7 @@ def check_cfix(tank, tables):
     return corner, reach
 
 
-def design_with_cfix(tables, spiral, f_floor_hz=4.2e9):
+def design_with_cfix(tables, spiral, f_floor_hz=4.2e9, pair_w_um=PAIR_W_UM, cdec_f=CDEC_F):
     """Size the bank and varactor around a fixed C chosen for the top of the band.
 
     The fixed C is searched on its square MIM's side so that the least reach
@@ -743,7 +749,7 @@ def design_with_cfix(tables, spiral, f_floor_hz=4.2e9):
     def reach(side_um):
         # a bank that cannot reach the bottom with this little fixed C counts as a top too high
         try:
-            tank, notes = design_for_spiral(tables, spiral, f_floor_hz, side_um)
+            tank, notes = design_for_spiral(tables, spiral, f_floor_hz, side_um, pair_w_um, cdec_f)
         except Infeasible:
             return math.inf, None, None
         return least_reach_above_hz(tank, tables)[1], tank, notes
@@ -768,7 +774,7 @@ def design_with_cfix(tables, spiral, f_floor_hz=4.2e9):
     return tank, notes
 
 
-def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0):
+def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0, pair_w_um=PAIR_W_UM, cdec_f=CDEC_F):
     """Size bank and varactor for a spiral and a fixed C (two square MIMs of cfix_side_um).
     Returns (Tank, notes)."""
     tt, slow = tables["tt"], tables["slow"]
@@ -804,7 +810,7 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0):
             side = _square_cap(tt, c_mim_typ_f)
             w_sw = SWITCH_FINGER_W_UM * math.ceil(switch_w(tt.cmim_f(side, side)) / SWITCH_FINGER_W_UM - 1e-9)
             t = Tank(spiral, tt.cmim_f(side, side), side, side, w_sw, tt.nmos_l_um, VAR_FINGER_W_UM, var_l_um,
-                     1, vg, 1.0, 1.0, r_bias_sq, r_gate_sq, cfix_side_um)
+                     1, vg, 1.0, 1.0, r_bias_sq, r_gate_sq, cfix_side_um, pair_w_um, cdec_f)
             # varactor: the ratio target at every corner (section 2.3.2: its range a little
             # more than the bank step), Cc = CC_OVER_CVAR x its largest C; the range grows
             # nearly in proportion to the area, so a few rescalings settle it
@@ -842,7 +848,7 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0):
         cmax = max(c.var_curve(vg).max() for c in tables.values()) * VAR_FINGER_W_UM * var_l_um * nf
         cc_side = _round_up(math.sqrt(CC_OVER_CVAR * cmax / tt.cmim_f_per_um2))
         cap_grid_tank = Tank(spiral, t.c_mim_f_typ, t.cap_w_um, t.cap_l_um, t.sw_w_um, t.sw_l_um, VAR_FINGER_W_UM,
-                             var_l_um, nf, vg, cc_side, cc_side, r_bias_sq, r_gate_sq, cfix_side_um)
+                             var_l_um, nf, vg, cc_side, cc_side, r_bias_sq, r_gate_sq, cfix_side_um, pair_w_um, cdec_f)
         lo_idx = {c.name: cap_grid_tank.vtune_ends(c)[1] for c in tables.values()}
         f_new = cap_grid_tank.f_hz(slow, 7, lo_idx["slow"])
         if abs(f_new - f_floor_hz) < 1e3:
@@ -867,7 +873,7 @@ def band_figures(tank, corner, diff_amp_v=0.0):
             "var_to_step": var_to_step(var_range, step)}
 
 
-def size_tank(tables):
+def size_tank(tables, pair_w_um=PAIR_W_UM, cdec_f=CDEC_F):
     """Pick the spiral for R_p at the amplitude floor and size the tank around it.
 
     The candidates (L_eff at 5 GHz in 1.5-1.8 nH) are ranked by the spiral's own
@@ -892,7 +898,7 @@ def size_tank(tables):
         for geom, _ in ranked:
             sp = Spiral(*geom)
             try:
-                tank, notes = design_with_cfix(tables, sp, f_floor)
+                tank, notes = design_with_cfix(tables, sp, f_floor, pair_w_um, cdec_f)
             except Infeasible as exc:
                 tried.append((geom, str(exc)))
                 continue

@@ -64,12 +64,13 @@ Blocks with a schematic and no layout yet:
 | block | what | ports |
 |---|---|---|
 | vco_tank | spiral, two fixed MIMs, the bank of B0 ×1, B1 ×2, B2 ×4 capcells, the varactor pair with its coupling MIMs and gate rppd | OUTP OUTN VDD VSS B0 B1 B2 VTUNE VMID VG |
+| vco_bias | beta multiplier on rppd with its start-up (vco_bias_startup) and EN gating; IREF, IREF2, VB (VDD-referenced), VMID, VG, VREF | VDD VSS EN IREF IREF2 VB VMID VG VREF |
 
 Every size comes from `design/vco.sizes.json`, which the sizing code writes
 (`make sizes`; docs/sizing.md), read through `plutile/cells.py` by the layout
 generators and, as a generated Tcl include, by the schematics. The datasheets
 are docs/xpair.md, docs/spiral.md, docs/capcell.md, docs/varactor.md,
-docs/mirror.md and docs/vco_tank.md. The review table, `doc/design_review.rst`,
+docs/mirror.md, docs/vco_tank.md and docs/vco_bias.md. The review table, `doc/design_review.rst`,
 lists every finding of the plan's design review with the test or run that
 covers it.
 
