@@ -129,12 +129,13 @@ spiral and the tank sizing)" and the probe that closes it.
      - serious
      - VB is referenced to VDD (about VDD − 0.45 V, made from IREF), and both
        inequalities are in the sizing code.
-     - The sizing takes VB = VDD − 0.45 V as a stated value and holds the
-       \|Vgd\| side at every corner
-       (``tests/test_sizing.py::test_stress_ceiling_bound``,
-       ``::test_ceiling_current_is_the_bound``). The saturation side at slow
-       is not computed yet, and the bias that makes VB is not built.
-     - open, ``unbuilt:cell:vco_bias``
+     - ``plutile/sizing/core.py`` computes both inequalities at every corner
+       and crossing (``core.vb_window_v``, ``tests/test_core_sizing.py::test_vb_window_by_hand``,
+       ``::test_vb_window_closes_as_the_amplitude_grows``): VDD − VB must lie
+       in 0.612–0.704 V, and 0.66 V is stated (docs/sizing.md, ``make sizes``
+       2026-12-23). The bias makes VDD − VB as IREF·R_VB, which spreads
+       0.455–0.909 V, outside the window.
+     - open, ``plutile:sizing:vb_window``
    * - R6
      - Work items 2, 3 and 5 of the first plan were each many times three
        hours. The schematic corner pass of item 3 alone was about 12
@@ -155,10 +156,11 @@ spiral and the tank sizing)" and the probe that closes it.
        ``make gds netlists pex``. Post-processors print failing figures for
        dead runs.
      - ``tests/test_faults.py`` checks that each fault patch applies and is
-       listed, but the only patch today is guard_ring_deleted. None of the
-       VCO's faults and no post-processor exists.
+       listed. varactor_halved and startup_removed are caught by value on the
+       schematic items (``signoff run signoff/vco.toml`` in ``make test``,
+       2026-12-23); the other VCO faults and the post-processors are not built.
      - open, ``unbuilt:fault:pair_gm_short``, ``unbuilt:fault:startup_open``,
-       ``unbuilt:fault:startup_removed``, ``unbuilt:fault:msb_switch_open``,
+       ``unbuilt:fault:msb_switch_open``,
        ``unbuilt:fault:msb_switch_removed``,
        ``unbuilt:check:post_processors``
    * - R8
@@ -187,9 +189,14 @@ spiral and the tank sizing)" and the probe that closes it.
      - A copy without the start-up device is probed at every corner for
        10 µs before the topology is fixed. If it starts, the bias benches
        carry a stated leak that keeps the copy off.
-     - Nothing yet. The bias is not built.
-     - open, ``unbuilt:sizing:bias_selfstart_probe``,
-       ``unbuilt:fault:startup_removed``
+     - ``studies/bias_selfstart`` ran a copy of vco_bias without its start-up
+       from power-down and both ramps at every corner for 10 µs: it started by
+       itself in 13 of 15 cases, so the ramp and bias_pd benches carry a
+       stated 1 µA sink on the reference node, with which the copy stays off
+       (docs/vco_bias.md). The fault ``startup_removed`` is caught by
+       ``spec:bias_coldstart`` on the schematic (``signoff run signoff/vco.toml``
+       in ``make test``, 2026-12-23).
+     - covered on the schematic; layout open, ``unbuilt:cell:vco_bias``
    * - R10
      - The spiral model had no temperature term. At 85 °C it overstated R_p
        by about 22 % (a 0.8 V amplitude would be about 0.66 V in silicon),
@@ -228,12 +235,13 @@ spiral and the tank sizing)" and the probe that closes it.
      - Two crossing corners are locked (hot_lowr, cold_highr), and the sizing
        code sweeps every MOS × R × C × VDD × temperature combination and
        reports any worse than the locked five.
-     - ``make crossings`` and ``make sizes`` ("Tank sizing and amplitude
-       window", section "Crossings (R12)").
-       ``tests/test_devices.py::test_files_hold_the_locked_corners_and_the_80_crossings``,
-       ``tests/test_sizing.py::test_worse_than_in_both_orders``. The bias's
-       own spread over the crossings waits for the bias circuit.
-     - covered on paper
+     - The tank and amplitude window at the 80 crossings (docs/sizing.md);
+       the bias's IREF, VDD − VB and VREF at every crossing
+       (``plutile/sizing/bias.py``, ``tests/test_bias_sizing.py``); the core's
+       wake current and start-up gain over the corners and crossings with
+       IREF's spread (16.4–37.8 µA at the locked corners); the ramp bench at
+       11 crossings (``studies/bias_crossings``).
+     - covered on paper and on the schematic
    * - R13
      - A fixed tail cannot hold the amplitude window. A schematic run with an
        ideal 3 mA tail gave 0.78 V at slow, code 7 and 1.89 V at fast, code 0,
@@ -278,10 +286,10 @@ spiral and the tank sizing)" and the probe that closes it.
        that follow B[2:0], and the loop raises it (V1 revises the wake
        current).
      - The mirror primitive has the switched output segments
-       (``plutile/primitives/mirror.py``, docs/mirror.md). The sizing still
-       wakes at the loop's full scale; the wake current from below is the
-       core sizing's.
-     - open, ``unbuilt:sizing:core``, ``unbuilt:case:wake_stress_transient``
+       (``plutile/primitives/mirror.py``, docs/mirror.md), and the core sizing
+       sets the wake current from below with them (V1, docs/sizing.md). The
+       wake bench that judges the stress is not built.
+     - covered on paper; circuit open, ``unbuilt:case:wake_stress_transient``
    * - R16
      - The cost gate of R1 was a number of seconds per simulated ns, which a
        shared, noisy machine cannot hold from run to run.
@@ -360,8 +368,12 @@ section 1 of the plan. None of the benches concerned exists yet.
      - serious
      - The denominator is IREF of a copy without the start-up device, held
        in its running state by nodeset.
-     - Nothing yet. The bias and its ramp bench are not built.
-     - open, ``unbuilt:case:iref_ratio_reference``
+     - ``benches/ramp.sp``: the denominator is IREF of the same instance in the
+       same run with the start-up's sense node held low by a bench switch,
+       found from a nodeset of the transient's last voltages after alterparam
+       and reset, so the mismatch sample is the same (docs/vco_bias.md). Rows
+       bias_coldstart and bias_coldstart_mismatch met on the schematic.
+     - covered on the schematic; layout open, ``vco:spec:bias_coldstart``
    * - S5
      - A short sleep leaves the detector's hold node and the start-up's sense
        node at their running values (99 % after 20 ns at a 2 µs droop), so
@@ -414,9 +426,14 @@ The severity is the review's own.
        IREF's spread, that gives the regulated amplitude. The loop moves both
        ways, and the pair is sized for start-up at that current on the
        extracted R_p.
-     - Nothing yet. The committed sizing still wakes at full scale.
-     - open, ``unbuilt:sizing:core``, ``unbuilt:cell:vco_bias``,
-       ``unbuilt:case:wake_stress_transient``
+     - ``core.wake_units`` sets each code's wake current from below, the least
+       regulated tail over the five corners and 80 crossings divided by IREF,
+       with 3 % left for the mirror's positive error
+       (``tests/test_core_sizing.py::test_wake_units_stay_under_the_need`` and
+       the cases after it); the pair is sized for a start-up gain of 1.2 at it
+       with R_p 10 % low for extraction (least 1.21, docs/sizing.md). The loop
+       moves each unit 1.06–3.59 × IREF. The loop itself is vco_core's.
+     - covered on paper; circuit open, ``unbuilt:cell:vco_core``
    * - V2
      - With the detector reset at each wake (S5), an integrating loop sees
        full error while the oscillation grows from noise (8–12 ns at fast,
@@ -439,9 +456,10 @@ The severity is the review's own.
      - The reference is flat over temperature and supply within about ±7 %,
        the detector has a replica at the same bias, and the sizing computes
        the regulated amplitude and \|Vgd\| at every crossing.
-     - Nothing yet. The sizing takes the regulated amplitude as a fixed
-       0.9 V.
-     - open, ``unbuilt:cell:vco_bias``
+     - VREF of ``plutile/sizing/bias.py`` (I·R + Vgs) holds ±2.6 % over
+       temperature and supply within each process and passive corner, but
+       spreads ±17 % over all corners and crossings (docs/vco_bias.md).
+     - open, ``plutile:sizing:vref_flatness``
    * - V4
      - The budget left out S3's long runs and S5's wakes, about 25 µs more
        (about 73 µs, 43 min on 2 cores at 0.07 s/ns), and a count-only gate

@@ -10,21 +10,29 @@ from plutile.sizing import tank as tk
 # ---- wake segments from below ------------------------------------------------------------
 def test_wake_units_stay_under_the_need():
     need = {0: 19.2, 1: 20.5, 2: 21.8, 3: 23.0, 4: 24.2, 5: 25.2, 6: 26.3, 7: 27.3}
-    base, step = core.wake_units(need)
+    base, step = core.wake_units(need, even=False)
     assert (base, step) == (19, 1)
     assert all(base + step * c <= need[c] for c in need)
 
 
 def test_wake_units_just_past_an_integer():
     # 10.0 fits 10 units; 9.999 leaves 9
-    assert core.wake_units({0: 10.0, 1: 10.0})[0] == 10
-    assert core.wake_units({0: 9.999, 1: 10.0})[0] == 9
+    assert core.wake_units({0: 10.0, 1: 10.0}, even=False)[0] == 10
+    assert core.wake_units({0: 9.999, 1: 10.0}, even=False)[0] == 9
+
+
+def test_wake_units_even_at_the_top_code():
+    # 9 units would fit, but the mirror takes an even count at code 7
+    base, step = core.wake_units({code: 9.5 for code in range(8)})
+    assert (base, step) == (8, 0)
+    base, step = core.wake_units({code: 9.5 + code for code in range(8)})
+    assert (base + 7 * step) % 2 == 0 and all(base + step * c <= 9.5 + c for c in range(8))
 
 
 def test_wake_units_prefer_the_most_units_in_all():
     # a steep need takes a step; a flat one takes none
-    assert core.wake_units({0: 5.0, 1: 7.0, 2: 9.0}) == (5, 2)
-    assert core.wake_units({0: 5.0, 1: 5.5, 2: 5.9}) == (5, 0)
+    assert core.wake_units({0: 5.0, 1: 7.0, 2: 9.0}, even=False) == (5, 2)
+    assert core.wake_units({0: 5.0, 1: 5.5, 2: 5.9}, even=False) == (5, 0)
 
 
 def test_wake_units_fail_when_one_unit_is_too_much():

@@ -16,7 +16,7 @@ SIZING_F_HZ = 4.75e9
 # from the first extraction of this cell (plutile/sizing/tank.py,
 # BANK_NODE_C_F_PER_UM and the two after it), so these bounds hold the drawn
 # cell to the unit the tank was sized with.  Each is what the tank can absorb
-# with seven units in one state, at the sizes of 2026-12-23 (94.6 fF caps,
+# with seven units in one state, at the sizes of 2026-12-23 (92.4 fF caps,
 # 27 um switch).  C_off within 15 %: 14 fF over seven units at code 0, a third
 # of the 44 fF of tank C that the least reach above 5.0 GHz leaves (224 MHz of
 # 5.22 GHz at cold_highr, C near 518 fF).  C_on no more than 5 % under: 18 fF

@@ -400,6 +400,30 @@ def markdown(data):
             f"(floor {m['fixed_tail_window_ma']['floor']['ma']:.3g} at {m['fixed_tail_window_ma']['floor']['corner']}, "
             f"ceiling {m['fixed_tail_window_ma']['ceiling']['ma']:.3g} at "
             f"{m['fixed_tail_window_ma']['ceiling']['corner']}) | negative: no fixed tail (R13) |"]
+    core_, pair = s["core"], s["pair"]
+    out += ["", "| core | value |", "|---|---|",
+            f"| pair sg13_lv_nmos (a side) | {pair['nf']} fingers of {pair['finger_w_um']:g} µm ({pair['w_um']:g} µm), "
+            f"L {pair['l_um']:g} µm |",
+            f"| Cdec cap_cmim (a side) | {pair['cdec_cmim']['w_um']:g} × {pair['cdec_cmim']['l_um']:g} µm, "
+            f"{pair['cdec_cmim']['c_tt_ff']:.4g} fF at tt |",
+            f"| gate rppd from VB (a side) | {pair['r_gate_rppd']['w_um']:g} × {pair['r_gate_rppd']['l_um']:.4g} µm, "
+            f"{pair['r_gate_rppd']['r_tt_ohm'] / 1e3:.3g} kΩ at tt (window {pair['r_gate_rppd']['least_ohm'] / 1e3:.3g}–"
+            f"{pair['r_gate_rppd']['most_ohm'] / 1e3:.3g} kΩ) |",
+            f"| Ctail cap_cmim | {core_['ctail']['cmim']['w_um']:g} × {core_['ctail']['cmim']['l_um']:g} µm, "
+            f"{core_['ctail']['cmim']['c_tt_ff']:.4g} fF at tt (window {core_['ctail']['least_ff']:.4g}–"
+            f"{core_['ctail']['most_ff']:.4g} fF) |",
+            f"| wake segments | {core_['wake']['base_units']} units always on, then {core_['wake']['step_units']}, "
+            f"{2 * core_['wake']['step_units']} and {4 * core_['wake']['step_units']} on B0, B1, B2 |",
+            f"| loop command | {core_['command']['down_over_iref']:.3g} to {core_['command']['up_over_iref']:.3g} × IREF "
+            f"a unit ({core_['command']['i_unit_min_ua']:.3g}–{core_['command']['i_unit_max_ua']:.3g} µA) |",
+            f"| VDD − VB | {core_['vb']['vdd_minus_vb_v']:g} V stated; window {core_['vb']['least_v']:.3f} "
+            f"({core_['vb']['least_at']}) to {core_['vb']['most_v']:.3f} V ({core_['vb']['most_at']}) |",
+            "", "| corner | IREF (µA) | wake code 0 / 7 (mA) | start-up gain, least | growth, longest (ns) |",
+            "|---|---|---|---|---|"]
+    for c, su in core_["startup"]["corners"].items():
+        wk = core_["wake"]["i_ma"][c]
+        out.append(f"| {c} | {core_['iref_ua'][c]:.3g} | {wk['0']:.3g} / {wk['7']:.3g} | {su['gain_min']:.3g} | "
+                   f"{su['growth_max_ns']:.3g} |")
     if data["crossings"]:
         out += ["", "| figure | worst of the locked five | combinations worse | worst combination |",
                 "|---|---|---|---|"]

@@ -11,8 +11,9 @@ from plutile.sizing.tank import TableError, pick
 
 # ---- the core's interface ----------------------------------------------------------
 # IREF at tt: tens of uA, so that the bias's own branches stay near 0.15 mA of
-# the supply row while the loop of the amplitude control scales it 2 to 9 times
-# into the tail mirror's input (44.5-214.5 uA in the sizes), and the beta
+# the supply row while the loop of the amplitude control scales it up to a few
+# times into the tail mirror's input (control.i_mirror_in_min_ua to _max_ua in
+# the sizes), and the beta
 # multiplier's rppd stays a few kOhm.
 IREF_TT_A = 25e-6
 REGULATED_AMPLITUDE_V = 0.9        # the amplitude control's differential peak

@@ -45,6 +45,12 @@ CTAIL_STEP_FRAC = 0.1
 # device, and each device carries I_tail/2 on average.
 PEAK_OVER_TAIL = 1.0 / (2.0 * (math.sin(amp.PHI_RAD) - amp.PHI_RAD * math.cos(amp.PHI_RAD))
                         / (math.pi * (1.0 - math.cos(amp.PHI_RAD))))
+# The tail mirror's ratio error as its datasheet bounds it (docs/mirror.md):
+# the wake current from below leaves room for +3 %, and start-up is judged
+# 6 % under the drawn ratio, the mirror's worst measured error (-5.5 % at
+# cold_highr) rounded up.
+MIRROR_ERR_HIGH = 0.03
+MIRROR_ERR_LOW = 0.06
 # The amplitude reference's spread over the crossings (V3: within about 7 %).
 VREF_SPREAD = 0.07
 MIM_F_PER_UM2_TYP = 1.5e-15
@@ -64,13 +70,18 @@ def vb_window_v(tank, corner, v_amp_v, i_tail_a, k):
     return swing - (n["vgs_v"] - vdsat), BOUNDS["device_stress"].hi - swing
 
 
-def wake_units(ratio_needed):
+def wake_units(ratio_needed, even=True):
     """(base, step) of the mirror's wake segments: units(code) = base + step code,
     the most units in all with units(code) <= ratio_needed[code] at every code
-    (approached from below, V1).  The bits switch step, 2 step and 4 step units."""
+    (approached from below, V1).  The bits switch step, 2 step and 4 step units.
+    even: the units at code 7 even, as the mirror's common centroid about its one
+    input unit needs."""
     best = None
+    top = max(ratio_needed)
     for step in range(0, int(max(ratio_needed.values())) + 1):
         base = math.floor(min(r - step * code for code, r in ratio_needed.items()) + 1e-9)
+        if even and (base + step * top) % 2:
+            base -= 1
         if base < 1:
             continue
         total = sum(base + step * code for code in ratio_needed)
@@ -121,14 +132,18 @@ def core_figures(tank, tables, cross, iref_a):
     # wake ratio: the least regulated tail over corners and crossings, in IREF units
     i_least = {n: {code: min(amp.tail_for_amplitude_a(amp.V_REG_V, tank, c, code, i, 0.0, False)
                              for i in ends[n]) for code in CODES} for n, c in every.items()}
-    ratio = {code: min(i_least[n][code] / iref_a[n] for n in every) for code in CODES}
+    ratio = {code: min(i_least[n][code] / iref_a[n] for n in every) / (1.0 + MIRROR_ERR_HIGH) for code in CODES}
     base, step = wake_units(ratio)
     units = {code: base + step * code for code in CODES}
     i_wake = {n: {code: units[code] * iref_a[n] for code in CODES} for n in every}
+    i_wake_low = {n: {code: i * (1.0 - MIRROR_ERR_LOW) for code, i in by_code.items()} for n, by_code in i_wake.items()}
 
-    gains = startup_gains(tank, every, i_wake)
+    gains = startup_gains(tank, every, i_wake_low)
     (g_corner, g_code, _), g_min = pick({key: g for key, (g, _) in gains.items()}, "min")
     (t_corner, t_code, _), t_max = pick({key: t for key, (_, t) in gains.items()}, "max")
+    per_corner = {n: {"gain_min": min(g for (m, _, _), (g, _) in gains.items() if m == n),
+                      "growth_max_ns": max(t for (m, _, _), (_, t) in gains.items() if m == n) * 1e9}
+                  for n in tables}
 
     # regulated tail and the loop's command in IREF units, both ways
     i_reg = {n: {code: max(amp.tail_for_amplitude_a(amp.V_REG_V, tank, c, code, i) for i in ends[n])
@@ -171,7 +186,8 @@ def core_figures(tank, tables, cross, iref_a):
         "wake": {"base_units": base, "step_units": step, "units": units, "ratio_needed": ratio,
                  "i_wake_a": i_wake},
         "startup": {"gain_min": g_min, "corner": g_corner, "code": g_code,
-                    "growth_max_ns": t_max * 1e9, "growth_corner": t_corner, "growth_code": t_code},
+                    "growth_max_ns": t_max * 1e9, "growth_corner": t_corner, "growth_code": t_code,
+                    "corners": per_corner},
         "command": {"up": up, "up_at": (up_n, up_code), "down": down, "down_at": (dn_n, dn_code),
                     "i_unit_max_a": i_unit_max, "i_unit_min_a": i_unit_min},
         "vb": {"least": lo, "least_at": lo_n, "most": hi, "most_at": hi_n, "windows": windows},
@@ -271,7 +287,8 @@ def sizes(tank, tables, nf, figures, iref_a):
                     "code": figures["startup"]["code"], "target": STARTUP_GAIN_MIN,
                     "rp_extraction_loss": RP_EXTRACTION_LOSS,
                     "growth_max_ns": figures["startup"]["growth_max_ns"],
-                    "growth_corner": figures["startup"]["growth_corner"], "growth_target_ns": GROWTH_MAX_S * 1e9},
+                    "growth_corner": figures["startup"]["growth_corner"], "growth_target_ns": GROWTH_MAX_S * 1e9,
+                    "corners": figures["startup"]["corners"]},
         "command": {"up_over_iref": figures["command"]["up"], "up_at": list(figures["command"]["up_at"]),
                     "down_over_iref": figures["command"]["down"], "down_at": list(figures["command"]["down_at"]),
                     "i_unit_max_ua": figures["command"]["i_unit_max_a"] * 1e6,

@@ -46,7 +46,7 @@ the sizing's output, `design/vco.sizes.json` (`sizes.bank.unit`), through
 
 | device | size | at tt |
 |---|---|---|
-| cap_cmim, each | 7.89 µm × 7.89 µm | 94.6 fF |
+| cap_cmim, each | 7.795 µm × 7.795 µm | 92.4 fF |
 | switch, sg13_lv_nmos | 27 µm in 9 fingers of 3 µm, L 0.13 µm | R_on 23.8 Ω |
 | rppd, each | 0.5 µm × 38.925 µm, straight | 20.0 kΩ |
 | inverter nmos | 0.5 µm / 0.13 µm | |
@@ -64,24 +64,23 @@ The post-processor `plutile.post.capcell` compares each figure with the
 sizing's unit at the same corner and frequency, and C_on with the hand
 calculation below.
 
-Run: `signoff run build/try/capcell.toml` (the capcell blocks of
-`signoff/primitives.toml` alone, Magic RC extraction), signoff 1.6c,
-2026-12-23, on the sizes above.
+Run: `make test` (its `signoff run signoff/primitives.toml`, Magic RC
+extraction), signoff 1.6c, 2026-12-23, on the sizes above.
 
 | corner | C_on (fF) | sizing | C_off (fF) | sizing | Q_on | sizing | Q_off |
 |---|---|---|---|---|---|---|---|
-| tt | 50.31 | 50.33 | 14.15 | 13.40 | 25.1 | 27.5 | 25.5 |
-| slow | 54.85 | 54.90 | 14.57 | 13.73 | 17.2 | 18.6 | 27.5 |
-| fast | 45.69 | 45.70 | 13.71 | 13.06 | 33.4 | 37.0 | 23.5 |
-| hot_lowr | 45.68 | 45.69 | 13.86 | 13.16 | 27.2 | 30.0 | 24.4 |
-| cold_highr | 54.90 | 54.93 | 14.53 | 13.70 | 20.0 | 21.7 | 27.0 |
+| tt | 49.18 | 49.21 | 14.05 | 13.34 | 25.7 | 28.2 | 25.6 |
+| slow | 53.62 | 53.67 | 14.47 | 13.67 | 17.6 | 19.1 | 27.7 |
+| fast | 44.66 | 44.69 | 13.61 | 13.00 | 34.2 | 38.0 | 23.6 |
+| hot_lowr | 44.66 | 44.68 | 13.76 | 13.11 | 27.9 | 30.8 | 24.5 |
+| cold_highr | 53.66 | 53.70 | 14.43 | 13.65 | 20.5 | 22.2 | 27.1 |
 
 | row | tolerance | result |
 |---|---|---|
-| capcell_c_on_vs_sizing | −5 % … +10 % | −0.02 to −0.08 %, met |
-| capcell_c_off_vs_sizing | ±15 % | +5.0 to +6.1 %, met |
-| capcell_q_on_vs_sizing | at most 20 % under | −7.4 to −9.9 %, met |
-| capcell_c_on_hand | ±10 % | +5.5 to +7.1 %, met |
+| capcell_c_on_vs_sizing | −5 % … +10 % | -0.10 to -0.05 %, met |
+| capcell_c_off_vs_sizing | ±15 % | +4.7 to +5.8 %, met |
+| capcell_q_on_vs_sizing | at most 20 % under | -10.1 to -7.5 %, met |
+| capcell_c_on_hand | ±10 % | +5.6 to +7.3 %, met |
 
 The post-processor states each tolerance with its reason: what seven units in
 one state may move the tank's C against the sizing's least band reach, and for
@@ -125,9 +124,9 @@ at every corner of the first run: the bias of R4 holds.
 
 With the switch on, the unit is the two caps in series, C/2. The cap_cmim
 model card sets C = CJ·w·l + CJSW·2(w + l), with CJ = 1.5 fF/µm² times the
-corner's factor (0.9 at bcs, 1.1 at wcs) and CJSW = 40 aF/µm. For 7.89 µm
-square at tt, C = 93.38 + 1.26 = 94.64 fF and C/2 = 47.32 fF. The bench gives
-50.31 fF, +6.3 %, which is the plates' and ports' capacitance of the table
+corner's factor (0.9 at bcs, 1.1 at wcs) and CJSW = 40 aF/µm. For 7.795 µm
+square at tt, C = 91.14 + 1.25 = 92.39 fF and C/2 = 46.20 fF. The bench gives
+49.18 fF, +6.5 %, which is the plates' and ports' capacitance of the table
 above. A bench that measured one side only, or one cap, would be off by a
 factor of 2.
 

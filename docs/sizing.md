@@ -76,52 +76,52 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
 - **Amplitude** (eq. 1.17): V = I R_p sinc(Φ/π) at a stated conduction angle
   2Φ = 90° (factor 0.900), with eq. 2.3's Rael–Abidi current πV/(2R_p) beside
   it. The floor is 0.8 V (locked). The ceiling comes from the stress row: the
-  pair's peak |Vgd| = (VDD − VB) + V with VB = VDD − 0.45 V (R5) gives
-  V ≤ 1.2 V at every corner (the off switch and the varactor allow more). Each
+  pair's peak |Vgd| = (VDD − VB) + V with VDD − VB = 0.66 V (R5, from the
+  core sizing below) gives V ≤ 0.99 V at every corner (the off switch and the varactor allow more). Each
   bound takes its pessimistic side, the floor with the conduction angle and
   gds, the ceiling with eq. 1.18 (factor 1) and no gds.
-- **Tail mirror.** 1:20. Its unit device and segments are provisional until
-  the core sizing: 2 fingers of 5 µm at L 0.5 µm, 20 output units as an
-  always-on segment of 13 and switched segments of 1, 2 and 4, a 1 × 1 µm rppd
-  in each unit's source, and a 4 µm drain switch a unit (`sizes.mirror`).
+- **Tail mirror.** Its ratio and segments are the core sizing's (below). Its
+  unit is 4 fingers of 10 µm at L 1 µm with a 1 × 1 µm rppd in each unit's
+  source and a 16 µm drain switch a unit, stated until a layout of the core
+  asks otherwise (`sizes.mirror`).
 
 ## Sizes (`make sizes`)
 
 | size | value |
 |---|---|
 | spiral (inductor3) | w 15 µm, s 2.1 µm, d 200 µm, 2 turns; L(5 GHz) 1.793 nH, SRF 36.58 GHz, own C 10.6 fF |
-| bank unit cap_cmim (2 a unit) | 7.89 × 7.89 µm, 94.64 fF at tt |
+| bank unit cap_cmim (2 a unit) | 7.795 × 7.795 µm, 92.39 fF at tt |
 | bank unit switch sg13_lv_nmos | W 27 µm (9 fingers), L 0.13 µm |
 | bank unit bias rppd (2 a unit) | 0.5 × 38.92 µm, 20 kΩ at tt |
 | bank bits | B0 ×1, B1 ×2, B2 ×4 units |
 | varactor sg13_lv_pmos (a side) | W 2 µm × 16 fingers, L 0.5 µm (16 µm²), vg 0.3 V |
 | Cc cap_cmim (a side) | 37.03 × 37.03 µm, 2063 fF at tt |
 | varactor gate rppd (a side) | 0.5 × 38.92 µm, 20 kΩ at tt |
-| fixed capacitor cap_cmim (2 in antiparallel) | 9.865 × 9.865 µm each, 295.1 fF in all at tt |
+| fixed capacitor cap_cmim (2 in antiparallel) | 8.6 × 8.6 µm each, 224.6 fF in all at tt |
 | VMID | VDD/2: cold_highr 0.54 V, fast 0.66 V, hot_lowr 0.66 V, slow 0.54 V, tt 0.6 V |
-| tail mirror | 1:20; loop command 0.891–4.29 mA (wake at full scale 4.29 mA) |
+| tail mirror | 1:42; loop command 0.906–2.92 mA (full scale 2.92 mA) |
 | regulated amplitude | 0.9 V |
 
 ## The band on paper
 
 | corner | C_fixed (fF) | LSB step (fF) | varactor range (fF) | var/step | reach below 4.5 GHz (MHz) | reach above 5.0 GHz (MHz) | cover margin (MHz) | least overlap (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | 73.91 | 41.23 | 65.24 | 1.58 | 474.8 | 223.5 | 223.5 | 60.98 |
-| fast | 74.68 | 32.64 | 68.34 | 2.09 | 168.2 | 566.4 | 168.2 | 114.1 |
-| hot_lowr | 71.97 | 32.53 | 62.12 | 1.91 | 139.8 | 583.5 | 139.8 | 95.92 |
-| slow | 72.63 | 41.17 | 63.03 | 1.53 | 467 | 227.9 | 227.9 | 55.72 |
-| tt | 73.42 | 36.94 | 65.67 | 1.78 | 325.2 | 390.7 | 325.2 | 81.72 |
+| cold_highr | 151.7 | 40.06 | 65.24 | 1.63 | 455.5 | 224 | 224 | 64.88 |
+| fast | 153.4 | 31.69 | 68.34 | 2.16 | 191.7 | 477.6 | 191.7 | 115 |
+| hot_lowr | 144.8 | 31.58 | 62.12 | 1.97 | 146.5 | 529 | 146.5 | 98.42 |
+| slow | 146.8 | 40 | 63.03 | 1.58 | 438.9 | 246.8 | 246.8 | 59.97 |
+| tt | 149.3 | 35.87 | 65.67 | 1.83 | 319 | 362.9 | 319 | 85.06 |
 
 Each code's range over the tables' 13 Vtune points from 0 to 1.2 V, and how
 many codes reach into 4.5–5.0 GHz:
 
 | corner | code 0 (GHz) | code 1 (GHz) | code 2 (GHz) | code 3 (GHz) | code 4 (GHz) | code 5 (GHz) | code 6 (GHz) | code 7 (GHz) | codes in band |
 |---|---|---|---|---|---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.757–5.027 | 4.607–4.851 | 4.471–4.693 | 4.346–4.549 | 4.231–4.417 | 4.124–4.296 | 4.025–4.185 | 5 |
-| fast | 5.191–5.566 | 5.037–5.377 | 4.895–5.206 | 4.765–5.050 | 4.645–4.908 | 4.533–4.777 | 4.429–4.655 | 4.332–4.543 | 6 |
-| hot_lowr | 5.236–5.583 | 5.078–5.393 | 4.934–5.221 | 4.801–5.065 | 4.678–4.921 | 4.565–4.790 | 4.459–4.668 | 4.360–4.555 | 6 |
-| slow | 4.936–5.228 | 4.769–5.031 | 4.618–4.856 | 4.481–4.697 | 4.355–4.552 | 4.239–4.421 | 4.132–4.300 | 4.033–4.188 | 5 |
-| tt | 5.060–5.391 | 4.898–5.197 | 4.752–5.023 | 4.617–4.865 | 4.494–4.721 | 4.379–4.589 | 4.273–4.467 | 4.175–4.355 | 5 |
+| cold_highr | 4.923–5.224 | 4.762–5.033 | 4.616–4.861 | 4.482–4.706 | 4.360–4.565 | 4.247–4.436 | 4.142–4.317 | 4.045–4.207 | 5 |
+| fast | 5.119–5.478 | 4.975–5.302 | 4.842–5.142 | 4.719–4.996 | 4.606–4.862 | 4.500–4.738 | 4.401–4.623 | 4.308–4.516 | 7 |
+| hot_lowr | 5.191–5.529 | 5.042–5.349 | 4.904–5.186 | 4.777–5.037 | 4.660–4.900 | 4.551–4.773 | 4.449–4.656 | 4.353–4.547 | 6 |
+| slow | 4.952–5.247 | 4.788–5.054 | 4.640–4.880 | 4.504–4.723 | 4.380–4.581 | 4.266–4.450 | 4.160–4.330 | 4.061–4.220 | 5 |
+| tt | 5.037–5.363 | 4.882–5.177 | 4.741–5.010 | 4.611–4.857 | 4.491–4.718 | 4.380–4.590 | 4.277–4.472 | 4.181–4.362 | 5 |
 
 K_VCO in MHz/V at every code: the mean slope (f(1.2 V) − f(0 V))/1.2 V, and in
 parentheses the steepest slope between adjacent Vtune points. It is negative
@@ -129,11 +129,11 @@ because the inversion-mode varactor's C grows with Vtune.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | -251 (-1612) | -225 (-1443) | -203 (-1302) | -185 (-1182) | -169 (-1080) | -156 (-991) | -144 (-914) | -133 (-847) |
-| fast | -313 (-2083) | -284 (-1891) | -259 (-1727) | -238 (-1586) | -219 (-1462) | -203 (-1354) | -189 (-1259) | -176 (-1174) |
-| hot_lowr | -289 (-1627) | -262 (-1474) | -240 (-1344) | -220 (-1232) | -202 (-1134) | -187 (-1049) | -174 (-974) | -162 (-907) |
-| slow | -244 (-1218) | -219 (-1094) | -198 (-989) | -180 (-900) | -164 (-823) | -151 (-757) | -139 (-699) | -129 (-648) |
-| tt | -276 (-1591) | -249 (-1435) | -226 (-1303) | -206 (-1191) | -189 (-1093) | -175 (-1008) | -162 (-934) | -150 (-868) |
+| cold_highr | -251 (-1612) | -226 (-1448) | -205 (-1310) | -187 (-1192) | -171 (-1091) | -157 (-1003) | -146 (-927) | -135 (-860) |
+| fast | -299 (-1992) | -273 (-1818) | -250 (-1668) | -231 (-1538) | -214 (-1424) | -198 (-1323) | -185 (-1234) | -173 (-1154) |
+| hot_lowr | -282 (-1582) | -256 (-1440) | -235 (-1318) | -216 (-1212) | -200 (-1120) | -186 (-1039) | -173 (-967) | -161 (-903) |
+| slow | -246 (-1231) | -221 (-1107) | -200 (-1003) | -183 (-914) | -167 (-838) | -154 (-771) | -142 (-713) | -132 (-662) |
+| tt | -272 (-1568) | -246 (-1420) | -224 (-1294) | -205 (-1185) | -189 (-1091) | -175 (-1009) | -162 (-936) | -151 (-872) |
 
 The fixed capacitor moves the band down onto 4.5–5.0 GHz. Without it (the
 sizing of commit 3d8ad70) the top reached 1.53–1.75 GHz past 5.0 GHz, codes
@@ -142,16 +142,17 @@ and K_VCO at code 0 was 640–740 MHz/V (mean). A first run with the fixed
 capacitor and no layout allowance gave 307 fF of fixed MIM, a 97.8 fF unit
 cap (was 172.6 fF), a 51 µm switch (was 162 µm) and 16 varactor fingers (was
 24), which agrees with the probe of 350 fF quoted in the plan (100 fF, 51 µm,
-17 fingers). With the bank's layout allowance the sizes above follow: 295 fF
-of fixed MIM, a 94.6 fF unit cap, a 27 µm switch and 16 varactor fingers. 5 or
-6 codes reach into the band at every corner, and K_VCO at code 0 is 244–313
+17 fingers). With the bank's layout allowance the sizes above follow, with the
+core's 90 µm pair: 225 fF of fixed MIM, a 92.4 fF unit cap, a 27 µm switch and
+16 varactor fingers. 5 to 7 codes reach into the band at every corner, and
+K_VCO at code 0 is 246–299
 MHz/V, about 2.5 times lower than before.
 
-Not all eight codes reach into the band at any one corner, and no choice of
-fixed C can make them. The MIM corners alone move every frequency by about
-±5 %, so the bottom margin ranges from 140 MHz (hot_lowr) to 475 MHz
+All eight codes reach into the band at no corner, and no choice of fixed C
+can make them. The MIM corners alone move every frequency by about
+±5 %, so the bottom margin ranges from 147 MHz (hot_lowr) to 455 MHz
 (cold_highr). A bank that covers the band at both ends of that spread has,
-at each corner, two or three codes that lie wholly below or above it.
+at each corner, one to three codes that lie wholly below or above it.
 
 With the varactors at their large-signal C at the regulated 0.9 V (the
 describing function over the tables' C–V, held flat past 0 and 1.2 V) the
@@ -162,66 +163,127 @@ file).
 
 | corner | code 0 (GHz) | code 7 (GHz) | R_p code 0, least C (Ω) | R_p code 7, most C (Ω) |
 |---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.025–4.185 | 806.5 | 465.3 |
-| fast | 5.191–5.566 | 4.332–4.543 | 862.7 | 558.5 |
-| hot_lowr | 5.236–5.583 | 4.36–4.555 | 700.8 | 441.2 |
-| slow | 4.936–5.228 | 4.033–4.188 | 638.6 | 364.5 |
-| tt | 5.06–5.391 | 4.175–4.355 | 730.9 | 447 |
+| cold_highr | 4.923–5.224 | 4.045–4.207 | 754.1 | 446.9 |
+| fast | 5.119–5.478 | 4.308–4.516 | 793.4 | 528.2 |
+| hot_lowr | 5.191–5.529 | 4.353–4.547 | 647.3 | 417.8 |
+| slow | 4.952–5.247 | 4.061–4.22 | 596 | 348.6 |
+| tt | 5.037–5.363 | 4.181–4.362 | 675.6 | 424 |
 
 | corner | floor tail code 0 / 7 (mA) | Rael–Abidi at the floor, code 7 (mA) | ceiling tail code 0 / 7 (mA) | regulated tail code 0 / 7 (mA) | bias budget (mA) | start-up gain at wake |
 |---|---|---|---|---|---|---|
-| cold_highr | 1.27 / 1.91 | 2.7 | 1.31 / 2.17 | 1.45 / 2.17 | 1.72 | 2.93 |
-| fast | 1.22 / 1.59 | 2.25 | 1.22 / 1.76 | 1.38 / 1.81 | 2.1 | 3.62 |
-| hot_lowr | 1.47 / 2.01 | 2.85 | 1.51 / 2.26 | 1.67 / 2.28 | 1.6 | 2.43 |
-| slow | 1.59 / 2.44 | 3.45 | 1.64 / 2.78 | 1.81 / 2.77 | 1.1 | 2 |
-| tt | 1.41 / 1.99 | 2.81 | 1.43 / 2.22 | 1.6 / 2.26 | 1.63 | 2.72 |
+| cold_highr | 1.36 / 1.99 | 2.81 | 1.08 / 1.77 | 1.55 / 2.26 | 1.68 | 3.65 |
+| fast | 1.31 / 1.68 | 2.38 | 1.03 / 1.45 | 1.5 / 1.92 | 2.04 | 4.13 |
+| hot_lowr | 1.58 / 2.13 | 3.01 | 1.26 / 1.86 | 1.81 / 2.42 | 1.52 | 2.97 |
+| slow | 1.7 / 2.55 | 3.6 | 1.35 / 2.25 | 1.94 / 2.9 | 1.03 | 2.53 |
+| tt | 1.52 / 2.1 | 2.96 | 1.19 / 1.81 | 1.74 / 2.39 | 1.55 | 3.19 |
 
 Floor tails are the larger over the two Vtune ends, ceiling tails the smaller.
-No fixed tail fits (R13): the window is −1.21 mA (floor 2.44 mA at slow,
-ceiling 1.22 mA at fast), and R_p spans 364–863 Ω. The bank's lower Q target
-costs R_p at the floor, so the floor tail rose from 2.26 to 2.44 mA and the
-supply left for the bias fell from 1.30 to 1.10 mA. The amplitude control is
-regulated at 0.9 V, 0.1 V above the floor and 0.3 V under the ceiling. Every
-wake in this sizing still starts at the loop's full scale, 4.29 mA, the least
-current whose small-signal loop gain k gm R_p/2 reaches the stated 2 at every
-corner, code and crossing with the provisional 30 µm pair. That is more than
-the 4.0 mA of the supply row, and the plan's revision 2 replaces it by a wake
-current from below (R15, V1) with a pair sized for start-up at it, which the
-core sizing of the next work item computes.
+No fixed tail fits (R13): the window is −1.52 mA (floor 2.55 mA at slow,
+ceiling 1.03 mA at fast), and R_p spans 349–793 Ω. The bank's lower Q target
+and the lower ceiling cost current, so the supply left for the bias is 1.03 mA
+at slow. The amplitude control is regulated at 0.9 V, 0.1 V above the floor
+and 0.09 V under the 0.99 V ceiling. The loop's top is 2.92 mA, the most
+regulated tail over the corners and crossings; every wake starts from below it
+at the core's wake current (next section).
 
 | margin | value | bound |
 |---|---|---|
-| band cover margin | 139.8 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
-| least reach above 5.0 GHz (sets the fixed C) | 223.5 MHz (cold_highr) | 150–300 MHz (one to two band margins) |
-| varactor range / step | 1.531 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
+| band cover margin | 146.5 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
+| least reach above 5.0 GHz (sets the fixed C) | 224 MHz (cold_highr) | 150–300 MHz (one to two band margins) |
+| varactor range / step | 1.576 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
 | regulated amplitude to floor | 0.1 V | 0.8 V (locked) |
-| regulated amplitude to ceiling | 0.3 V | 1.65 V stress (locked) |
-| bias budget | 1.1 mA (slow) | supply ≤ 4.0 mA (locked) |
-| start-up gain at 4.29 mA | 2 (slow) | ≥ 2 (stated) |
-| fixed-tail window | -1.21 mA (floor 2.44 at slow, ceiling 1.22 at fast) | negative: no fixed tail (R13) |
+| regulated amplitude to ceiling | 0.09 V | 1.65 V stress (locked) |
+| bias budget | 1.03 mA (slow) | supply ≤ 4.0 mA (locked) |
+| start-up gain at 2.92 mA | 2.53 (slow) | ≥ 2 (stated) |
+| fixed-tail window | -1.52 mA (floor 2.55 at slow, ceiling 1.03 at fast) | negative: no fixed tail (R13) |
+
+## Core (plutile/sizing/core.py)
+
+The core sizing takes IREF of the bias block at every corner and crossing
+(`plutile/sizing/bias.py`, docs/vco_bias.md) and sizes the pair, Cdec, the gate
+rppd, Ctail and the tail mirror's wake segments together with the tank, whose
+band it re-sizes with each pair's capacitance until the pair no longer
+changes.
+
+- **Wake current from below** (R15, V1). For each code the wake current is a
+  whole number of mirror units, each carrying IREF. It is the most that stays
+  under the least regulated tail (0.9 V by eq. 1.18, no gds, over both Vtune
+  ends) divided by IREF, over the five corners and the 80 crossings, with 3 %
+  left for the mirror's positive ratio error. The units grow linearly with the
+  code, so an always-on segment and segments of 1, 2 and 4 steps on B0, B1, B2
+  make them, and their total is even, as the mirror's common centroid needs.
+- **Pair width.** The narrowest pair, in steps of two 3 µm fingers, whose
+  start-up gain k gm R_p/2 at the wake current, taken 6 % low for the mirror's
+  worst measured ratio error and with R_p 10 % low for extraction, is at least
+  1.2 at every corner, crossing, code and Vtune end, whose envelope grows from
+  the thermal level to 0.9 V within 50 ns, and whose class-C peak current
+  (3.03 times the tail at a 90° conduction angle) stays inside the nmos table.
+  A wake from below sets the current near V/R_p, so the gain is about
+  k (gm/Id) V/4 and cannot reach the tank sizing's earlier 2 at any width.
+- **Cdec** keeps k = Cdec/(Cdec + Cgg) at 0.95 against the table's largest
+  Cgg + Cgd. **The gate rppd** is at least 5 R_p (a tenth of the tank's
+  conductance) and at most 20 ns over Cdec + Cgg; 20 kΩ does not fit, so the
+  upper end is taken.
+- **Ctail** (thesis section 1.3.2) lies between two bounds: its reactance at
+  2 f0 under a third of the pair's source impedance at the regulated current,
+  and, against squegging, a 10 % step of the amplitude followed within half of
+  the tank's envelope time constant with the wake current recharging it. It is
+  their geometric mean.
+- **VB** (R5). At every corner and crossing, saturation at the peak current at
+  the reference's upper spread (0.963 V) asks VDD − VB ≥ (1 + k) V/2 −
+  (Vgs − Vdsat), and the pair's |Vgd| asks VDD − VB ≤ 1.65 − (1 + k) V/2. The
+  window is 0.612–0.704 V, so VDD − VB is stated as 0.66 V in the middle of it,
+  and the amplitude ceiling falls from 1.2 V to 0.99 V.
+
+| core | value |
+|---|---|
+| pair sg13_lv_nmos (a side) | 30 fingers of 3 µm (90 µm), L 0.13 µm |
+| Cdec cap_cmim (a side) | 49.785 × 49.785 µm, 3726 fF at tt |
+| gate rppd from VB (a side) | 0.5 × 10.05 µm, 5.17 kΩ at tt (window 4.81–5.17 kΩ) |
+| Ctail cap_cmim | 41.415 × 41.415 µm, 2579 fF at tt (window 1797–3702 fF) |
+| wake segments | 28 units always on, then 2, 4 and 8 on B0, B1, B2 |
+| loop command | 1.06 to 3.59 × IREF a unit (31.1–72.4 µA) |
+| VDD − VB | 0.66 V stated; window 0.613 (ff_wcs_bcs_1.32_85) to 0.704 V (ss_bcs_bcs_1.32_85) |
+
+| corner | IREF (µA) | wake code 0 / 7 (mA) | start-up gain, least | growth, longest (ns) |
+|---|---|---|---|---|
+| cold_highr | 16.4 | 0.458 / 0.687 | 1.31 | 23.2 |
+| fast | 21 | 0.589 / 0.884 | 1.7 | 10 |
+| hot_lowr | 37.8 | 1.06 / 1.59 | 1.79 | 6.81 |
+| slow | 27.9 | 0.782 / 1.17 | 1.26 | 21 |
+| tt | 25 | 0.7 / 1.05 | 1.47 | 13.1 |
+
+The least start-up gain is 1.21 (ff_wcs_wcs_1.08_85, code 7) and the longest
+growth 28.7 ns. The loop must move each unit from 1.06 to 3.59 times IREF,
+so it moves the tail both ways from the wake current.
+
+The bias does not yet hold VB in the window: it makes VDD − VB as IREF·R_VB,
+which spreads from 0.455 V (ff_wcs_bcs_1.32_−40) to 0.909 V (hot_lowr) with
+IREF. `unmet` in the sizes file and `signoff/pending` carry it.
 
 ## Crossings (R12)
 
 The band and the amplitude window at the 80 combinations of
 `design/crossings_devices.json` (`make crossings`), with the sizes above and the
-wake current 4.29 mA. No combination breaks a locked bound. These are worse
+loop's top, 2.92 mA. No combination breaks a locked bound. These are worse
 than the worst of the locked five:
 
 | figure | worst of the locked five | combinations worse | worst combination |
 |---|---|---|---|
-| bias_budget_ma | 1.095 (slow) | 8 | 1.083 (sf_bcs_wcs_1.08_85) |
-| cover_margin_mhz | 139.8 (hot_lowr) | 0 | 139.8 (ss_wcs_bcs_1.32_85) |
-| i_ceiling_min_ma | 1.224 (fast) | 15 | 1.188 (ss_wcs_bcs_1.32_-40) |
-| i_floor_max_ma | 2.438 (slow) | 6 | 2.447 (sf_bcs_wcs_1.08_85) |
-| i_reg_max_ma | 2.767 (slow) | 8 | 2.778 (sf_bcs_wcs_1.08_85) |
-| startup_gain_min | 2.005 (slow) | 2 | 2.001 (ss_bcs_wcs_1.08_85) |
-| var_to_step | 1.531 (slow) | 0 | 1.531 (ss_wcs_wcs_1.08_85) |
+| bias_budget_ma | 1.027 (slow) | 10 | 1.01 (sf_bcs_wcs_1.08_85) |
+| cover_margin_mhz | 146.5 (hot_lowr) | 1 | 146.5 (ss_wcs_bcs_1.32_85) |
+| i_ceiling_min_ma | 1.029 (fast) | 16 | 0.9962 (ss_wcs_bcs_1.32_-40) |
+| i_floor_max_ma | 2.549 (slow) | 10 | 2.562 (sf_bcs_wcs_1.08_85) |
+| i_reg_max_ma | 2.904 (slow) | 10 | 2.921 (sf_bcs_wcs_1.08_85) |
+| startup_gain_min | 2.534 (slow) | 8 | 2.498 (ff_bcs_wcs_1.08_85) |
+| var_to_step | 1.576 (slow) | 0 | 1.576 (ss_wcs_wcs_1.08_85) |
 
-- bias_budget_ma (locked worst 1.095): ff_bcs_wcs_1.08_85 1.089, ff_wcs_wcs_1.08_85 1.093, sf_bcs_wcs_1.08_85 1.083, sf_wcs_wcs_1.08_85 1.088, ss_bcs_wcs_1.08_85 1.09, ss_wcs_wcs_1.08_85 1.095, tt_bcs_wcs_1.08_85 1.088, tt_wcs_wcs_1.08_85 1.093
-- i_ceiling_min_ma (locked worst 1.224): ff_wcs_bcs_1.08_-40 1.197, ff_wcs_bcs_1.32_-40 1.193, fs_bcs_bcs_1.32_-40 1.221, fs_wcs_bcs_1.08_-40 1.194, fs_wcs_bcs_1.32_-40 1.19, sf_bcs_bcs_1.32_-40 1.222, sf_wcs_bcs_1.08_-40 1.195, sf_wcs_bcs_1.32_-40 1.191, ss_bcs_bcs_1.08_-40 1.222, ss_bcs_bcs_1.32_-40 1.219, ss_wcs_bcs_1.08_-40 1.192, ss_wcs_bcs_1.32_-40 1.188, tt_bcs_bcs_1.32_-40 1.221, tt_wcs_bcs_1.08_-40 1.194, tt_wcs_bcs_1.32_-40 1.19
-- i_floor_max_ma (locked worst 2.438): ff_bcs_wcs_1.08_85 2.442, sf_bcs_wcs_1.08_85 2.447, sf_wcs_wcs_1.08_85 2.443, ss_bcs_wcs_1.08_85 2.443, ss_wcs_wcs_1.08_85 2.439, tt_bcs_wcs_1.08_85 2.44
-- i_reg_max_ma (locked worst 2.767): ff_bcs_wcs_1.08_85 2.773, ff_wcs_wcs_1.08_85 2.768, sf_bcs_wcs_1.08_85 2.778, sf_wcs_wcs_1.08_85 2.774, ss_bcs_wcs_1.08_85 2.771, ss_wcs_wcs_1.08_85 2.767, tt_bcs_wcs_1.08_85 2.773, tt_wcs_wcs_1.08_85 2.769
-- startup_gain_min (locked worst 2.005): ss_bcs_wcs_1.08_85 2.001, ss_wcs_wcs_1.08_85 2.004
+- bias_budget_ma (locked worst 1.027): ff_bcs_wcs_1.08_85 1.016, ff_wcs_wcs_1.08_85 1.021, fs_bcs_wcs_1.08_85 1.02, fs_wcs_wcs_1.08_85 1.024, sf_bcs_wcs_1.08_85 1.01, sf_wcs_wcs_1.08_85 1.015, ss_bcs_wcs_1.08_85 1.021, ss_wcs_wcs_1.08_85 1.026, tt_bcs_wcs_1.08_85 1.01, tt_wcs_wcs_1.08_85 1.015
+- cover_margin_mhz (locked worst 146.5): ss_wcs_bcs_1.32_85 146.5
+- i_ceiling_min_ma (locked worst 1.029): ff_bcs_bcs_1.32_-40 1.029, ff_wcs_bcs_1.08_-40 1.009, ff_wcs_bcs_1.32_-40 1.004, fs_bcs_bcs_1.32_-40 1.026, fs_wcs_bcs_1.08_-40 1.006, fs_wcs_bcs_1.32_-40 1, sf_bcs_bcs_1.32_-40 1.025, sf_wcs_bcs_1.08_-40 1.004, sf_wcs_bcs_1.32_-40 0.9995, ss_bcs_bcs_1.08_-40 1.026, ss_bcs_bcs_1.32_-40 1.021, ss_wcs_bcs_1.08_-40 1.001, ss_wcs_bcs_1.32_-40 0.9962, tt_bcs_bcs_1.32_-40 1.025, tt_wcs_bcs_1.08_-40 1.005, tt_wcs_bcs_1.32_-40 0.9998
+- i_floor_max_ma (locked worst 2.549): ff_bcs_wcs_1.08_85 2.558, ff_wcs_wcs_1.08_85 2.554, fs_bcs_wcs_1.08_85 2.553, fs_wcs_wcs_1.08_85 2.549, sf_bcs_wcs_1.08_85 2.562, sf_wcs_wcs_1.08_85 2.558, ss_bcs_wcs_1.08_85 2.556, ss_wcs_wcs_1.08_85 2.552, tt_bcs_wcs_1.08_85 2.56, tt_wcs_wcs_1.08_85 2.555
+- i_reg_max_ma (locked worst 2.904): ff_bcs_wcs_1.08_85 2.914, ff_wcs_wcs_1.08_85 2.91, fs_bcs_wcs_1.08_85 2.911, fs_wcs_wcs_1.08_85 2.906, sf_bcs_wcs_1.08_85 2.921, sf_wcs_wcs_1.08_85 2.916, ss_bcs_wcs_1.08_85 2.909, ss_wcs_wcs_1.08_85 2.905, tt_bcs_wcs_1.08_85 2.92, tt_wcs_wcs_1.08_85 2.916
+- startup_gain_min (locked worst 2.534): ff_bcs_wcs_1.08_85 2.498, ff_wcs_wcs_1.08_85 2.501, fs_bcs_wcs_1.08_85 2.51, fs_wcs_wcs_1.08_85 2.514, sf_bcs_wcs_1.08_85 2.513, sf_wcs_wcs_1.08_85 2.517, tt_bcs_wcs_1.08_85 2.5, tt_wcs_wcs_1.08_85 2.504
 
 Every one is within 3 % of the locked worst. The hot (85 °C), 1.08 V, high-C
 (wcs) combinations need the most tail at every MOS corner, and the cold
@@ -244,10 +306,10 @@ differential AC current, and the peak of
 
 | point | ngspice (GHz) | sizing (GHz) | difference | \|Z\| peak (Ω) | sizing R_p, no gds (Ω) |
 |---|---|---|---|---|---|
-| code 0, Vtune 0 | 5.36351 | 5.39069 | −0.504 % | 860.1 | 837.6 |
-| code 0, Vtune 1.2 V | 5.03687 | 5.05981 | −0.453 % | 782.5 | 715.7 |
-| code 7, Vtune 0 | 4.35124 | 4.35513 | −0.089 % | 546.6 | 540.1 |
-| code 7, Vtune 1.2 V | 4.17125 | 4.17480 | −0.085 % | 521.1 | 499.6 |
+| code 0, Vtune 0 | 5.33635 | 5.36289 | −0.495 % | 855.3 | 832.5 |
+| code 0, Vtune 1.2 V | 5.01435 | 5.03679 | −0.446 % | 778.4 | 712.3 |
+| code 7, Vtune 0 | 4.35835 | 4.36220 | −0.088 % | 552.4 | 545.5 |
+| code 7, Vtune 1.2 V | 4.17751 | 4.18103 | −0.084 % | 526.1 | 503.9 |
 
 All four are within 2 %. The R_p column gates nothing: the kit's MOS model
 carries no varactor channel loss, which the sizing states as Q_var = 20, so
@@ -258,19 +320,18 @@ the sizing's R_p is the lower where the varactor holds most of the C.
 Nothing the sizing enforces is unmet (`unmet` in the sizes file is empty).
 For the next items:
 
-- **Wake current.** The sizing still wakes at full scale, 4.29 mA, past the
-  supply row. At that current the tank would settle well above the 1.2 V
-  ceiling at code 0 if the loop stayed there (`v_wake_steady_v` in the sizes
-  file), so the core sizing must set a wake current from below (R15, V1) and
-  size the pair for start-up at it.
+- **VB.** The core needs VDD − VB within 0.612–0.704 V; the bias's IREF·R_VB
+  spreads 0.455–0.909 V. VB needs a source that does not follow IREF·R.
+- **VREF.** It spreads ±17 % over the corners and crossings against about
+  ±7 % (docs/vco_bias.md).
 - **Varactor gate bias.** vg = 0.3 V is not VMID, so the bias must make it.
   Its gates charge through 20 kΩ into Cc + C_var (about 2.1 pF), which takes
   about 42 ns after a wake.
 - **Stated values the benches replace:** wiring 25 fF a side, Cdec 1 pF, pair
-  C at 1 mA a side, conduction angle 90°, Q_var = 20, VB = VDD − 0.45 V, and
-  the mirror's unit and segments.
+  C at 1 mA a side, conduction angle 90°, Q_var = 20, and
+  the mirror's unit.
 - **The spiral's L.** A Neumann sum over the drawn sized spiral reads 4.98 %
   under the closed form that the sizing uses (`make spiral-model`,
   2026-12-23). If the true L is that much lower, every f rises by 2.6 %
-  (f ∝ 1/√L, a hand calculation), which takes hot_lowr's code 7 from 4.360 to
-  about 4.474 GHz and leaves 26 MHz of the 140 MHz bottom margin.
+  (f ∝ 1/√L, a hand calculation), which takes hot_lowr's code 7 from 4.353 to
+  about 4.467 GHz and leaves 33 MHz of the 147 MHz bottom margin.

@@ -39,20 +39,20 @@ varactor's range. VMID and VG come from the sizing through
 varactor_range row, the varactor pair's range over the largest step between
 adjacent codes, at least 1.2.
 
-Run of `signoff run signoff/vco.toml --only spec`, 2026-12-23, on the
+Run of `make test` (its `signoff run signoff/vco.toml`), 2026-12-23, on the
 schematic, with the sizing's own figures beside it:
 
 | corner | largest step (fF) | sizing | varactor range (fF) | var_to_step | sizing |
 |---|---|---|---|---|---|
-| tt | 39.77 | 36.94 | 65.72 | 1.653 | 1.778 |
-| slow | 44.09 | 41.17 | 63.09 | 1.431 | 1.531 |
-| fast | 35.37 | 32.64 | 68.38 | 1.933 | 2.093 |
-| hot_lowr | 35.24 | 32.53 | 62.16 | 1.764 | 1.910 |
-| cold_highr | 44.15 | 41.23 | 65.30 | 1.479 | 1.582 |
+| tt | 38.67 | 35.87 | 65.72 | 1.699 | 1.831 |
+| slow | 42.89 | 40.00 | 63.09 | 1.471 | 1.576 |
+| fast | 34.39 | 31.69 | 68.38 | 1.989 | 2.157 |
+| hot_lowr | 34.26 | 31.58 | 62.16 | 1.814 | 1.967 |
+| cold_highr | 42.95 | 40.06 | 65.30 | 1.520 | 1.629 |
 
 The row is met at every corner on the schematic. The item stands in
 `signoff/pending` until the layout exists and the row is judged after
-extraction. The schematic's step is 7 % larger than the sizing's because the
+extraction. The schematic's step is 7 to 9 % larger than the sizing's because the
 schematic holds the bank's devices alone, while the sizing carries the
 capcell's layout allowance, whose extra switch-node C raises C_off and so
 narrows the step (docs/capcell.md). After extraction the step should come

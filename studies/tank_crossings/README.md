@@ -21,17 +21,17 @@ range is the varactor pair's over Vtune 0–1.2 V at code 0, both differential a
 
 | corner | largest step (fF) | varactor range (fF) | var_to_step |
 |---|---|---|---|
-| ff, wcs, 1.08 V, 85 °C | 44.24 | 67.25 | 1.520 |
-| ff, wcs, 1.08 V, −40 °C | 44.27 | 69.48 | 1.569 |
-| ff, wcs, 1.32 V, 85 °C | 44.43 | 67.78 | 1.526 |
-| ff, wcs, 1.32 V, −40 °C | 44.46 | 69.98 | 1.574 |
-| ss, bcs, 1.08 V, 85 °C | 35.06 | 61.74 | 1.761 |
-| ss, bcs, 1.08 V, −40 °C | 35.10 | 63.88 | 1.820 |
-| ss, bcs, 1.32 V, 85 °C | 35.24 | 62.16 | 1.764 |
-| ss, bcs, 1.32 V, −40 °C | 35.27 | 64.29 | 1.823 |
-| tt | 39.77 | 65.72 | 1.653 |
+| ff, wcs, 1.08 V, 85 °C | 43.03 | 67.25 | 1.563 |
+| ff, wcs, 1.08 V, −40 °C | 43.07 | 69.48 | 1.613 |
+| ff, wcs, 1.32 V, 85 °C | 43.22 | 67.78 | 1.568 |
+| ff, wcs, 1.32 V, −40 °C | 43.25 | 69.98 | 1.618 |
+| ss, bcs, 1.08 V, 85 °C | 34.09 | 61.74 | 1.811 |
+| ss, bcs, 1.08 V, −40 °C | 34.13 | 63.88 | 1.872 |
+| ss, bcs, 1.32 V, 85 °C | 34.26 | 62.16 | 1.814 |
+| ss, bcs, 1.32 V, −40 °C | 34.29 | 64.29 | 1.875 |
+| tt | 38.67 | 65.72 | 1.699 |
 
-Every crossing meets the row. The least, 1.520, lies above the least of the
-locked corners (1.431 at slow, same run of `signoff/vco.toml`), because the step follows the MIM corner and
+Every crossing meets the row. The least, 1.563, lies above the least of the
+locked corners (1.471 at slow in `make test` of the same date), because the step follows the MIM corner and
 the varactor's range follows the MOS corner, and slow pairs the larger MIM
 with the smaller range. No crossing needs a row of its own.
