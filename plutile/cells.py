@@ -64,25 +64,22 @@ def _sized_mirror():
 
 MIRROR = _sized_mirror()
 
+# every primitive's guard ring
+RING_ARGS = {"ring_width_um": RING["width_um"], "ring_cont_rows": RING["cont_rows"]}
+
 CELLS = {
     "ring_p": ("ring", {"kind": "p", "inner_w_um": 4.0, "inner_h_um": 4.0,
                         "width_um": RING["width_um"], "cont_rows": RING["cont_rows"]}),
     "ring_n": ("ring", {"kind": "n", "inner_w_um": 4.0, "inner_h_um": 4.0,
                         "width_um": RING["width_um"], "cont_rows": RING["cont_rows"]}),
-    "xpair": ("xpair", dict(PAIR, cross=False, ring_width_um=RING["width_um"],
-                            ring_cont_rows=RING["cont_rows"])),
-    "xpair_x": ("xpair", dict(PAIR, cross=True, ring_width_um=RING["width_um"],
-                              ring_cont_rows=RING["cont_rows"])),
-    "xpair_2d": ("xpair", dict(PAIR_2D, cross=False, ring_width_um=RING["width_um"],
-                               ring_cont_rows=RING["cont_rows"])),
-    "spiral": ("spiral", dict(SPIRAL, ring_width_um=RING["width_um"], ring_cont_rows=RING["cont_rows"])),
-    "mirror": ("mirror", dict(MIRROR, rows=3, ring_width_um=RING["width_um"],
-                              ring_cont_rows=RING["cont_rows"])),
-    "varactor": ("varactor", dict(VARACTOR, pair=False, ring_width_um=RING["width_um"],
-                                  ring_cont_rows=RING["cont_rows"])),
-    "varactor_pair": ("varactor", dict(VARACTOR, pair=True, ring_width_um=RING["width_um"],
-                                       ring_cont_rows=RING["cont_rows"])),
-    "capcell": ("capcell", dict(CAPCELL, ring_width_um=RING["width_um"], ring_cont_rows=RING["cont_rows"])),
+    "xpair": ("xpair", dict(PAIR, cross=False, **RING_ARGS)),
+    "xpair_x": ("xpair", dict(PAIR, cross=True, **RING_ARGS)),
+    "xpair_2d": ("xpair", dict(PAIR_2D, cross=False, **RING_ARGS)),
+    "spiral": ("spiral", dict(SPIRAL, **RING_ARGS)),
+    "mirror": ("mirror", dict(MIRROR, rows=3, **RING_ARGS)),
+    "varactor": ("varactor", dict(VARACTOR, pair=False, **RING_ARGS)),
+    "varactor_pair": ("varactor", dict(VARACTOR, pair=True, **RING_ARGS)),
+    "capcell": ("capcell", dict(CAPCELL, **RING_ARGS)),
 }
 
 
