@@ -29,13 +29,13 @@ KLAYOUT ?= klayout
 XSCHEM ?= xschem
 CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral varactor varactor_pair capcell mirror
 # blocks with a schematic and no layout yet; `make netlists CELLS=...` builds only those cells
-BLOCKS := vco_tank vco_bias
+BLOCKS := vco_tank vco_bias vco_core vco
 ifeq ($(origin CELLS),command line)
 BLOCKS :=
 endif
 BUILD := build
 
-.PHONY: all venv gds netlists pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean
+.PHONY: all venv gds netlists pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean extraction-form
 
 all: venv gds netlists signoff
 
@@ -161,3 +161,20 @@ symbols: | venv
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- extraction form (design review R17) ------------------------------------
+# Each cell's signed-off form (plutile.pex_reduce --form) against Magic's full RC
+# netlist of the same layout (signoff extract) on a short bench at tt, within
+# 0.5 % in every figure (plutile.checks.extraction_form).  Every cell is run.
+EXTRACTION_FORM_CELLS := xpair_x capcell mirror
+extraction-form: gds netlists | venv
+	mkdir -p $(BUILD)/extraction_form
+	signoff extract signoff/primitives.toml $(EXTRACTION_FORM_CELLS)
+	failed=""
+	for c in $(EXTRACTION_FORM_CELLS); do
+	  $(PYTHON) -m plutile.pex_reduce $$c build/extracted/$$c.spice $(BUILD)/netlist/$$c.spice \
+	      $(BUILD)/extraction_form/$$c.spice --form \
+	    && $(PYTHON) -m plutile.checks.extraction_form $$c build/extracted/$$c.spice $(BUILD)/extraction_form/$$c.spice \
+	    || failed="$$failed $$c"
+	done
+	[ -z "$$failed" ] || { echo "extraction-form: failed on$$failed"; exit 1; }

@@ -69,7 +69,13 @@ spiral and the tank sizing)" and the probe that closes it.
      - Bench shapes of section 5: one cold start per corner with codes and
        Vtune stepped by PWL, eight wakes in one run, one wake per mismatch
        sample. The budget is counted in simulated time (see R16).
-     - Nothing yet. No bench of the VCO exists.
+     - The ``tune`` bench is one transient per corner: a cold start, then every
+       code and five Vtune points stepped by PWL (``plutile/benches/tune.py``,
+       ``tests/test_tune_bench.py``). Its counts are in docs/budget.md and
+       held by ``tests/test_budget.py::test_tune_row_holds_the_planned_counts``;
+       one run took 290–296 s on one thread in ``signoff run signoff/vco.toml -j 8`` (2026-12-23). The wake and
+       enable benches are issue 11's, and the extracted vco's cost is not
+       measured.
      - open, ``unbuilt:budget:cost_gate``
    * - R2
      - klayout-pex keeps the spiral as a device and writes only the pins' C,
@@ -98,13 +104,11 @@ spiral and the tank sizing)" and the probe that closes it.
        a larger L (about 1.5–1.8 nH) with wide turns, and test the sizing just
        past each bound.
      - ``make sizes`` sets the floor at slow, code 7, most C at 85 °C with the
-       metal's TC ("Tank sizing and amplitude window", section "Amplitude
-       window"). ``tests/test_sizing.py::test_floor_current_is_the_bound``,
-       ``::test_amplitude_floor_bound``, ``::test_current_budget_bound``,
-       ``::test_startup_margin_bound``,
-       ``::test_committed_file_meets_the_targets``. The rows on the circuit are
-       ``vco:spec:amplitude`` and ``vco:spec:supply_current``.
-     - covered on paper
+       metal's TC (``tests/test_sizing.py::test_floor_current_is_the_bound`` and
+       the bounds after it). On the schematic the ``tune`` bench met the
+       amplitude (least 0.907 V at slow) and supply (most 3.68 mA at hot_lowr)
+       rows at all five corners in ``signoff run signoff/vco.toml -j 8`` (2026-12-23).
+     - covered on the schematic; layout open, ``vco:spec:amplitude``, ``vco:spec:supply_current``
    * - R4
      - An off bank switch with its source and drain at VDD sees VDD plus the
        coupled swing across its gate: 1.67 V at fast with only 0.8 V of swing
@@ -224,8 +228,13 @@ spiral and the tank sizing)" and the probe that closes it.
        start-up time printed is the record length. The tests use records that
        settle slowly, never start, or settle at 299 and 301 ns. S3 shows that the slope test alone
        can still pass a slow creep.
-     - Nothing yet. The post-processors are not built.
-     - open, ``unbuilt:check:post_processors``
+     - ``plutile.post.osc.settled_amplitude`` judges a hold settled when the
+       envelope's 10 ns averages move under 1 % over the last 100 ns; the tests
+       hold a slow creep, a dead record and the bound's two sides
+       (``tests/test_post_osc.py::test_settling``,
+       ``::test_decaying_ring_is_not_settled``,
+       ``tests/test_post_tune.py``). The start-up post-processing is issue 11's.
+     - open, ``vco:spec:startup``
    * - R12
      - The original corners paired hot with high R and cold with low R, which
        cancels a beta multiplier's 1/(μCox·R²). A probe bias moved −3.5 % and
@@ -251,12 +260,11 @@ spiral and the tank sizing)" and the probe that closes it.
      - Amplitude control: a peak detector against a reference from the bias
        sets the tail mirror's input. The sizing code gives the current range
        it must command at each code and corner.
-     - ``make sizes`` finds no fixed tail that spans the window and sizes the
-       loop's command range over the corners and crossings
-       (``tests/test_sizing.py::test_amplitude_plan_picks_by_value``,
-       ``::test_committed_file_meets_the_targets``). The loop on the circuit is
-       held by ``unbuilt:cell:vco_bias`` and ``vco:spec:startup``.
-     - covered on paper
+     - ``vco_core`` holds the loop: a peak detector with a replica, an OTA
+       integrating onto CL and an adder on the tail (docs/vco.md). On the
+       schematic the regulated amplitude lies between 0.907 and 1.148 V at
+       every corner and code in ``signoff run signoff/vco.toml -j 8`` (2026-12-23).
+     - covered on the schematic; layout open, ``vco:spec:amplitude``
    * - R14
      - Without the thesis's fixed capacitor, the least unit cap that reaches
        the bottom of the band left code 0 at 5.7–6.7 GHz. Codes 0 to 2 lay
@@ -285,11 +293,11 @@ spiral and the tank sizing)" and the probe that closes it.
      - Wake from below: the wake current is made by mirror output segments
        that follow B[2:0], and the loop raises it (V1 revises the wake
        current).
-     - The mirror primitive has the switched output segments
-       (``plutile/primitives/mirror.py``, docs/mirror.md), and the core sizing
-       sets the wake current from below with them (V1, docs/sizing.md). The
-       wake bench that judges the stress is not built.
-     - covered on paper; circuit open, ``unbuilt:case:wake_stress_transient``
+     - The mirror's wake segments follow B[2:0] and the loop adds current on
+       top from its held value; in the tune bench every corner approaches the
+       regulated amplitude from below at its cold start. The wake bench that
+       judges the stress from each EN edge is issue 11's.
+     - open, ``unbuilt:case:wake_stress_transient``
    * - R16
      - The cost gate of R1 was a number of seconds per simulated ns, which a
        shared, noisy machine cannot hold from run to run.
@@ -359,7 +367,10 @@ section 1 of the plan. None of the benches concerned exists yet.
        a start-up over 1.1 µs passes the 1 % in 100 ns test while 15 % low.
      - serious
      - The 90 % reference comes from one long run per corner and code.
-     - Nothing yet. The post-processor and the benches are not built.
+     - The ``tune`` bench holds each code's lowest-frequency point for 125 ns
+       and the post-processor judges its last 100 ns settled; the project row
+       ``tune_settled`` gates it. The wake bench that uses these references
+       is issue 11's.
      - open, ``unbuilt:case:final_amp_long_reference``
    * - S4
      - A start-up device that never lets go raises IREF in the operating
@@ -390,13 +401,13 @@ section 1 of the plan. None of the benches concerned exists yet.
      - serious
      - The ``tune`` post-processor corrects each frequency for the step used
        before the margin, and fails a record whose step was not held.
-     - The correction exists: ``plutile.post.trap.correct_frequency``,
-       ``tests/test_trap.py::test_study_corrected_8ps_agrees_with_0p5ps``,
-       and the study ``python3 studies/trap_step/run.py`` (2026-12-23) read
-       7.47 and 19.04 MHz low at 5 and 8 ps and corrected every step to
-       within 1 kHz. The ``tune`` post-processor that must apply it is not
-       built.
-     - open, ``unbuilt:case:band_timestep_correction``
+     - ``plutile.post.trap.correct_frequency_steps`` corrects each point's
+       frequency exactly for the steps the simulator took, including the
+       shortened steps at source breakpoints, and the post-processor fails a
+       window with a step longer than the deck's
+       (``tests/test_post_osc.py::test_cut_steps_are_corrected_exactly``,
+       ``::test_lengthened_step_fails``).
+     - covered
 
 Faults V1 to V7
 ===============
@@ -426,14 +437,13 @@ The severity is the review's own.
        IREF's spread, that gives the regulated amplitude. The loop moves both
        ways, and the pair is sized for start-up at that current on the
        extracted R_p.
-     - ``core.wake_units`` sets each code's wake current from below, the least
-       regulated tail over the five corners and 80 crossings divided by IREF,
-       with 3 % left for the mirror's positive error
-       (``tests/test_core_sizing.py::test_wake_units_stay_under_the_need`` and
-       the cases after it); the pair is sized for a start-up gain of 1.2 at it
-       with R_p 10 % low for extraction (least 1.21, docs/sizing.md). The loop
-       moves each unit 1.06–3.59 × IREF. The loop itself is vco_core's.
-     - covered on paper; circuit open, ``unbuilt:cell:vco_core``
+     - ``core.wake_units`` sets each code's wake current from below
+       (``tests/test_core_sizing.py::test_wake_units_stay_under_the_need``),
+       and the loop moves the tail both ways from it (docs/vco.md). On the
+       schematic every corner reaches its regulated amplitude from below at
+       the tune bench's cold start; the wakes of issue 11 judge it at every
+       code.
+     - open, ``unbuilt:case:wake_every_code``
    * - V2
      - With the detector reset at each wake (S5), an integrating loop sees
        full error while the oscillation grows from noise (8–12 ns at fast,
@@ -445,8 +455,13 @@ The severity is the review's own.
        about 70 % of the reference, then released at a limited rate. The
        sizing checks the current the loop can add during the fastest growth
        against the ceiling margin.
-     - Nothing yet. Neither the loop nor that sizing check exists.
-     - open, ``unbuilt:cell:vco_bias``, ``unbuilt:case:wake_stress_transient``
+     - The comparator holds VC until DET passes REP, and the OTA's current over
+       CL limits the rate. ``plutile/sizing/loop.py`` checks the current added
+       after the release during the fastest growth against the ceiling margin
+       (0.07 of 0.44 mA, ``tests/test_loop_sizing.py``). The release sits at
+       about 8 % of the regulated amplitude, not 70 %, because the least wake
+       amplitude is about 22 % of it.
+     - open, ``unbuilt:case:loop_release_threshold``
    * - V3
      - A reference made from IREF·R spans at least 1.77 times over the
        crossings, wider than the 1.5 times window from 0.8 to 1.2 V. A loop
@@ -456,9 +471,10 @@ The severity is the review's own.
      - The reference is flat over temperature and supply within about ±7 %,
        the detector has a replica at the same bias, and the sizing computes
        the regulated amplitude and \|Vgd\| at every crossing.
-     - VREF of ``plutile/sizing/bias.py`` (I·R + Vgs) holds ±2.6 % over
-       temperature and supply within each process and passive corner, but
-       spreads ±17 % over all corners and crossings (docs/vco_bias.md).
+     - The reference I·R + Vgs floats on the detector's replica, so the
+       detector's offset tracks it; on the schematic the regulated amplitude
+       spans 0.907–1.148 V over the five corners (``signoff run signoff/vco.toml -j 8`` (2026-12-23)), inside
+       0.8–1.2 V. The reference's own process spread is not removed.
      - open, ``plutile:sizing:vref_flatness``
    * - V4
      - The budget left out S3's long runs and S5's wakes, about 25 µs more
@@ -468,7 +484,9 @@ The severity is the review's own.
      - S3's references come from ``tune``. Everything is counted, the
        faults' reruns and copies too (about 80 µs), and the cost per step is
        measured on the extracted vco before its layout closes.
-     - Nothing yet. No bench of the VCO exists.
+     - docs/budget.md counts the tune bench's runs, faults included, with
+       its test; the wake and enable benches are issue 11's and the extracted
+       vco's cost per step is not measured.
      - open, ``unbuilt:budget:cost_gate``
    * - V5
      - Wakes ran only at each code's lowest-frequency end, where R_p is least.

@@ -1,10 +1,11 @@
 """Cells and their sizes"""
 import json
+import math
 import os
 import sys
 
-PAIR = {"w_um": 3.0, "l_um": 0.13, "nf": 10, "rows": 1}
-# the same 30 um a half in two rows (2-D common centroid): 12 fingers of 2.5 um
+# a layout study, not the core's pair: the provisional 30 um a half in two rows
+# (2-D common centroid), 12 fingers of 2.5 um
 PAIR_2D = {"w_um": 2.5, "l_um": 0.13, "nf": 12, "rows": 2}
 RING = {"width_um": 0.5, "cont_rows": 1}
 # The tank spiral is the sizing code's (design/vco.sizes.json, `make sizes`):
@@ -16,6 +17,15 @@ SIZES_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file
 def _sizes():
     with open(SIZES_PATH) as f:
         return json.load(f)
+
+
+def _sized_pair():
+    """A half of the core's cross-coupled pair: nf fingers of finger_w_um in one ABBA row."""
+    sized = _sizes()["sizes"]["pair"]
+    return {"w_um": sized["finger_w_um"], "l_um": sized["l_um"], "nf": sized["nf"], "rows": 1}
+
+
+PAIR = _sized_pair()
 
 
 def _sized_spiral():
@@ -157,7 +167,7 @@ def _varactor_values(p):
 
 
 def block_values():
-    """Sizes of the devices that the blocks' schematics place themselves (vco_tank, vco_bias)."""
+    """Sizes of the devices that the blocks' schematics place themselves (vco_tank, vco_bias, vco_core)."""
     sized = _sizes()["sizes"]
     fix, var = sized["cfix"], sized["varactor"]
     cc, rg = var["cc_cmim"], var["r_gate_rppd"]
@@ -165,6 +175,24 @@ def block_values():
                         "cc_w": f"{cc['w_um']:g}u", "cc_l": f"{cc['l_um']:g}u",
                         "rg_w": _metres(rg["w_um"]), "rg_l": _metres(rg["l_um"]), "rg_r": f"{rg['r_tt_ohm']:.6g}"}}
     out.update(_bias_values(sized["bias"]))
+    out["vco_core"] = _core_values(sized)
+    return out
+
+
+def _core_values(sized):
+    """vco_core: Cdec, the gate rppd, Ctail and the amplitude loop's devices."""
+    pair, ctail, loop = sized["pair"], sized["core"]["ctail"]["cmim"], sized["loop"]
+    cdec, rg = pair["cdec_cmim"], pair["r_gate_rppd"]
+    out = {"cdec_w": f"{cdec['w_um']:g}u", "cdec_l": f"{cdec['l_um']:g}u",
+           "ct_w": f"{ctail['w_um']:g}u", "ct_l": f"{ctail['l_um']:g}u",
+           "rg_w": _metres(rg["w_um"]), "rg_l": _metres(rg["l_um"]), "rg_r": f"{rg['r_tt_ohm']:.6g}"}
+    for name, d in loop["mos"].items():
+        out.update({f"{name}_w": f"{d['w_um']:g}u", f"{name}_l": f"{d['l_um']:g}u", f"{name}_ng": str(d["nf"])})
+    for name, d in loop["cap"].items():
+        out.update({f"c{name}_w": f"{d['w_um']:g}u", f"c{name}_l": f"{d['l_um']:g}u"})
+    for name, d in loop["rppd"].items():
+        out.update({f"r{name}_w": _metres(d["w_um"]), f"r{name}_l": _metres(d["l_um"]),
+                    f"r{name}_r": f"{d['r_tt_ohm']:.6g}"})
     return out
 
 
@@ -188,10 +216,10 @@ def _bias_values(bias):
 
     core = {}
     for prefix, key in (("gp", "gate_pmos"), ("gn", "gate_nmos"), ("p", "pmos"), ("sw", "switch_pmos"),
-                        ("m1", "m1"), ("m2", "m2"), ("vbs", "vb_sink"), ("vrd", "vref_diode"),
-                        ("ss", "source_switch")):
+                        ("m1", "m1"), ("m2", "m2"), ("vrd", "vref_diode"), ("ss", "source_switch"),
+                        ("vbp", "vb_pmos"), ("vbr", "vb_replica"), ("vbsw", "vb_switch"), ("vbpu", "vb_pullup")):
         core.update(mos(prefix, bias[key]))
-    for prefix, key in (("rbm", "r_bm"), ("rvb", "r_vb"), ("rref", "r_vref"), ("rc", "chain")):
+    for prefix, key in (("rbm", "r_bm"), ("rvbh", "r_vbh"), ("rref", "r_vref"), ("rc", "chain")):
         core.update(res(prefix, bias[key]))
     startup = {}
     for prefix, key in (("inj", "inject"), ("pu", "pullup"), ("sen", "sense"), ("rst", "gate_nmos")):
@@ -216,7 +244,25 @@ def bench_params():
               f".param mirror_n = {mirror['ratio_n']} mirror_n_on = {mirror['segments_units'][0]}",
               f".param mirror_w = {mirror['w_um'] * mirror['nf']:g}u mirror_l = {mirror['l_um']:g}u"
               f" mirror_nf = {mirror['nf']} mirror_rw = {mirror['r_w_um']:g}u mirror_rl = {mirror['r_l_um']:g}u"]
+    lines.append(f".param noise_sigma = {noise_sigma_a(sizes):.4g}")
     return "\n".join(lines) + "\n"
+
+
+# the benches' noise source: Gaussian samples every NOISE_STEP_S, linear in between
+NOISE_STEP_S = 100e-12
+NOISE_TEMP_K = 300.15
+BOLTZMANN = 1.380649e-23
+
+
+def noise_sigma_a(sizes):
+    """The sample sigma of a trrandom current whose one-sided density at the tank's
+    frequency equals the thermal 4kT/R_p of the tank (tt, code 0, Vtune 0).  Linear
+    interpolation of samples ts apart gives 2 sigma^2 ts sinc^4(f ts)."""
+    point = sizes["amplitude"]["tt"]["codes"]["0"]["least_c"]
+    f_hz, r_p = point["f_ghz"] * 1e9, point["r_p_ohm"]
+    x = math.pi * f_hz * NOISE_STEP_S
+    sinc = math.sin(x) / x
+    return math.sqrt(4 * BOLTZMANN * NOISE_TEMP_K / r_p / (2 * NOISE_STEP_S * sinc ** 4))
 
 
 def tcl():

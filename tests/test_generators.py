@@ -4,6 +4,7 @@ the builds under KLayout (byte-identical GDS, the two-row pair).
 Lengths in nm unless the name says um.  Rule values come from plutile.kit,
 which quotes "SG13G2 Layout Rules" (Rev. 0.4).
 """
+import json
 import sys
 from pathlib import Path
 
@@ -93,6 +94,67 @@ def test_pair_outside(change, name, bound):
     with pytest.raises(ValueError) as refused:
         pair_check(**change)
     assert name in str(refused.value) and bound in str(refused.value)
+
+
+# ---- the cell list's pairs: sized from the sizes file, the 2-D study not -----
+
+def sizes_with_pair(tmp_path, monkeypatch, change=None, drop=None):
+    """Point cells.py at a copy of the sizes file whose pair is changed or lacks a key."""
+    sizes = json.loads(Path(cells.SIZES_PATH).read_text())
+    sizes["sizes"]["pair"].update(change or {})
+    if drop == "pair":
+        del sizes["sizes"]["pair"]
+    elif drop:
+        del sizes["sizes"]["pair"][drop]
+    copy = tmp_path / "vco.sizes.json"
+    copy.write_text(json.dumps(sizes))
+    monkeypatch.setattr(cells, "SIZES_PATH", str(copy))
+
+
+@pytest.mark.parametrize("name", ["xpair", "xpair_x"])
+def test_xpair_cells_take_the_sized_pair(name):
+    sized = json.loads(Path(cells.SIZES_PATH).read_text())["sizes"]["pair"]
+    p = cells.CELLS[name][1]
+    print(f"{name}: {p['nf']} fingers of {p['w_um']} um, sizes ask {sized['nf']} of {sized['finger_w_um']} um")
+    assert (p["w_um"], p["l_um"], p["nf"], p["rows"]) == (sized["finger_w_um"], sized["l_um"], sized["nf"], 1)
+    assert p["w_um"] * p["nf"] == pytest.approx(sized["w_um"])
+    xpair.check(**{key: p[key] for key in PAIR_OK})
+
+
+def test_xpair_2d_stays_the_provisional_study():
+    p = cells.CELLS["xpair_2d"][1]
+    assert p["rows"] == 2 and p["w_um"] * p["nf"] == pytest.approx(30.0)
+
+
+def test_xpair_sized_pair_follows_the_file(tmp_path, monkeypatch):
+    sizes_with_pair(tmp_path, monkeypatch, change={"nf": 32, "finger_w_um": 2.5})
+    assert cells._sized_pair() == {"w_um": 2.5, "l_um": 0.13, "nf": 32, "rows": 1}
+
+
+@pytest.mark.parametrize("nf, refused", [(30, False), (31, True)])
+def test_xpair_sized_nf_past_abba_is_refused(tmp_path, monkeypatch, nf, refused):
+    sizes_with_pair(tmp_path, monkeypatch, change={"nf": nf})
+    p = dict(cells._sized_pair(), ring_width_um=0.5, ring_cont_rows=1)
+    if not refused:
+        xpair.check(**p)
+        return
+    with pytest.raises(ValueError, match="multiple of 2"):
+        xpair.check(**p)
+
+
+@pytest.mark.parametrize("drop", ["pair", "finger_w_um", "nf", "l_um"])
+def test_xpair_sizes_without_the_pair_fail(tmp_path, monkeypatch, drop):
+    sizes_with_pair(tmp_path, monkeypatch, drop=drop)
+    with pytest.raises(KeyError):
+        cells._sized_pair()
+
+
+def test_xpair_garbled_sizes_fail(tmp_path, monkeypatch):
+    garbled = tmp_path / "vco.sizes.json"
+    garbled.write_text('{"sizes": {"pair": ')
+    monkeypatch.setattr(cells, "SIZES_PATH", str(garbled))
+    with pytest.raises(ValueError):
+        cells._sized_pair()
 
 
 RING_OUTSIDE = [

@@ -29,10 +29,13 @@ def test_vco_bias_netlist(tmp_path):
 
     # pmos mirror and its copies
     mirror = sorted(w[1] for w in core if w[0].startswith("MMP") and w[2:4] == ["PG", "VDD"])
-    assert mirror == ["IREF", "IREF2", "NB", "PG", "VREF"]
+    assert mirror == ["IREF", "IREF2", "NB", "PG", "VB", "VREF"]
 
     # VB, VREF, the VMID / VG chain and the EN gating
-    assert dev["RRVB"][1:3] == ["VDD", "VB"] and dev["MMVB"][1:4] == ["VB", "NB", "VBS"]
+    # VB: the pmos copy into the pair replica over RVBH, switched by EN, lifted to VDD with EN low
+    assert dev["MMVBR"][1:5] == ["VB", "VB", "VBH", "VSS"] and f"w={s['vb_replica']['w_um']:g}u" in dev["MMVBR"]
+    assert dev["RRVBH"][1:3] == ["VBH", "VBS"] and dev["MMVBS"][1:4] == ["VBS", "EN", "VSS"]
+    assert dev["MMVBU"][1:4] == ["VB", "EN", "VDD"] and f"w={s['vb_pmos']['w_um']:g}u" in dev["MMPVB"]
     assert dev["RRREF"][1:3] == ["VREF", "VRD"] and dev["MMREF"][1:4] == ["VRD", "VRD", "VSS"]
     chain = [w[1:3] for w in core if w[0].startswith("RRC")]
     assert chain == [["CH1", "CH2"], ["CH2", "VMID"], ["VMID", "VG"], ["VG", "VSS"]]

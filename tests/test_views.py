@@ -112,6 +112,40 @@ def test_netlist(cell, tmp_path):
             assert f"w={w} l={v['l']} ng={ng}" in dummies[drain], devices
 
 
+def assert_dummies_on_s(text):
+    """Every dummy of a pair netlist has gate and source on S, drain on D1 or D2, body on VSS."""
+    dummies = {w[0]: w[1:5] for w in (line.split() for line in text.splitlines())
+               if w and w[0].startswith("MMD")}
+    assert dummies, "the netlist holds no dummy"
+    for name, terminals in dummies.items():
+        assert len(terminals) == 4, f"{name}: garbled device line"
+        drain, gate, source, body = terminals
+        print(f"{name}: drain {drain}, gate {gate}, source {source}, body {body}")
+        assert drain in ("D1", "D2") and gate == source == "S" and body == "VSS", name
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_xpair_dummies_on_s(cell, tmp_path):
+    # a dummy with its gate on VSS and its drain on a tank node sees the whole swing
+    assert_dummies_on_s(_netlist(cell, tmp_path))
+
+
+@pytest.mark.parametrize("text", [
+    "MMD D1 VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1",
+    "MMD D1 S S VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1\nMMD2 D2 VSS S VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1",
+    "MMD D1 S VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1",
+    "MMD D1 S S GND sg13_lv_nmos w=6u l=0.13u ng=2 m=1",
+    "MMD S S S VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1",
+    "MM1 D1 G1 S VSS sg13_lv_nmos w=90u l=0.13u ng=30 m=1",
+    "MMD D1 S",
+    "",
+], ids=["gate_on_vss", "second_row_on_vss", "source_on_vss", "body_off_vss", "drain_on_s", "no_dummy",
+        "garbled", "empty"])
+def test_xpair_dummy_check_refuses(text):
+    with pytest.raises(AssertionError):
+        assert_dummies_on_s(text)
+
+
 BLOCK_PORTS = {"vco_tank": ["OUTP", "OUTN", "VDD", "VSS", "B0", "B1", "B2", "VTUNE", "VMID", "VG"]}
 
 
@@ -150,3 +184,39 @@ def test_vco_tank_netlist(tmp_path):
     assert [l.split()[1:5] for l in top if l.split()[-1:] == ["varactor_pair"]] == [["G1", "G2", "VTUNE", "VDD"]]
     assert [l.split()[1:5] for l in top if l.split()[-1:] == ["spiral"]] == [["OUTP", "OUTN", "VDD", "VSS"]]
     assert "IS MISSING" not in text and "=?" not in text
+
+
+BLOCK_PORTS["vco_core"] = ["VDD", "VSS", "EN", "B0", "B1", "B2", "IREF", "IREF2", "VB", "OUTP", "OUTN"]
+BLOCK_PORTS["vco"] = ["VDD", "VSS", "EN", "B0", "B1", "B2", "VTUNE", "OUTP", "OUTN"]
+
+
+def test_vco_core_netlist(tmp_path):
+    import json
+    text = _netlist("vco_core", tmp_path)
+    top = text.split(".ends")[0].splitlines()
+    assert [l for l in top if l.lower().startswith(".subckt")] == [" ".join([".subckt", "vco_core"]
+                                                                         + BLOCK_PORTS["vco_core"])]
+    sizes = json.load(open(ROOT / "design" / "vco.sizes.json"))["sizes"]
+    # the pair cross-coupled through Cdec, its gates biased from VB
+    assert [l.split()[1:7] for l in top if l.split()[-1:] == ["xpair"]] == [["OUTP", "OUTN", "G1", "G2", "CS", "VSS"]]
+    cdec = sizes["pair"]["cdec_cmim"]
+    assert sorted(l.split()[1:3] for l in top if f"cap_cmim w={cdec['w_um']:g}u" in l) == [["OUTN", "G1"], ["OUTP", "G2"]]
+    assert [l.split()[1:7] for l in top if l.split()[-1:] == ["mirror"]] == [["IREF", "CS", "VSS", "B0", "B1", "B2"]]
+    # every loop device at its sized width
+    devices = {l.split()[0]: l for l in top if "sg13_lv_" in l}
+    adder = sizes["loop"]["mos"]["adder"]
+    assert f"w={adder['w_um']:g}u" in devices["MMA"] and devices["MMA"].split()[1:3] == ["CS", "VC"]
+    # six sizes serve two devices each: the followers, the loads of comparator and OTA, the inverters, the OTA pair
+    assert len(devices) == len(sizes["loop"]["mos"]) + 6
+    assert "IS MISSING" not in text and "=?" not in text
+
+
+def test_vco_netlist(tmp_path):
+    text = _netlist("vco", tmp_path)
+    top = text.split(".ends")[0].splitlines()
+    assert [l for l in top if l.lower().startswith(".subckt")] == [" ".join([".subckt", "vco"] + BLOCK_PORTS["vco"])]
+    blocks = {l.split()[-1]: l.split()[1:-1] for l in top if l.startswith("x")}
+    assert blocks == {"vco_tank": ["OUTP", "OUTN", "VDD", "VSS", "B0", "B1", "B2", "VTUNE", "VMID", "VG"],
+                      "vco_core": ["VDD", "VSS", "EN", "B0", "B1", "B2", "IREF", "IREF2", "VB", "OUTP", "OUTN"],
+                      "vco_bias": ["VDD", "VSS", "EN", "IREF", "IREF2", "VB", "VMID", "VG", "VREF"]}
+    assert " m=" not in " ".join(l for l in top if l.startswith("x"))

@@ -14,6 +14,8 @@ correction, and the step ngspice took, against ngspice).
 import math
 import numbers
 
+import numpy as np
+
 
 def _positive_real(value, name):
     # bool is an int to Python, but True is no frequency or step
@@ -47,3 +49,42 @@ def shift_first_order_hz(f_hz, h_s):
     f_hz = _positive_real(f_hz, "f_hz")
     h_s = _positive_real(h_s, "h_s")
     return f_hz * (2 * math.pi * f_hz * h_s) ** 2 / 12
+
+
+def correct_frequency_steps(f_sim_hz, steps_s):
+    """Frequency in Hz of the lossless ring that the trapezoidal rule, over the
+    given steps, made ring at f_sim_hz.
+
+    Each step h advances the simulated phase by 2 atan(w h / 2) where the
+    circuit advances it by w h, so the simulated frequency is
+    sum(2 atan(w h_i / 2)) / (2 pi sum(h_i)).  This solves that for w; with equal
+    steps it is correct_frequency.  ngspice shortens steps at a source's
+    breakpoints, which the equal-step form would over-correct.
+    """
+    f_sim_hz = _positive_real(f_sim_hz, "f_sim_hz")
+    steps = [_positive_real(h, "a step") for h in steps_s]
+    if not steps:
+        raise ValueError("no steps to correct with")
+    total = sum(steps)
+    target = 2 * math.pi * f_sim_hz * total
+    longest = max(steps)
+    if target >= math.pi * len(steps) * (1 - 1e-12):
+        raise ValueError(f"f_sim = {f_sim_hz:.6g} Hz is beyond what steps up to {longest:.6g} s can produce")
+
+    # group equal steps, so that the sum stays short
+    lengths, counts = np.unique(np.round(np.asarray(steps) / longest, 9) * longest, return_counts=True)
+
+    def phase(w):
+        return float(np.sum(counts * 2 * np.arctan(w * lengths / 2))) - target
+
+    # bracket and bisect: the phase rises with w
+    low, high = 2 * math.pi * f_sim_hz, 2 * math.pi * f_sim_hz
+    while phase(high) < 0:
+        high *= 1.5
+    for _ in range(80):
+        mid = (low + high) / 2
+        if phase(mid) < 0:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2 / (2 * math.pi)

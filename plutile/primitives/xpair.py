@@ -2,9 +2,11 @@
 
 Each row is one multi-finger SG13_dev nmos PCell: the two devices' fingers in
 ABBA order (A = half 1, B = half 2), so each half's centroid falls on the row's
-centre, with one dummy finger at each end (gate and outer side on VSS).  With
-rows=2 the second row is BAAB, which puts the halves on the diagonals (2-D
-common centroid) and gives D1 and D2 the same number of end diffusions.
+centre, with one dummy finger at each end.  A dummy's gate and outer side are
+on S, so it is off and sees the pair's own D - S across its gate and drain,
+where a dummy on VSS would see the whole tank swing.  With rows=2 the second
+row is BAAB, which puts the halves on the diagonals (2-D common centroid) and
+gives D1 and D2 the same number of end diffusions.
 
 Neighbouring fingers share diffusion: stripes run D_A, S, D_B, S, D_A, ... so
 each drain stripe serves two fingers of one half and the sources are common.
@@ -68,11 +70,11 @@ def _row(cell, layout, w, l, fingers, swap, y, cross):
                            f"expected {ng} and {ng + 1}")
     top, bottom = y + w, y
 
-    # stripe nets: 0 and ng are the dummies' outer sides (VSS); then D_A S D_B S D_A ...
+    # stripe nets: 0 and ng are the dummies' outer sides (S); then D_A S D_B S D_A ...
     # half "A" is half 1 in a plain row, half 2 in a swapped row
     a, b = ("2", "1") if swap else ("1", "2")
-    nets = ["VSS"] + [("D" + a if s % 4 == 1 else "D" + b) if s % 2 else "S"
-                      for s in range(1, ng)] + ["VSS"]
+    nets = ["S"] + [("D" + a if s % 4 == 1 else "D" + b) if s % 2 else "S"
+                    for s in range(1, ng)] + ["S"]
     halves = [None] + [a if k % 4 in (0, 3) else b for k in range(2 * fingers)] + [None]
 
     # three Metal2 tracks over the Activ: D1, S, D2 from the bottom
@@ -81,12 +83,17 @@ def _row(cell, layout, w, l, fingers, swap, y, cross):
     for i, net in enumerate(("D1", "S", "D2")):
         y0 = bottom + i * (t + TRACK_S)
         tracks[net] = kdb.Box(stripes[0].left, y0, stripes[-1].right, y0 + t)
+
+    # carry S past the outer stripes' vias by the Metal2 endcap (M2.c1, 5.17)
+    reach = kit.VIA_W // 2 + kit.VIA_ENDCAP
+    s_track = tracks["S"]
+    tracks["S"] = kdb.Box(min(s_track.left, stripes[0].center().x - reach), s_track.bottom,
+                          max(s_track.right, stripes[-1].center().x + reach), s_track.top)
+
     m1, m2 = route.layer(layout, kit.METAL1), route.layer(layout, kit.METAL2)
     for net, tb in tracks.items():
         cell.shapes(m2).insert(tb)
     for s, net in enumerate(nets):
-        if net == "VSS":
-            continue
         tb = tracks[net]
         cx = stripes[s].center().x
         half = kit.VIA_W // 2 + kit.VIA_ENC
@@ -95,7 +102,7 @@ def _row(cell, layout, w, l, fingers, swap, y, cross):
         # side enclosure 10 nm across the stripe; 50 nm along it, where a stripe may end
         route.via_array(cell, layout, 1, pad, enc_x=kit.VIA_ENC, enc_y=kit.VIA_ENDCAP)
 
-    # gate contacts: half 1 above (G1), half 2 below (G2); dummies on VSS,
+    # gate contacts: half 1 above (G1), half 2 below (G2); dummies on S,
     # the left one contacted above, the right one below (the G straps leave that corner free)
     straps = {"G1": [], "G2": []}
     dummy_pads = []
@@ -116,7 +123,7 @@ def _row(cell, layout, w, l, fingers, swap, y, cross):
         cell.shapes(m1).insert(sb)
         strap_boxes[net] = sb
 
-    # dummies: contact Metal1 joined to the outer stripe (VSS)
+    # dummies: contact Metal1 joined to the outer stripe (S)
     for k, cx, cy0 in dummy_pads:
         st = stripes[0] if k == 0 else stripes[-1]
         if cy0 > top:
@@ -205,15 +212,9 @@ def draw(layout, w_um=3.0, l_um=0.13, nf=10, rows=1, cross=False,
     for net in ("G1", "G2"):
         route.label(cell, layout, 1, net, first["straps"][net])
 
-    # the p+ ring around everything, and the dummies' outer stripes tied to it
+    # the p+ ring around everything
     inner = ring.opening(cell.bbox(), RING_MARGIN)
     rw = grid_nm("ring_width_um", ring_width_um)
     ring.draw_into(cell, layout, "p", inner.width(), inner.height(), rw, ring_cont_rows,
                    origin=(inner.left, inner.bottom), net="VSS")
-    for row in built:
-        st_l, st_r = row["stripes"][0], row["stripes"][-1]
-        ymid = (row["bottom"] + row["top"]) // 2
-        h = max(kit.M1_W, min(600, row["top"] - row["bottom"]))
-        cell.shapes(m1).insert(kdb.Box(inner.left - 10, ymid - h // 2, st_l.right, ymid + h // 2))
-        cell.shapes(m1).insert(kdb.Box(st_r.left, ymid - h // 2, inner.right + 10, ymid + h // 2))
     return cell

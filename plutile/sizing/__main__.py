@@ -7,6 +7,8 @@ import sys
 
 from plutile.sizing import amplitude as amp
 from plutile.sizing import core
+from plutile.sizing import loop
+from plutile.benches import tune as tune_bench
 from plutile.sizing import bias as bias_sizing
 from plutile.sizing import tank as tk
 from plutile.sizing.tank import BOUNDS, CODES, pick
@@ -133,10 +135,14 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
                      "reach_above_without_mhz": notes["cfix_reach_free_hz"] / 1e6}
 
     # ---- bias block (plutile/sizing/bias.py)
-    bias_plan = bias_sizing.size_bias(tables, cross_tables, vg_v=tank.vg_v, vdd_minus_vb_v=tk.VDD_MINUS_VB_V)
+    bias_plan = bias_sizing.size_bias(tables, cross_tables, vg_v=tank.vg_v)
     sizes["bias"] = bias_plan["sizes"]
     unmet += [dict(u, item=f"bias: {u['item']}") for u in bias_plan["unmet"]]
     unmet += core.vb_spread_unmet(core_sizes, bias_plan)
+
+    # ---- amplitude loop (plutile/sizing/loop.py)
+    sizes["loop"] = loop.device_sizes(tt)
+    sizes["loop"]["figures"] = loop.plan(tables, core_sizes, wins, tune_bench.HOLD_S)
 
     # ---- tank figures at each corner
     tank_corners = {}

@@ -49,6 +49,18 @@ SOURCE_SWITCH_W_UM = 20.0
 # Headroom: the beta multiplier's M2 keeps at least this much Vds over its source
 # at the lowest supply (weak to moderate inversion saturates near 4 kT/q).
 VDS_MIN_V = 0.15
+# VB: a copy of the pair (two 3 um fingers, L 0.13 um) diode-connected on an
+# rppd, fed by VB_COPIES pmos mirror devices.  It sets the pair's source, the
+# tail's headroom, near I R above VSS at every corner: VB from VDD (R5's
+# window) left the tail mirror no headroom at slow and 1.08 V, where the
+# oscillation died in the first run of the core.  EN low opens the switch
+# under the rppd and the pull-up lifts VB to VDD, so a wake discharges the
+# pair's gates through the replica instead of charging them from a copy.
+VB_COPIES = 4
+VB_REPLICA_W_UM, VB_REPLICA_NF = 6.0, 2
+VB_R_OHM_TT = 1500.0
+VB_SWITCH_W_UM = 10.0
+VB_PULLUP_W_UM = 1.0
 # VREF: flat within +-7 % over temperature and supply (V3)
 VREF_FLAT_FRAC = 0.07
 # Power-down: the bias's share of the locked 1.0 uA for the whole VCO
@@ -77,6 +89,8 @@ class BiasCorner:
             self.vgs_v = np.array(b["vgs_v"], dtype=float)
             self.n_id = np.array(b["nmos_id_a_per_um"], dtype=float)
             self.p_id = np.array(b["pmos_id_a_per_um"], dtype=float)
+            self.short_vgs = np.array(d["nmos"]["vgs_v"], dtype=float)
+            self.short_id = np.array(d["nmos"]["id_a_per_um"], dtype=float)
         except (KeyError, TypeError, ValueError) as exc:
             raise BiasError(f"{where}: corner {name}: {exc!r}") from None
         values = [self.vdd_v, self.temp_c, self.rppd_ohm_per_sq, self.ron_ohm_um, self.leak_n, self.leak_p, self.l_um]
@@ -117,6 +131,11 @@ class BiasCorner:
 
     def vgs_p(self, id_a_per_um):
         return self._vgs(self.p_vgs, self.p_id, id_a_per_um, "pmos")
+
+    def vgs_short(self, id_a_per_um):
+        """Vgs of the L = 0.13 um nmos (the pair's device) at Vds 0.6 V."""
+        start = int(np.nonzero(np.diff(self.short_id) <= 0)[0][-1]) + 1 if np.any(np.diff(self.short_id) <= 0) else 0
+        return self._vgs(self.short_vgs[start:], self.short_id[start:], id_a_per_um, "short nmos")
 
 
 @functools.lru_cache(maxsize=8)
@@ -223,18 +242,24 @@ def sense_ratio(corner, i_a):
 
 def off_widths():
     """(nmos um, pmos um) of the devices that hold VDD across them with EN low."""
-    nmos = 2 * SOURCE_SWITCH_W_UM + INJECT_W_UM + GATE_NMOS_W_UM
+    nmos = SOURCE_SWITCH_W_UM + VB_SWITCH_W_UM + INJECT_W_UM + GATE_NMOS_W_UM
     pmos = 4 * PMOS_W_UM + SWITCH_PMOS_W_UM + PULLUP_W_UM
     return nmos, pmos
 
 
 def leakage_a(corner):
     """Power-down leakage: every off device with VDD across it at the table's 85 C figure (L = 0.13 um,
-    Vgs = 0).  M2 and the VB sink stand on their source switches, whose stacks leak less than
+    Vgs = 0).  M2 and the VB replica stand on their source switches, whose stacks leak less than
     the switch alone.  At -40 C the 85 C figure is taken, pessimistic there since leakage falls
     with temperature.  The pmos mirror is L = 1 um, whose off current the table does not hold."""
     nmos, pmos = off_widths()
     return nmos * corner.leak_n + pmos * corner.leak_p
+
+
+def vdd_minus_vb_v(corner, i_a, vb_squares):
+    """VDD - VB: the replica's Vgs at VB_COPIES x IREF and the rppd's drop under it."""
+    i_vb = VB_COPIES * i_a
+    return corner.vdd_v - corner.vgs_short(i_vb / VB_REPLICA_W_UM) - i_vb * vb_squares * corner.rppd_ohm_per_sq
 
 
 def corner_figures(corner, r_squares, vb_squares, vref_squares, vref_w_um, units):
@@ -243,7 +268,7 @@ def corner_figures(corner, r_squares, vb_squares, vref_squares, vref_w_um, units
     total = above + middle + below
     return {
         "iref_ua": i * 1e6,
-        "vdd_minus_vb_v": i * vb_squares * corner.rppd_ohm_per_sq,
+        "vdd_minus_vb_v": vdd_minus_vb_v(corner, i, vb_squares),
         "vref_v": vref_v(corner, i, vref_squares, vref_w_um),
         "vmid_v": corner.vdd_v * (middle + below) / total,
         "vg_v": corner.vdd_v * below / total,
@@ -251,7 +276,7 @@ def corner_figures(corner, r_squares, vb_squares, vref_squares, vref_w_um, units
         "headroom_v": headroom_v(corner, i, r_squares),
         "sense_ratio": sense_ratio(corner, i),
         "leak_ua": leakage_a(corner) * 1e6,
-        "supply_ua": (6 * i + corner.vdd_v / (total * CHAIN_UNIT_OHM)) * 1e6,
+        "supply_ua": ((5 + VB_COPIES) * i + corner.vdd_v / (total * CHAIN_UNIT_OHM)) * 1e6,
     }
 
 
@@ -314,10 +339,9 @@ def check(figures, flat, budget_a=PD_BUDGET_A):
 
 
 # ---- the whole bias ---------------------------------------------------------------------------------
-def size_bias(tables, cross_tables=None, vg_v=0.3, vdd_minus_vb_v=tk.VDD_MINUS_VB_V, corners=None, cross_corners=None):
+def size_bias(tables, cross_tables=None, vg_v=0.3, corners=None, cross_corners=None):
     """The bias block's sizes and figures.  tables: {name: tank.Corner} of the locked corners
-    (their files hold the bias_mos tables); corners: {name: BiasCorner} in their place (tests).
-    vdd_minus_vb_v: VDD - VB at tt, which sets RVB; the core sizing's R5 window gives it."""
+    (their files hold the bias_mos tables); corners: {name: BiasCorner} in their place (tests)."""
     corners = corners or bias_corners(tables)
     if "tt" not in corners:
         raise BiasError("the bias is sized at tt, and the tables hold no tt corner")
@@ -329,7 +353,7 @@ def size_bias(tables, cross_tables=None, vg_v=0.3, vdd_minus_vb_v=tk.VDD_MINUS_V
     # beta multiplier resistor from the target at tt
     r_sq = r_squares_for(tt, IREF_TT_A)
     i_tt = iref_a(tt, r_sq)
-    vb_sq = vdd_minus_vb_v / i_tt / tt.rppd_ohm_per_sq
+    vb_sq = VB_R_OHM_TT / tt.rppd_ohm_per_sq
 
     # VREF diode and rppd over every corner and crossing
     everything = {**corners, **cross_corners}
@@ -354,8 +378,11 @@ def size_bias(tables, cross_tables=None, vg_v=0.3, vdd_minus_vb_v=tk.VDD_MINUS_V
         "m1": mos(N1_W_UM, L_UM), "m2": mos(K_RATIO * N1_W_UM, L_UM), "k_ratio": K_RATIO,
         "pmos": mos(PMOS_W_UM, L_UM),
         "r_bm": {"w_um": RPPD_W_UM, "l_um": rlen(r_sq), "r_tt_ohm": r_sq * tt.rppd_ohm_per_sq},
-        "vb_sink": mos(N1_W_UM, L_UM),
-        "r_vb": {"w_um": RPPD_W_UM, "l_um": rlen(vb_sq), "r_tt_ohm": vb_sq * tt.rppd_ohm_per_sq},
+        "vb_pmos": mos(VB_COPIES * PMOS_W_UM, L_UM),
+        "vb_replica": {"w_um": VB_REPLICA_W_UM, "l_um": GATE_L_UM, "nf": VB_REPLICA_NF},
+        "r_vbh": {"w_um": RPPD_W_UM, "l_um": rlen(vb_sq), "r_tt_ohm": vb_sq * tt.rppd_ohm_per_sq},
+        "vb_switch": {"w_um": VB_SWITCH_W_UM, "l_um": GATE_L_UM, "nf": 2},
+        "vb_pullup": {"w_um": VB_PULLUP_W_UM, "l_um": GATE_L_UM, "nf": 1},
         "vref_diode": mos(vref_w, L_UM),
         "r_vref": {"w_um": RPPD_W_UM, "l_um": rlen(vref_sq), "r_tt_ohm": vref_sq * tt.rppd_ohm_per_sq},
         "chain": {"w_um": CHAIN_RPPD_W_UM, "l_um": rlen(chain_sq, CHAIN_RPPD_W_UM), "r_tt_ohm": CHAIN_UNIT_OHM,

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_bias: beta multiplier (M1, M2 = K x M1, RBM) with its pmos mirror (MP1, MP2), copies to IREF, IREF2 and VREF (MP3..MP5); VB = VDD - IREF x RVB (MVB); EN switches MSR and MSV under RBM and MVB; VREF = I x RREF + Vgs(MREF); VMID and VG from the rppd chain RC1..RC4 switched by MPS; EN low: MPD lifts PG to VDD, MND grounds NB, MNR grounds VREF; start-up in xsu (vco_bias_startup)} -700 -600 0 0 0.3 0.3 {}
+T {vco_bias: beta multiplier (M1, M2 = K x M1, RBM) with its pmos mirror (MP1, MP2), copies to IREF, IREF2 and VREF (MP3..MP5); VB from MPVB (VB_COPIES x IREF) into the pair replica MVBR over RVBH; EN switches MSR under RBM and MVBS under RVBH, and MVBU lifts VB to VDD with EN low; VREF = I x RREF + Vgs(MREF); VMID and VG from the rppd chain RC1..RC4 switched by MPS; EN low: MPD lifts PG to VDD, MND grounds NB, MNR grounds VREF; start-up in xsu (vco_bias_startup)} -700 -600 0 0 0.3 0.3 {}
 T {sizes: plutile/cells.py from design/vco.sizes.json (sizes.bias), read through the Tcl array ::plutile that `python -m plutile.cells tcl` writes} -700 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -480 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -700 -460 0 0 {name=p1 lab=VSS}
@@ -128,29 +128,6 @@ N 220 400 260 400 {lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=l49 sig_type=std_logic lab=VSS}
 N 180 400 140 400 {lab=EN}
 C {lab_pin.sym} 140 400 0 0 {name=l50 sig_type=std_logic lab=EN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MVB l="tcleval($::plutile(vco_bias,vbs_l))" w="tcleval($::plutile(vco_bias,vbs_w))" ng="tcleval($::plutile(vco_bias,vbs_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 -30 460 -30 {lab=VB}
-C {lab_pin.sym} 460 -30 0 1 {name=l51 sig_type=std_logic lab=VB}
-N 420 30 460 30 {lab=VBS}
-C {lab_pin.sym} 460 30 0 1 {name=l52 sig_type=std_logic lab=VBS}
-N 420 0 460 0 {lab=VSS}
-C {lab_pin.sym} 460 0 0 1 {name=l53 sig_type=std_logic lab=VSS}
-N 380 0 340 0 {lab=NB}
-C {lab_pin.sym} 340 0 0 0 {name=l54 sig_type=std_logic lab=NB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSV l="tcleval($::plutile(vco_bias,ss_l))" w="tcleval($::plutile(vco_bias,ss_w))" ng="tcleval($::plutile(vco_bias,ss_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 370 460 370 {lab=VBS}
-C {lab_pin.sym} 460 370 0 1 {name=l55 sig_type=std_logic lab=VBS}
-N 420 430 460 430 {lab=VSS}
-C {lab_pin.sym} 460 430 0 1 {name=l56 sig_type=std_logic lab=VSS}
-N 420 400 460 400 {lab=VSS}
-C {lab_pin.sym} 460 400 0 1 {name=l57 sig_type=std_logic lab=VSS}
-N 380 400 340 400 {lab=EN}
-C {lab_pin.sym} 340 400 0 0 {name=l58 sig_type=std_logic lab=EN}
-C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RVB w="tcleval($::plutile(vco_bias,rvb_w))" l="tcleval($::plutile(vco_bias,rvb_l))" value="tcleval($::plutile(vco_bias,rvb_r))" model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 400 -530 400 -550 {lab=VDD}
-C {lab_pin.sym} 400 -550 3 0 {name=l59 sig_type=std_logic lab=VDD}
-N 400 -470 400 -450 {lab=VB}
-C {lab_pin.sym} 400 -450 1 0 {name=l60 sig_type=std_logic lab=VB}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RREF w="tcleval($::plutile(vco_bias,rref_w))" l="tcleval($::plutile(vco_bias,rref_l))" value="tcleval($::plutile(vco_bias,rref_r))" model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 600 -30 600 -50 {lab=VREF}
 C {lab_pin.sym} 600 -50 3 0 {name=l61 sig_type=std_logic lab=VREF}
@@ -209,3 +186,44 @@ C {lab_pin.sym} 920 500 0 0 {name=l84 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 920 520 0 0 {name=l85 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1080 480 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 500 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MPVB l="tcleval($::plutile(vco_bias,vbp_l))" w="tcleval($::plutile(vco_bias,vbp_w))" ng="tcleval($::plutile(vco_bias,vbp_ng))" m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1620 -330 1660 -330 {lab=VDD}
+C {lab_pin.sym} 1660 -330 0 1 {name=l88 sig_type=std_logic lab=VDD}
+N 1620 -270 1660 -270 {lab=VB}
+C {lab_pin.sym} 1660 -270 0 1 {name=l89 sig_type=std_logic lab=VB}
+N 1620 -300 1660 -300 {lab=VDD}
+C {lab_pin.sym} 1660 -300 0 1 {name=l90 sig_type=std_logic lab=VDD}
+N 1580 -300 1540 -300 {lab=PG}
+C {lab_pin.sym} 1540 -300 0 0 {name=l91 sig_type=std_logic lab=PG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MVBR l="tcleval($::plutile(vco_bias,vbr_l))" w="tcleval($::plutile(vco_bias,vbr_w))" ng="tcleval($::plutile(vco_bias,vbr_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 -30 1660 -30 {lab=VB}
+C {lab_pin.sym} 1660 -30 0 1 {name=l92 sig_type=std_logic lab=VB}
+N 1620 30 1660 30 {lab=VBH}
+C {lab_pin.sym} 1660 30 0 1 {name=l93 sig_type=std_logic lab=VBH}
+N 1620 0 1660 0 {lab=VSS}
+C {lab_pin.sym} 1660 0 0 1 {name=l94 sig_type=std_logic lab=VSS}
+N 1580 0 1540 0 {lab=VB}
+C {lab_pin.sym} 1540 0 0 0 {name=l95 sig_type=std_logic lab=VB}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RVBH w="tcleval($::plutile(vco_bias,rvbh_w))" l="tcleval($::plutile(vco_bias,rvbh_l))" value="tcleval($::plutile(vco_bias,rvbh_r))" model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1600 170 1600 150 {lab=VBH}
+C {lab_pin.sym} 1600 150 3 0 {name=l96 sig_type=std_logic lab=VBH}
+N 1600 230 1600 250 {lab=VBS}
+C {lab_pin.sym} 1600 250 1 0 {name=l97 sig_type=std_logic lab=VBS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MVBS l="tcleval($::plutile(vco_bias,vbsw_l))" w="tcleval($::plutile(vco_bias,vbsw_w))" ng="tcleval($::plutile(vco_bias,vbsw_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 370 1660 370 {lab=VBS}
+C {lab_pin.sym} 1660 370 0 1 {name=l98 sig_type=std_logic lab=VBS}
+N 1620 430 1660 430 {lab=VSS}
+C {lab_pin.sym} 1660 430 0 1 {name=l99 sig_type=std_logic lab=VSS}
+N 1620 400 1660 400 {lab=VSS}
+C {lab_pin.sym} 1660 400 0 1 {name=l100 sig_type=std_logic lab=VSS}
+N 1580 400 1540 400 {lab=EN}
+C {lab_pin.sym} 1540 400 0 0 {name=l101 sig_type=std_logic lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -300 0 0 {name=MVBU l="tcleval($::plutile(vco_bias,vbpu_l))" w="tcleval($::plutile(vco_bias,vbpu_w))" ng="tcleval($::plutile(vco_bias,vbpu_ng))" m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1870 -330 1910 -330 {lab=VDD}
+C {lab_pin.sym} 1910 -330 0 1 {name=l102 sig_type=std_logic lab=VDD}
+N 1870 -270 1910 -270 {lab=VB}
+C {lab_pin.sym} 1910 -270 0 1 {name=l103 sig_type=std_logic lab=VB}
+N 1870 -300 1910 -300 {lab=VDD}
+C {lab_pin.sym} 1910 -300 0 1 {name=l104 sig_type=std_logic lab=VDD}
+N 1830 -300 1790 -300 {lab=EN}
+C {lab_pin.sym} 1790 -300 0 0 {name=l105 sig_type=std_logic lab=EN}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {xpair_2d: half 1 (M1) and half 2 (M2) in two rows, ABBA over BAAB (2-D common centroid); the first row's end dummies share D1, the second row's D2; gates and outer sides on VSS} -300 -300 0 0 0.3 0.3 {}
+T {xpair_2d: half 1 (M1) and half 2 (M2) in two rows, ABBA over BAAB (2-D common centroid); the first row's end dummies share D1, the second row's D2; gates and outer sides on S, bodies on VSS} -300 -300 0 0 0.3 0.3 {}
 T {sizes: plutile/cells.py, read through the Tcl array ::plutile that `python -m plutile.cells tcl` writes} -300 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=D1}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=D2}
@@ -33,18 +33,18 @@ C {lab_pin.sym} 240 0 0 0 {name=lM23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MD l="tcleval($::plutile(xpair_2d,l))" w="tcleval($::plutile(xpair_2d,wd1))" ng="tcleval($::plutile(xpair_2d,ngd1))" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -30 560 -30 {lab=D1}
 C {lab_pin.sym} 560 -30 0 1 {name=lMD0 sig_type=std_logic lab=D1}
-N 480 0 440 0 {lab=VSS}
-C {lab_pin.sym} 440 0 0 0 {name=lMD1 sig_type=std_logic lab=VSS}
-N 520 30 560 30 {lab=VSS}
-C {lab_pin.sym} 560 30 0 1 {name=lMD2 sig_type=std_logic lab=VSS}
+N 480 0 440 0 {lab=S}
+C {lab_pin.sym} 440 0 0 0 {name=lMD1 sig_type=std_logic lab=S}
+N 520 30 560 30 {lab=S}
+C {lab_pin.sym} 560 30 0 1 {name=lMD2 sig_type=std_logic lab=S}
 N 520 0 560 0 {lab=VSS}
 C {lab_pin.sym} 560 0 0 1 {name=lMD3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MD2 l="tcleval($::plutile(xpair_2d,l))" w="tcleval($::plutile(xpair_2d,wd2))" ng="tcleval($::plutile(xpair_2d,ngd2))" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -30 760 -30 {lab=D2}
 C {lab_pin.sym} 760 -30 0 1 {name=lMD20 sig_type=std_logic lab=D2}
-N 680 0 640 0 {lab=VSS}
-C {lab_pin.sym} 640 0 0 0 {name=lMD21 sig_type=std_logic lab=VSS}
-N 720 30 760 30 {lab=VSS}
-C {lab_pin.sym} 760 30 0 1 {name=lMD22 sig_type=std_logic lab=VSS}
+N 680 0 640 0 {lab=S}
+C {lab_pin.sym} 640 0 0 0 {name=lMD21 sig_type=std_logic lab=S}
+N 720 30 760 30 {lab=S}
+C {lab_pin.sym} 760 30 0 1 {name=lMD22 sig_type=std_logic lab=S}
 N 720 0 760 0 {lab=VSS}
 C {lab_pin.sym} 760 0 0 1 {name=lMD23 sig_type=std_logic lab=VSS}

@@ -31,9 +31,9 @@ C {lab_pin.sym} 240 0 0 0 {name=lM23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MD l="tcleval($::plutile(xpair_x,l))" w="tcleval($::plutile(xpair_x,wd1))" ng="tcleval($::plutile(xpair_x,ngd1))" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -30 560 -30 {lab=D1}
 C {lab_pin.sym} 560 -30 0 1 {name=lMD0 sig_type=std_logic lab=D1}
-N 480 0 440 0 {lab=VSS}
-C {lab_pin.sym} 440 0 0 0 {name=lMD1 sig_type=std_logic lab=VSS}
-N 520 30 560 30 {lab=VSS}
-C {lab_pin.sym} 560 30 0 1 {name=lMD2 sig_type=std_logic lab=VSS}
+N 480 0 440 0 {lab=S}
+C {lab_pin.sym} 440 0 0 0 {name=lMD1 sig_type=std_logic lab=S}
+N 520 30 560 30 {lab=S}
+C {lab_pin.sym} 560 30 0 1 {name=lMD2 sig_type=std_logic lab=S}
 N 520 0 560 0 {lab=VSS}
 C {lab_pin.sym} 560 0 0 1 {name=lMD3 sig_type=std_logic lab=VSS}

@@ -6,9 +6,9 @@ It holds guard rings, a common-centroid NMOS pair, a ratioed tail mirror, a
 switched MIM cell, an inversion-mode varactor and a centre-tapped spiral, each
 with its xschem schematic and symbol and clean in DRC and LVS. The block built
 from them is an NMOS-only class-C LC VCO at 1.2 V for duty-cycled radios,
-whose figure of merit is start-up time after enable. Its tank (vco_tank) has a
-schematic and a bench; the core, the bias and the layout of the block are not
-built yet (see `signoff/pending`).
+whose figure of merit is start-up time after enable. The whole block (vco) has
+a schematic, signed off on it by the `tune` bench at five corners; its layout
+and its start-up benches are not built yet (see `signoff/pending`).
 
 ## Use
 
@@ -64,13 +64,16 @@ Blocks with a schematic and no layout yet:
 | block | what | ports |
 |---|---|---|
 | vco_tank | spiral, two fixed MIMs, the bank of B0 ×1, B1 ×2, B2 ×4 capcells, the varactor pair with its coupling MIMs and gate rppd | OUTP OUTN VDD VSS B0 B1 B2 VTUNE VMID VG |
-| vco_bias | beta multiplier on rppd with its start-up (vco_bias_startup) and EN gating; IREF, IREF2, VB (VDD-referenced), VMID, VG, VREF | VDD VSS EN IREF IREF2 VB VMID VG VREF |
+| vco_bias | beta multiplier on rppd with its start-up (vco_bias_startup) and EN gating; IREF, IREF2, VB (a pair replica on rppd), VMID, VG, VREF | VDD VSS EN IREF IREF2 VB VMID VG VREF |
+| vco_core | the pair (xpair) cross-coupled through Cdec, gate bias from VB, Ctail, the tail mirror on B[2:0], and the amplitude loop (peak detector with replica, OTA, adder, hold comparator) | VDD VSS EN B0 B1 B2 IREF IREF2 VB OUTP OUTN |
+| vco | vco_tank, vco_core and vco_bias | VDD VSS EN B0 B1 B2 VTUNE OUTP OUTN |
 
 Every size comes from `design/vco.sizes.json`, which the sizing code writes
 (`make sizes`; docs/sizing.md), read through `plutile/cells.py` by the layout
 generators and, as a generated Tcl include, by the schematics. The datasheets
 are docs/xpair.md, docs/spiral.md, docs/capcell.md, docs/varactor.md,
-docs/mirror.md, docs/vco_tank.md and docs/vco_bias.md. The review table, `doc/design_review.rst`,
+docs/mirror.md, docs/vco_tank.md, docs/vco_bias.md and docs/vco.md; the
+simulation budget is docs/budget.md and the extraction form docs/extraction.md. The review table, `doc/design_review.rst`,
 lists every finding of the plan's design review with the test or run that
 covers it.
 

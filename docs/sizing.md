@@ -261,6 +261,30 @@ The bias does not yet hold VB in the window: it makes VDD − VB as IREF·R_VB,
 which spreads from 0.455 V (ff_wcs_bcs_1.32_−40) to 0.909 V (hot_lowr) with
 IREF. `unmet` in the sizes file and `signoff/pending` carry it.
 
+## Amplitude loop (plutile/sizing/loop.py)
+
+The loop's devices are stated in `plutile/sizing/loop.py` and written under
+`sizes.loop`; docs/vco_core.md describes the circuit. Two figures are checked
+there, each with tests just past its bound (`tests/test_loop_sizing.py`).
+
+- **Rate after the release (V2).** The comparator releases the loop when the
+  detector passes the replica by its offset, about 25 mV, which is an
+  amplitude near 0.08 V at the stated detector gain of 0.31. From there to
+  0.9 V the envelope still grows for ln(0.9/0.08) of the ln(0.9/1e-4) time
+  constants that the core sizing's growth time spans, 2.7 of 10 ns at fast,
+  code 0. Slewing VC from its held value at the OTA's current over CL, the
+  adder adds 0.071 mA in that time, against a ceiling margin of 0.44 mA
+  (i_ceiling less the wake current at fast, code 0).
+- **Slowest time constant.** The small-signal loop, C_L over the OTA's gm, the
+  adder's gm at the regulated current, dA/dI and the detector gain, is
+  slowest at cold_highr, code 7 (2.8 ns). The tune bench's holds of 125 ns are
+  45 of them. The model leaves out the mirror's gate line and Ctail, and the
+  runs of the core settled in 20 to 30 ns after a step.
+
+VB is now a replica of the pair on an rppd (docs/vco_bias.md). Its
+VDD − VB of 0.23 to 0.71 V over the corners and crossings leaves R5's window,
+which the `unmet` list of the sizes file and `signoff/pending` carry.
+
 ## Crossings (R12)
 
 The band and the amplitude window at the 80 combinations of

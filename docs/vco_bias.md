@@ -21,10 +21,13 @@ drains of M1 and M2, which sit at different voltages, see little DIBL.
   chosen so that the bias's own branches stay near 0.16 mA of the 4 mA supply
   row and the loop scales IREF 2 to 9 times into the mirror's input range
   (44.5–214.5 µA in the sizes file).
-- **VB** is VDD − I·RVB. MVB copies M1's current and sinks it through RVB from
-  VDD, so VDD − VB is set by RVB alone. It rises with temperature (I·R of the
-  multiplier is near PTAT), which is the direction in which both of R5's
-  inequalities move. VB drives only the pair's gate rppd.
+- **VB** is a copy of the pair (MVBR, two 3 µm fingers at L 0.13 µm),
+  diode-connected over RVBH and fed by MPVB, four pmos copies of IREF. VB is
+  thus the pair's Vgs at a scaled current plus an I·R drop, which sets the
+  pair's common source, and with it the tail's headroom, at every corner. An
+  earlier VB, VDD − I·RVB, left the tail no headroom at slow and 1.08 V, where
+  the oscillation died in the first run of the core. VB drives only the pair's
+  gate rppd.
 - **VREF** is I·RREF + Vgs(MREF). The rppd term rises with temperature and
   the diode's Vgs falls. The sizing picks MREF's width and RREF for the least
   spread over the five corners and the 80 crossings. VREF is meant to equal
@@ -43,10 +46,10 @@ drains of M1 and M2, which sit at different voltages, see little DIBL.
 ### Power-down
 
 With EN low no branch conducts. MPD lifts PG to VDD, so every pmos copy is
-off, and MND grounds NB. MSR and MSV, under RBM and under MVB, open, so that
-M2 and MVB stand on floating sources (without them the L = 1 µm nmos leaked
+off, and MND grounds NB. MSR and MVBS, under RBM and under RVBH, open, so that
+M2 and MVBR stand on floating sources (without them the L = 1 µm nmos leaked
 0.76 µA at fast and 85 °C). MNR grounds VREF and MPS opens the divider, so
-VMID and VG fall to VSS through the rppd. VB is pulled to VDD through RVB and
+VMID and VG fall to VSS through the rppd. MVBU pulls VB to VDD, and VB
 carries no current. The start-up's sense node SN and the gate node NB are
 both grounded, so a wake after even a short sleep injects again (S5).
 
@@ -59,7 +62,7 @@ both grounded, so a wake after even a short sleep injects again (S5).
 | EN | in | high runs the block, low powers it down |
 | IREF | out | current sourced from VDD into the tail mirror's IIN |
 | IREF2 | out | a second copy of IREF for the amplitude control |
-| VB | out | VDD − 0.45 V at tt, the pair's gate bias; VDD in power-down |
+| VB | out | the pair's gate bias, a pair replica's Vgs over an rppd; VDD in power-down |
 | VMID | out | VDD/2, the bank switches' off bias; VSS in power-down |
 | VG | out | VDD/4, the varactors' gate bias; VSS in power-down |
 | VREF | out | the amplitude reference; VSS in power-down |
@@ -72,15 +75,18 @@ and reaches the schematic through `plutile/cells.py`.
 
 | device | size |
 |---|---|
-| M1, MVB | sg13_lv_nmos 10 µm (2 fingers), L 1 µm |
+| M1 | sg13_lv_nmos 10 µm (2 fingers), L 1 µm |
+| MPVB | sg13_lv_pmos 40 µm (8 fingers), L 1 µm (four copies) |
+| MVBR | sg13_lv_nmos 6 µm (2 fingers), L 0.13 µm |
+| RVBH | rppd 1 µm wide, 1.5 kΩ at tt |
+| MVBS, MVBU | sg13_lv_nmos 10 µm (2 fingers) and sg13_lv_pmos 1 µm, L 0.13 µm |
 | M2 | sg13_lv_nmos 40 µm (8 fingers), L 1 µm (K = 4) |
 | MP1–MP5 | sg13_lv_pmos 10 µm (2 fingers), L 1 µm |
 | MREF | sg13_lv_nmos 20 µm (4 fingers), L 1 µm |
 | RBM | rppd 1 × 12.825 µm, 3.295 kΩ at tt |
-| RVB | rppd 1 × 70.06 µm, 18 kΩ at tt |
 | RREF | rppd 1 × 13.235 µm, 3.4 kΩ at tt |
 | RC1–RC4 | rppd 0.5 × 58.385 µm, 30 kΩ at tt each |
-| MSR, MSV | sg13_lv_nmos 20 µm (4 fingers), L 0.13 µm |
+| MSR | sg13_lv_nmos 20 µm (4 fingers), L 0.13 µm |
 | MPS | sg13_lv_pmos 2 µm, L 0.13 µm |
 | MPD, MINVP | sg13_lv_pmos 1 µm, L 0.13 µm |
 | MND, MNR, MINVN | sg13_lv_nmos 0.5 µm, L 0.13 µm |
@@ -101,6 +107,11 @@ sizing's, by 8 % at tt and 18 % at cold_highr (tables below).
 ## Figures at the corners
 
 ### Sizing (`make sizes`)
+
+The VDD − VB columns in this section and the next are of the earlier VB
+(VDD − I·RVB) and were not rerun after VB became the pair replica. The
+sizing's VDD − VB of the replica spans 0.23 to 0.71 V over the corners and
+crossings (`make sizes`, 2026-12-23).
 
 From `size_bias` of `plutile/sizing/bias.py` on the device tables of
 2026-12-23, as held under `bias` in `design/vco.sizes.json` on that date.
