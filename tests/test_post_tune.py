@@ -137,7 +137,7 @@ def test_nominal_frequencies_are_corrected(nominal):
 
 
 def test_lc_against_a_hand_calculation():
-    # 560 fF with the spiral's own L at 27 C: iterate f = 1/(2 pi sqrt(L(f) C)) by hand
+    # 560 fF with the spiral's own L at 27 C: iterate f = 1/(2 pi sqrt(L(f) C)) in the test itself
     capacitance, f_hz = 560e-15, 4.75e9
     for _ in range(20):
         f_hz = 1 / (2 * math.pi * math.sqrt(spiral.l_q(f_hz, TEMP_C, GEOM)[0] * capacitance))
@@ -233,7 +233,7 @@ def early_lengths():
 def test_fft_error_just_past_the_limit(fails):
     record, hand_pct = early_record(early_lengths()[fails])
     values, notes = judge(record=record)
-    print(f"zero crossings against the FFT: {values['fft_err_pct']:.4f} %, by hand {hand_pct:.4f} %")
+    print(f"zero crossings against the FFT: {values['fft_err_pct']:.4f} %, from the test's own phase {hand_pct:.4f} %")
     assert 0.44 < hand_pct < 0.56 and (hand_pct > 0.5) == fails
     assert values["fft_err_pct"] == pytest.approx(hand_pct, abs=0.015)
     assert (values["fft_err_pct"] > 0.5) == fails

@@ -39,24 +39,30 @@ Both shorten the time before the oscillation grows.
 
 ## Steady state
 
-Run: `signoff run signoff/vco.toml -j 8` (2026-12-23), the `tune` bench at
-all five corners, with the bench's earlier schedule (8 ps step, 1594 ns a run)
-and device stress taken over the whole record. Frequencies are corrected for
-the trapezoidal rule with the steps actually taken.
+Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone
+(2026-12-23), the `tune` bench at all five corners: a cold start, then every
+code at five Vtune points, 10 ps largest step, 1754 ns a run. Frequencies are
+corrected for the trapezoidal rule with the steps actually taken. Stress is
+taken over the measure windows, where the oscillation is steady.
 
-| corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | amplitude, codes 0 to 7 (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 220.1 | 3.06 | 0.957 | 0.997 to 0.986 | 0.015 | 3.0 | 1.563 |
-| slow | 365.1 | 2.89 | 0.907 | 0.925 to 0.907 | 0.009 | 3.7 | 1.425 |
-| fast | 61.0 | 3.07 | 0.998 | 1.036 to 1.028 | 0.027 | 10.9 | 1.861 |
-| hot_lowr | 35.4 | 3.68 | 1.110 | 1.148 to 1.123 | 0.010 | 9.1 | 1.701 |
-| cold_highr | 359.7 | 2.50 | 0.999 | 1.053 to 1.041 | 0.009 | 8.2 | 1.494 |
-| bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
+| corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
+|---|---|---|---|---|---|---|
+| tt | 220.5 | 3.06 | 0.956 | 0.016 | 3.1 | 1.516 |
+| slow | 365.4 | 2.90 | 0.907 | 0.012 | 8.0 | 1.396 |
+| fast | 61.5 | 3.08 | 0.995 | 0.037 | 9.8 | 1.749 |
+| hot_lowr | 36.0 | 3.68 | 1.109 | 0.011 | 10.0 | 1.656 |
+| cold_highr | 360.2 | 2.50 | 1.001 | 0.015 | 7.8 | 1.438 |
+| bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
 
-The amplitude column of codes is the settled amplitude at each code's hold
-(Vtune 1.2 V). The stress column of this run includes the transient after each
-code step; the `tune` bench now takes it only in the measure windows, where the
-oscillation is steady.
+The stress at fast and hot_lowr is the pair's |Vgd|. Every code's hold settled
+(the project row `tune_settled`) at all five corners.
+
+The settled amplitude of each code, from an earlier run of the same bench
+(`signoff run signoff/vco.toml -j 8`, 2026-12-23, 8 ps step and shorter
+holds), ran from 0.997 V (code 0) to 0.986 V (code 7) at tt, 0.925 to 0.907 V
+at slow, 1.036 to 1.028 V at fast, 1.148 to 1.123 V at hot_lowr and 1.053 to
+1.041 V at cold_highr. The band table below is of that run too; the clean
+clone's run moved no band edge by more than 2 MHz.
 
 ### Band (GHz, Vtune 1.2 V to 0 V)
 
@@ -74,6 +80,24 @@ hot_lowr is only 35 to 61 MHz. The sizing has not been redone against these
 runs. A spiral L 5 % under the closed form that the sizing uses, as the Neumann
 sum over the drawn spiral reads (docs/sizing.md), would alone explain 2.6 %.
 
+## Crossings
+
+The `tune` bench also ran at five crossings that the locked corners leave out,
+chosen from the sizing's worst crossing figures (`signoff run
+studies/tune_crossings/crossings.toml --only spec -v -j 3`, 2026-12-23).
+
+| crossing | why | cover margin (MHz) | supply (mA) | amplitude (V) | stress (V) | holds settled |
+|---|---|---|---|---|---|---|
+| ff_wcs_wcs_1.08_85 | least start-up gain | 386.2 | 2.78 | 0.767 | 1.351 | yes |
+| sf_bcs_wcs_1.08_85 | most regulated tail | 380.0 | 3.18 | 0.933 | 1.402 | yes |
+| ss_wcs_bcs_1.32_-40 | least current under the ceiling | 22.6 | 2.92 | 1.073 | 1.785 | no (code 7, 2.3 %) |
+| ss_wcs_bcs_1.32_85 | least band margin | 34.9 | 3.33 | 1.036 | 1.646 | yes |
+| ff_bcs_bcs_1.32_-40 | fastest and coldest | 61.5 | 3.08 | 0.995 | 1.749 | yes |
+
+The amplitude miss at ff_wcs_wcs_1.08_85 is at code 4, Vtune 0, the point
+10 ns after the code steps from 3 to 4, so the loop had not finished there.
+These cases stand in `signoff/pending` as `plutile:crossings:tune`.
+
 ## What is open
 
 - **LC agreement.** The LC figure misses 5 % at fast, hot_lowr and cold_highr.
@@ -81,6 +105,10 @@ sum over the drawn spiral reads (docs/sizing.md), would alone explain 2.6 %.
   where the varactors and the pair sit at their bias, while the oscillation
   sees their swing-averaged C. A large-signal C from a driven transient of the
   same netlist is the next attempt.
+- **Stress in steady oscillation.** The pair's |Vgd| reaches 1.749 V at fast
+  and 1.656 V at hot_lowr. Its gate follows the opposite drain through Cdec on
+  top of VB, and VB, a pair replica, rises at −40 °C. A lower VB there costs
+  the tail headroom that slow needs, so the trade is open.
 - **Stress after a code step.** For a few nanoseconds after the code steps
   from 0 to 1 the amplitude overshoots to 1.26 V at fast and the pair's |Vgd|
   reaches 1.86 V. No row judges a code change while running yet.
