@@ -27,12 +27,14 @@ benches are cheap by comparison: each run takes seconds.
 
 ## Measured cost
 
-The schematic's tune bench at 8 ps, 1594 ns a run (the schedule before the
-holds were lengthened), took 290 to 296 s of analysis time per run on one
-thread at each of the five corners, 1.46 ms per step (`signoff run
-signoff/vco.toml -j 8`, 2026-12-23, on an 8-core machine). At that cost per
-step the 15 runs of the table take about 64 CPU-minutes, or 32 minutes on two
-cores.
+In `make test` on a clean clone (2026-12-23, an 8-core machine shared with a
+study running three more tune runs), each of the five tune runs of the spec
+check took 338 to 346 s of analysis time on one thread, 1.93 to 1.97 ms per
+step. An earlier run at 8 ps and 1594 ns a run, with less else on the machine,
+took 290 to 296 s, 1.46 ms per step (`signoff run signoff/vco.toml -j 8`,
+2026-12-23). At 1.46 to 1.97 ms per step the 15 runs of the table take 64 to 86
+CPU-minutes, 32 to 43 minutes on two cores, which leaves 17 to 28 minutes of
+the hour for everything else that `make test` does.
 
 ## What the extracted vco will cost
 
