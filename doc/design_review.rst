@@ -26,22 +26,25 @@ severity that the review gave them. By the rule above V7 would be serious,
 because a sample that regulates high reaches 90 % of the nominal amplitude
 before 90 % of its own, so its start-up time reads short.
 
-The state column takes one of three values.
+The state column takes one of four values.
 
 - **covered**: a test or run of this project covers the whole row and
   passes. The test is named as ``file::function`` and the run by its command
   and date.
 - **covered on paper**: the sizing code (``make sizes``) holds the row, but
   the circuit that the row concerns is not built.
+- **covered on the schematic**: a bench of the block's schematic meets the
+  row at every locked corner; the layout, and so the row on the extracted
+  netlist, is still open under the key named.
 - **open**: nothing covers the whole row yet. The key that holds it in the
   project's pending list (``signoff/pending``) is named. "open (in work: ...)"
   marks a row that the work now in progress is building.
 
-The tests named below passed in ``make test`` on 2026-12-23 (pytest: 662
-passed, one listed miss), and the runs named are that command's
+The tests named below passed in ``make test`` on a clean clone on 2026-12-23
+(pytest: 919 passed, one listed miss), and the runs named are that command's
 ``signoff run signoff/primitives.toml`` and ``signoff run signoff/vco.toml``.
-vco_tank has a schematic and its tank bench; vco_core, vco_bias and vco are
-not built, so no row that needs the running oscillator is covered yet.
+vco_tank, vco_core, vco_bias and vco have schematics and no layout, so a row
+that needs the running oscillator is covered on the schematic at most.
 
 Faults R1 to R17
 ================
