@@ -35,7 +35,7 @@ BLOCKS :=
 endif
 BUILD := build
 
-.PHONY: all venv gds netlists tune-deck pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean extraction-form
+.PHONY: all venv gds netlists decks pex models devices crossings sizes check-tank spiral-model signoff rings one-net test pytest pictures symbols pending clean extraction-form
 
 all: venv gds netlists signoff
 
@@ -87,9 +87,11 @@ pex: gds netlists | venv
 	mkdir -p $(BUILD)/pex
 	for c in $(PEX_CELLS); do PYTHON=$(PYTHON) bash scripts/pex.sh $$c; done
 
-# the tune bench's deck, generated from the vco netlist (its stress probes name every MOS)
-tune-deck: netlists
+# the vco benches' decks, generated from the vco netlist (their stress probes name every MOS)
+decks: netlists
 	$(PYTHON) -m plutile.benches.tune > benches/tune.sp
+	$(PYTHON) -m plutile.benches.wake wake > benches/wake.sp
+	$(PYTHON) -m plutile.benches.wake enable > benches/enable.sp
 
 # ---- models -------------------------------------------------------------------
 # the spiral's pi model, generated from plutile/model/spiral.py (committed; a test regenerates it)

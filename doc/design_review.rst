@@ -73,13 +73,14 @@ spiral and the tank sizing)" and the probe that closes it.
        Vtune stepped by PWL, eight wakes in one run, one wake per mismatch
        sample. The budget is counted in simulated time (see R16).
      - The ``tune`` bench is one transient per corner: a cold start, then every
-       code and five Vtune points stepped by PWL (``plutile/benches/tune.py``,
-       ``tests/test_tune_bench.py``). Its counts are in docs/budget.md and
-       held by ``tests/test_budget.py::test_tune_row_holds_the_planned_counts``;
-       one run took 290–296 s on one thread in ``signoff run signoff/vco.toml -j 8`` (2026-12-23). The wake and
-       enable benches are issue 11's, and the extracted vco's cost is not
-       measured.
-     - open, ``unbuilt:budget:cost_gate``
+       code and five Vtune points stepped by PWL. The ``wake`` bench holds the
+       eight wakes and four more in one run per corner, and ``enable`` is one
+       wake per mismatch sample (``plutile/benches/wake.py``,
+       ``tests/test_wake_bench.py``). All three are counted in docs/budget.md
+       and held by ``tests/test_budget.py``. A wake run took 754–800 s on one
+       thread (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23); the counted benches come to about 86 minutes on two
+       cores, about 40 minutes past CI's hour.
+     - open, ``plutile:budget:two_cores``, ``unbuilt:budget:cost_gate``
    * - R2
      - klayout-pex keeps the spiral as a device and writes only the pins' C,
        while signoff wants an own netlist to hold at least half of Magic's C.
@@ -163,13 +164,13 @@ spiral and the tank sizing)" and the probe that closes it.
        ``make gds netlists pex``. Post-processors print failing figures for
        dead runs.
      - ``tests/test_faults.py`` checks that each fault patch applies and is
-       listed. varactor_halved and startup_removed are caught by value on the
-       schematic items (``signoff run signoff/vco.toml`` in ``make test``,
-       2026-12-23); the other VCO faults and the post-processors are not built.
-     - open, ``unbuilt:fault:pair_gm_short``, ``unbuilt:fault:startup_open``,
-       ``unbuilt:fault:msb_switch_open``,
-       ``unbuilt:fault:msb_switch_removed``,
-       ``unbuilt:check:post_processors``
+       listed. varactor_halved, startup_removed, pair_gm_short and
+       msb_switch_removed are caught by value on the schematic items
+       (``signoff run signoff/vco.toml`` in ``make test``). The wake post-processor
+       prints the record length for a dead wake
+       (``tests/test_post_wake.py::test_dead_oscillator_prints_the_record_length``).
+       The layout-only faults wait for the layout.
+     - open, ``unbuilt:fault:startup_open``, ``unbuilt:fault:msb_switch_open``
    * - R8
      - A varactor with source, drain and n-well tied has a U-shaped C–V (121,
        29, 65 and 117 fF at V_GW −1.2, 0, +0.8 and +1.2 V for 10/1 µm at tt).
@@ -231,13 +232,15 @@ spiral and the tank sizing)" and the probe that closes it.
        start-up time printed is the record length. The tests use records that
        settle slowly, never start, or settle at 299 and 301 ns. S3 shows that the slope test alone
        can still pass a slow creep.
-     - ``plutile.post.osc.settled_amplitude`` judges a hold settled when the
-       envelope's 10 ns averages move under 1 % over the last 100 ns; the tests
-       hold a slow creep, a dead record and the bound's two sides
-       (``tests/test_post_osc.py::test_settling``,
-       ``::test_decaying_ring_is_not_settled``,
-       ``tests/test_post_tune.py``). The start-up post-processing is issue 11's.
-     - open, ``vco:spec:startup``
+     - ``plutile.post.wake`` takes each wake's reference from its own last
+       100 ns, judged settled by ``plutile.post.osc.settled_amplitude``, and
+       prints the record length for an unsettled or dead wake. EN is high
+       400 ns, the bound plus the reference. Tests: a start-up at 299 ns
+       passes, one at 301 ns fails, a creeping and a dead record print the
+       record length, and an exponential envelope meets the hand figure
+       (``tests/test_post_wake.py``). The rows are judged on the schematic
+       (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23).
+     - covered on the schematic for the bench; the row is open at fast, ``vco:spec:startup/schematic``
    * - R12
      - The original corners paired hot with high R and cold with low R, which
        cancels a beta multiplier's 1/(μCox·R²). A probe bias moved −3.5 % and
@@ -353,8 +356,13 @@ section 1 of the plan. None of the benches concerned exists yet.
      - serious
      - The peak \|Vgs\|, \|Vgd\| and \|Vds\| of every MOS over every wake and
        enable record, from each EN edge, are held to 1.65 V.
-     - Nothing yet. The wake bench is not built.
-     - open, ``unbuilt:case:wake_stress_transient``
+     - The wake bench prints the peak \|Vgs\|, \|Vgd\| and \|Vds\| of every
+       MOS from each EN rise to the next, and ``enable`` the same for each
+       sample; the project rows ``wake_stress`` and ``enable_stress`` hold
+       them to 1.65 V (``tests/test_post_wake.py::test_one_cycle_past_the_stress_limit``).
+       Missed at fast (2.41 V) and hot_lowr (1.91 V), the pair's \|Vgd\|
+       just after EN rises (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23).
+     - open, ``vco:spec:wake_stress/schematic``
    * - S2
      - The start-up benches fixed no code. R_p goes as ω², so code 7 grows
        about 4.3 times slower than code 0 at slow, and an untested slow code
@@ -362,19 +370,22 @@ section 1 of the plan. None of the benches concerned exists yet.
      - serious
      - The eight wakes run one at each code with Vtune at its slow end, and
        ``enable`` runs at the slowest code found.
-     - Nothing yet. The wake and enable benches are not built.
-     - open, ``unbuilt:case:wake_every_code``
+     - The eight wakes run one at each code with Vtune 1.2 V, each code's
+       slow end (``tests/test_wake_bench.py::test_eight_regular_wakes_one_a_code_at_the_slow_end``).
+       Code 7 was the slowest at tt (64.1 ns), so ``enable`` runs at code 7.
+     - covered on the schematic; layout open, ``vco:spec:startup``
    * - S3
      - A record that ends while the amplitude still creeps (a detector that
        droops slowly) gives a false 90 % reference. With a 2 µs recovery,
        a start-up over 1.1 µs passes the 1 % in 100 ns test while 15 % low.
      - serious
      - The 90 % reference comes from one long run per corner and code.
-     - The ``tune`` bench holds each code's lowest-frequency point for 125 ns
-       and the post-processor judges its last 100 ns settled; the project row
-       ``tune_settled`` gates it. The wake bench that uses these references
-       is issue 11's.
-     - open, ``unbuilt:case:final_amp_long_reference``
+     - Each wake is held 400 ns and its last 100 ns are its reference, judged
+       settled (the issue allowed a hold in the same record in place of the
+       tune bench's). A creeping record prints the record length
+       (``tests/test_post_wake.py::test_slow_settling_prints_the_record_length``).
+       A creep slower than 1 % in 100 ns still passes the test.
+     - covered on the schematic; layout open, ``vco:spec:startup``
    * - S4
      - A start-up device that never lets go raises IREF in the operating
        point too, so the IREF ratio of the same netlist reads 1.00 where it
@@ -395,8 +406,12 @@ section 1 of the plan. None of the benches concerned exists yet.
      - serious
      - EN low resets both nodes, and wakes after sleeps of 5, 20 and 40 ns
        are held to 300 ns.
-     - Nothing yet. The bias and the wake bench are not built.
-     - open, ``unbuilt:case:short_sleep_wake``
+     - EN low resets the start-up's sense node (vco_bias_startup), DET, the
+       comparator and every other bias net of the core and the bias
+       (docs/vco.md). The wakes after sleeps of 5, 20 and 40 ns at code 0's
+       fast end are held to 300 ns by the project row ``startup_extra``: met,
+       127.3 ns at most (cold_highr, 40 ns sleep) (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23).
+     - covered on the schematic; layout open, ``vco:spec:startup_extra``
    * - S6
      - The trapezoidal rule runs a simulated oscillator slow by (ωh)²/12,
        7.5 MHz at 4.5 GHz with a 5 ps step and 19 MHz with 8 ps, and the band
@@ -487,10 +502,13 @@ The severity is the review's own.
      - S3's references come from ``tune``. Everything is counted, the
        faults' reruns and copies too (about 80 µs), and the cost per step is
        measured on the extracted vco before its layout closes.
-     - docs/budget.md counts the tune bench's runs, faults included, with
-       its test; the wake and enable benches are issue 11's and the extracted
-       vco's cost per step is not measured.
-     - open, ``unbuilt:budget:cost_gate``
+     - The wake bench takes its references from its own holds, not from
+       ``tune`` (the issue left the choice). docs/budget.md counts every
+       transient bench with its fault reruns, held by ``tests/test_budget.py``.
+       At the measured cost the count is about 40 minutes past CI's hour on
+       two cores; the levers are proposed there. The extracted vco's cost is
+       not measured.
+     - open, ``plutile:budget:two_cores``, ``unbuilt:budget:cost_gate``
    * - V5
      - Wakes ran only at each code's lowest-frequency end, where R_p is least.
        At code 0 R_p is about 8 % higher at the other end, so a wake that
@@ -499,8 +517,11 @@ The severity is the review's own.
      - serious
      - One more wake per corner at code 0 with Vtune at its highest-frequency
        end, and the short-sleep wakes there too.
-     - Nothing yet. The wake bench is not built.
-     - open, ``unbuilt:case:wake_every_code``, ``unbuilt:case:short_sleep_wake``
+     - One more wake per corner at code 0 with Vtune 0 V, and the short-sleep
+       wakes there (``tests/test_wake_bench.py::test_fast_end_and_short_sleeps_at_code_0``);
+       met in start-up at every corner, 147.1 ns at most (cold_highr); its
+       stress is within the ``wake_stress`` row's misses (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23).
+     - covered on the schematic; layout open, ``vco:spec:startup_extra``
    * - V6
      - The fixed-C rule leaves one to two band margins above 5.0 GHz, but
        about 25 fF of extracted wiring on the tank nodes lowers the top by
@@ -519,6 +540,6 @@ The severity is the review's own.
      - minor
      - Each ``enable`` sample runs long enough to be its own reference, and
        the budget counts it.
-     - Nothing yet. The enable bench is not built.
-     - open, ``vco:spec:startup_mismatch``,
-       ``unbuilt:case:final_amp_long_reference``
+     - Each ``enable`` sample is held 400 ns and is its own reference, and
+       docs/budget.md counts its 40 runs.
+     - covered on the schematic; layout open, ``vco:spec:startup_mismatch``

@@ -217,7 +217,7 @@ def _bias_values(bias):
     core = {}
     for prefix, key in (("gp", "gate_pmos"), ("gn", "gate_nmos"), ("p", "pmos"), ("sw", "switch_pmos"),
                         ("m1", "m1"), ("m2", "m2"), ("vrd", "vref_diode"), ("ss", "source_switch"),
-                        ("vbp", "vb_pmos"), ("vbr", "vb_replica"), ("vbsw", "vb_switch"), ("vbpu", "vb_pullup")):
+                        ("vbp", "vb_pmos"), ("vbr", "vb_replica"), ("vbsw", "vb_switch"), ("vbpd", "vb_pulldown"), ("tbr", "tank_bias_reset")):
         core.update(mos(prefix, bias[key]))
     for prefix, key in (("rbm", "r_bm"), ("rvbh", "r_vbh"), ("rref", "r_vref"), ("rc", "chain")):
         core.update(res(prefix, bias[key]))

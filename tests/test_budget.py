@@ -3,7 +3,7 @@ import os
 import re
 import tomllib
 
-from plutile.benches import netlist, tune
+from plutile.benches import netlist, tune, wake
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -17,22 +17,47 @@ def table_row(name):
     raise AssertionError(f"docs/budget.md has no row {name}")
 
 
-def tune_runs():
+def runs(bench):
+    """How many runs of a bench `make test` makes: its corners, or its samples where its rows
+    are mismatch rows, once for the clean design and once for each fault that fails one of them."""
     with open(os.path.join(ROOT, "signoff", "vco.toml"), "rb") as f:
         config = tomllib.load(f)
     with open(os.path.join(ROOT, "signoff", "vco.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
-    corners = len(limits["corner"])
-    rows = {s["name"] for s in limits["spec"] + config.get("spec", []) if s["figure"].startswith("tune.")}
-    faults = [f for f in config.get("fault", []) if re.sub("^spec:", "", f.get("fails", "")) in rows]
-    return corners * (1 + len(faults))
+    rows = [s for s in limits["spec"] + config.get("spec", []) if s["figure"].startswith(f"{bench}.")]
+    samples = {s.get("samples", 0) for s in rows}
+    assert len(samples) == 1, f"{bench}'s rows mix corners and samples: {samples}"
+    each = samples.pop() or len(limits["corner"])
+    names = {s["name"] for s in rows}
+    faults = [f for f in config.get("fault", []) if re.sub("^spec:", "", f.get("fails", "")) in names]
+    return each * (1 + len(faults))
 
 
-def test_tune_row_holds_the_planned_counts():
+def planned(bench, stop_s, step_s):
     with open(os.path.join(ROOT, tune.NETLIST)) as f:
         terminals = netlist.mos_terminals(f.read(), "vco", tune.PORTS, "xv")
     nets = {n for t in terminals for n in t[1:]}
-    planned = [tune_runs(), round(tune.stop_s() * 1e9), round(tune.STEP_S * 1e12),
-               round(tune.stop_s() / tune.STEP_S), len(terminals), len(nets)]
-    print(f"tune: runs, ns, ps, steps, MOS, nets = {planned}")
-    assert table_row("tune") == planned
+    counts = [runs(bench), round(stop_s * 1e9), round(step_s * 1e12), round(stop_s / step_s), len(terminals), len(nets)]
+    print(f"{bench}: runs, ns, ps, steps, MOS, nets = {counts}")
+    return counts
+
+
+def test_tune_row_holds_the_planned_counts():
+    assert table_row("tune") == planned("tune", tune.stop_s(), tune.STEP_S)
+
+
+def test_wake_row_holds_the_planned_counts():
+    assert table_row("wake") == planned("wake", wake.stop_s(wake.wake_schedule()), wake.STEP_S)
+
+
+def test_enable_row_holds_the_planned_counts():
+    assert table_row("enable") == planned("enable", wake.stop_s(wake.enable_schedule()), wake.STEP_S)
+
+
+def test_total_holds_the_rows():
+    rows = [table_row(name) for name in ("tune", "wake", "enable")]
+    simulated_us = sum(r[0] * r[1] for r in rows) / 1000
+    steps_m = sum(r[0] * r[3] for r in rows) / 1e6
+    with open(os.path.join(ROOT, "docs", "budget.md")) as f:
+        text = " ".join(f.read().split())
+    assert f"simulate {simulated_us:.1f} µs in {steps_m:.2f} million steps" in text

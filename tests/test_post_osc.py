@@ -252,3 +252,13 @@ def test_cut_steps_are_corrected_exactly():
 def test_bad_steps_fail(bad):
     with pytest.raises(ValueError):
         trap.correct_frequency_steps(4.5e9, bad)
+
+
+def test_envelope_with_unequal_steps():
+    # ngspice's steps after each breakpoint: 2, 4, 8, 16 ps, then 20 ps up to the next one 100 ps on
+    ladder = [2e-12, 4e-12, 8e-12, 16e-12] + [20e-12] * 3 + [10e-12]
+    t = np.concatenate([[0.0], np.cumsum(np.tile(ladder, 200))])
+    v = np.sin(2 * math.pi * 4.7e9 * t + 0.4)
+    _, peaks = osc.envelope(t, v)
+    print(peaks.min(), peaks.max())
+    assert np.all(np.abs(peaks - 1.0) < 0.003)

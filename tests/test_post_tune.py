@@ -10,12 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from plutile.benches import netlist
 from plutile.benches import tune as bench
 from plutile.model import spiral
 from plutile.post import osc, raw, tune
 
 ROOT = Path(__file__).resolve().parent.parent
-H = bench.STEP_S
+# synthetic records at 10 ps, inside the deck's largest step; test_nominal_at_the_deck_step runs at that step
+H = 10e-12
 POINTS = bench.schedule()
 BY_NAME = {point.name: point for point in POINTS}
 TEMP_C = 27.0
@@ -29,10 +31,10 @@ def planned(point):
     return 5.05e9 - 0.08e9 * point.code - 0.03e9 * bench.VTUNE_V.index(point.vtune)
 
 
-def trapezoidal(f_hz):
-    """What the trapezoidal rule makes of a lossless ring of f_hz at the deck's step: each step
+def trapezoidal(f_hz, h=H):
+    """What the trapezoidal rule makes of a lossless ring of f_hz at a step h: each step
     advances its phase by 2 atan(w h / 2), not w h (about f (1 - (w h)^2/12))."""
-    return 2 * math.atan(math.pi * f_hz * H) / (2 * math.pi * H)
+    return 2 * math.atan(math.pi * f_hz * h) / (2 * math.pi * h)
 
 
 @functools.lru_cache(maxsize=None)
@@ -49,8 +51,8 @@ def capacitance_for(f_hz):
     return 1 / ((2 * math.pi * f_hz) ** 2 * inductance(f_hz))
 
 
-def build(frequency=None, amplitude=None, current=None, creep=None, early=None):
-    """(t, v(outp), v(outn), i(vdd), phase) of a record on the bench's schedule, at the deck's step.
+def build(frequency=None, amplitude=None, current=None, creep=None, early=None, step=None):
+    """(t, v(outp), v(outn), i(vdd), phase) of a record on the bench's schedule, at step (default H).
 
     Each argument maps point names to a change from the plan.  A frequency is
     the true one in Hz, shifted here by the trapezoidal rule.  An amplitude is
@@ -61,11 +63,12 @@ def build(frequency=None, amplitude=None, current=None, creep=None, early=None):
     frequency = {point.name: planned(point) for point in POINTS} | (frequency or {})
     amplitude = {point.name: 0.9 for point in POINTS} | (amplitude or {})
     current = {point.name: 3e-3 for point in POINTS} | (current or {})
-    t = H * np.arange(int(round(POINTS[-1].end / H)) + 1)
+    h = step or H
+    t = h * np.arange(int(round(POINTS[-1].end / h)) + 1)
     f_sim, peak, supply = (np.empty(len(t)) for _ in range(3))
     for point in POINTS:
-        span = slice(int(round(point.start / H)), int(round(point.end / H)) + 1)
-        f_sim[span] = trapezoidal(frequency[point.name])
+        span = slice(int(round(point.start / h)), int(round(point.end / h)) + 1)
+        f_sim[span] = trapezoidal(frequency[point.name], h)
         peak[span] = amplitude[point.name]
         supply[span] = current[point.name]
     for name, rise in (creep or {}).items():
@@ -74,18 +77,22 @@ def build(frequency=None, amplitude=None, current=None, creep=None, early=None):
         peak[last] *= 1 - rise * (end - t[last]) / 100e-9
     for name, (length, f_hz) in (early or {}).items():
         t0 = BY_NAME[name].measure[0]
-        f_sim[(t >= t0) & (t < t0 + length)] = trapezoidal(f_hz)
+        f_sim[(t >= t0) & (t < t0 + length)] = trapezoidal(f_hz, h)
 
     # integrate the phase so that each segment is a clean sine at its own frequency
-    phase = 2 * math.pi * H * np.concatenate([[0.0], np.cumsum(f_sim[:-1])])
+    phase = 2 * math.pi * h * np.concatenate([[0.0], np.cumsum(f_sim[:-1])])
     v = peak * np.sin(phase)
     ripple = 1 + 0.5 * np.cos(2 * phase)
     return t, 0.6 + v / 2, 0.6 - v / 2, -supply * ripple, phase
 
 
-def log_text(capacitance=None, drop=(), extra=""):
+SAMPLED_V = 1.4
+SAMPLED_LINES = f"vstress_sampled_v = {SAMPLED_V}\nvstress_sampled_device = xv.xc.mmx vgs\n"
+
+
+def log_text(capacitance=None, drop=(), extra="", sampled=SAMPLED_LINES):
     capacitance = {point.name: capacitance_for(planned(point)) for point in POINTS} | (capacitance or {})
-    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}"]
+    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}", sampled.rstrip("\n")]
     lines += [f"yim_{point.name} = {yim_for(capacitance[point.name]):.9e}" for point in POINTS
               if point.name not in drop]
     return "\n".join(lines) + "\n" + extra
@@ -104,9 +111,21 @@ def nominal():
     return judge()
 
 
-def write_run(folder, record=None, log=None, names=("v(outp)", "v(outn)", "i(vdd)")):
+@functools.lru_cache(maxsize=1)
+def rf_nets():
+    """The RF nets of the vco netlist that the post reads from the record, OUTP and OUTN aside."""
+    with open(ROOT / bench.NETLIST) as f:
+        terminals = netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv")
+    return [n for n in bench.rf_nets(terminals) if n not in ("outp", "outn")]
+
+
+def write_run(folder, record=None, log=None, names=("v(outp)", "v(outn)", "i(vdd)"), rf_v=0.6):
+    """A tune.raw and run.log in folder; every RF net but OUTP and OUTN sits at rf_v (VDD at 1.2 V)."""
     t, outp, outn, supply, _ = record or build()
-    raw.write_raw(str(folder / "tune.raw"), dict(zip(("time",) + tuple(names), (t, outp, outn, supply))))
+    columns = dict(zip(("time",) + tuple(names), (t, outp, outn, supply)))
+    for net in rf_nets():
+        columns[f"v({net})"] = np.full_like(t, 1.2 if net == "vdd" else rf_v)
+    raw.write_raw(str(folder / "tune.raw"), columns)
     (folder / "run.log").write_text(log_text() if log is None else log)
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": str(TEMP_C), "SIGNOFF_VDD": "1.2"}
 
@@ -473,10 +492,10 @@ def test_command_line(tmp_path):
     assert "measured code 7" in done.stderr
 
     # a step not held fails the whole post, naming the window
-    t, outp, outn, supply, _ = build()
-    t = t.copy()
-    t[int(round(sum(BY_NAME["c0_v0.3"].measure) / 2 / H))] += H / 2
-    raw.write_raw(str(tmp_path / "tune.raw"), {"time": t, "v(outp)": outp, "v(outn)": outn, "i(vdd)": supply})
+    t, outp, outn, supply, rest = build()
+    gap = int(round(sum(BY_NAME["c0_v0.3"].measure) / 2 / H))
+    cut = [gap, gap + 1]  # two samples out: a 30 ps step, past the deck's 20 ps
+    write_run(tmp_path, record=tuple(np.delete(x, cut) for x in (t, outp, outn, supply)) + (rest,))
     done = subprocess.run([sys.executable, "-m", "plutile.post.tune"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == ""
@@ -555,3 +574,63 @@ def test_raw_from_ngspice(tmp_path):
         assert np.allclose(binary[name], ascii_[name], rtol=1e-12, atol=1e-18)
     assert binary["time"][-1] == pytest.approx(5e-9)
     assert binary["v(outp)"][0] == pytest.approx(0.5, abs=1e-3)
+
+
+# ---- stress -------------------------------------------------------------------------------
+
+def spiked_run(tmp_path, at_s, volts):
+    """A run whose pair gate G1 holds 0.6 V but for one 200 ps bump of `volts` more at at_s."""
+    environ = write_run(tmp_path)
+    plot = raw.read_raw(str(tmp_path / "tune.raw"))
+    t = plot["time"]
+    bump = np.clip(1 - np.abs(t - at_s) / 100e-12, 0, None) * volts
+    plot["v(xv.xc.g1)"] = 0.6 + bump
+    raw.write_raw(str(tmp_path / "tune.raw"), plot)
+    return environ
+
+
+def test_stress_is_the_deck_sample_when_the_record_is_lower(tmp_path):
+    values, notes = tune.run(write_run(tmp_path))
+    assert values["vstress_max_v"] == pytest.approx(SAMPLED_V)
+    assert "worst vstress_max_v: xv.xc.mmx vgs (sampled in the deck)" in notes
+
+
+@pytest.mark.parametrize("volts", [1.3, 1.6])
+def test_stress_of_a_pair_gate_inside_a_measure_window(tmp_path, volts):
+    # the pair's |Vgd| is |V(G1) - V(OUTP)|: the bump less OUTP's swing at that moment
+    at = sum(BY_NAME["c3_v0.6"].measure) / 2
+    environ = spiked_run(tmp_path, at, volts)
+    plot = raw.read_raw(str(tmp_path / "tune.raw"))
+    near = np.abs(plot["time"] - at) < 100e-12
+    sampled = np.max(np.abs(plot["v(xv.xc.g1)"] - plot["v(outp)"])[near])
+    values, notes = tune.run(environ)
+    assert sampled > SAMPLED_V
+    assert sampled <= values["vstress_max_v"] < sampled + 0.02
+    assert "(refined from the record)" in notes[-1]
+
+
+def test_stress_outside_the_measure_windows_is_left_out(tmp_path):
+    # the bump falls in the settling time between two measure windows
+    at = BY_NAME["c3_v0.6"].start + 2e-9
+    values, _ = tune.run(spiked_run(tmp_path, at, 1.9))
+    assert values["vstress_max_v"] == pytest.approx(SAMPLED_V)
+
+
+@pytest.mark.parametrize("lines, why", [
+    ("", "no vstress_sampled_v"),
+    ("vstress_sampled_v = high\nvstress_sampled_device = x\n", "not a number"),
+    (SAMPLED_LINES + SAMPLED_LINES, "printed twice"),
+])
+def test_sampled_stress_refused(tmp_path, lines, why):
+    environ = write_run(tmp_path, log=log_text(sampled=lines))
+    with pytest.raises(tune.InputError, match=why):
+        tune.run(environ)
+
+
+def test_nominal_at_the_deck_step():
+    # the same synthetic plan at 20 ps: frequency within 0.2 MHz, amplitude within 0.2 %
+    t, outp, outn, supply, _ = build(step=bench.STEP_S)
+    lc_f_hz, yim = tune.read_log(log_text(), POINTS)
+    values, _ = tune.figures(t, outp - outn, -supply, POINTS, yim, lc_f_hz, TEMP_C, bench.STEP_S)
+    assert values["cover_margin_mhz"] == pytest.approx(50.0, abs=0.2)
+    assert values["amp_min_v"] == pytest.approx(0.9, rel=2e-3)

@@ -35,7 +35,7 @@ def test_vco_bias_netlist(tmp_path):
     # VB: the pmos copy into the pair replica over RVBH, switched by EN, lifted to VDD with EN low
     assert dev["MMVBR"][1:5] == ["VB", "VB", "VBH", "VSS"] and f"w={s['vb_replica']['w_um']:g}u" in dev["MMVBR"]
     assert dev["RRVBH"][1:3] == ["VBH", "VBS"] and dev["MMVBS"][1:4] == ["VBS", "EN", "VSS"]
-    assert dev["MMVBU"][1:4] == ["VB", "EN", "VDD"] and f"w={s['vb_pmos']['w_um']:g}u" in dev["MMPVB"]
+    assert dev["MMVBD"][1:4] == ["VB", "ENB", "VSS"] and f"w={s['vb_pmos']['w_um']:g}u" in dev["MMPVB"]
     assert dev["RRREF"][1:3] == ["VREF", "VRD"] and dev["MMREF"][1:4] == ["VRD", "VRD", "VSS"]
     chain = [w[1:3] for w in core if w[0].startswith("RRC")]
     assert chain == [["CH1", "CH2"], ["CH2", "VMID"], ["VMID", "VG"], ["VG", "VSS"]]

@@ -206,8 +206,9 @@ def test_vco_core_netlist(tmp_path):
     devices = {l.split()[0]: l for l in top if "sg13_lv_" in l}
     adder = sizes["loop"]["mos"]["adder"]
     assert f"w={adder['w_um']:g}u" in devices["MMA"] and devices["MMA"].split()[1:3] == ["CS", "VC"]
-    # six sizes serve two devices each: the followers, the loads of comparator and OTA, the inverters, the OTA pair
-    assert len(devices) == len(sizes["loop"]["mos"]) + 6
+    # six sizes serve two devices each (the followers, the loads of comparator and OTA, the inverters,
+    # the OTA pair) and one serves four (the resets of IREF, IREF2, NB1 and CS)
+    assert len(devices) == len(sizes["loop"]["mos"]) + 6 + 3
     assert "IS MISSING" not in text and "=?" not in text
 
 

@@ -6,8 +6,8 @@ from collections import namedtuple
 from plutile import cells
 from plutile.benches import netlist
 
-# the deck's largest time step; the tune post-processor corrects every frequency for it
-STEP_S = 10e-12
+# the deck's largest time step; the tune post-processor corrects every frequency for the steps taken
+STEP_S = 20e-12
 
 VTUNE_V = (0.0, 0.3, 0.6, 0.9, 1.2)
 CODES = tuple(range(8))
@@ -77,9 +77,22 @@ def _steps(points, value):
     return pairs
 
 
+# the cells whose nets carry the oscillation: the post-processor refines their stress from the record
+RF_CELLS = ("xv.xt.", "xv.xc.xp.")
+
+
+def rf_terminals(terminals):
+    return [m for m in terminals if m[0].startswith(RF_CELLS)]
+
+
+def rf_nets(terminals):
+    """The nets of the RF cells' MOS terminals that the record holds, ground left out."""
+    return sorted({n for m in rf_terminals(terminals) for n in m[1:]} - {"0"})
+
+
 def stress_lines(netlist_text, points):
-    """Control lines that leave the largest |Vgs|, |Vgd| or |Vds| of any MOS over the
-    points' measure windows (steady oscillation) in vstress_max_v."""
+    """Control lines that print the largest sampled |Vgs|, |Vgd| or |Vds| of any MOS over the
+    points' measure windows (steady oscillation) as vstress_sampled_v, and the device."""
     terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
     lines = ["let inside = 0 * time"]
     for p in points:
@@ -89,7 +102,7 @@ def stress_lines(netlist_text, points):
         diff = f"v({a})" if b == "0" else f"-v({b})" if a == "0" else f"v({a}) - v({b})"
         lines += [f"let s = vecmax(inside * abs({diff}))", "if s > smax", "  let smax = s",
                   f"  set sworst = \"{label}\"", "end"]
-    lines += ["let vstress_max_v = smax", "print vstress_max_v", "echo stress worst: $sworst"]
+    lines += ["echo vstress_sampled_v = $&smax", "echo vstress_sampled_device = $sworst"]
     return lines
 
 
@@ -128,11 +141,13 @@ def deck(netlist_text):
         f"tran {STEP_S:.3g} {stop_s():.6g} 0 {STEP_S:.3g}",
         "rusage time totiter",
         "",
-        "* largest stress of any MOS in steady oscillation",
+        "* largest sampled stress of any MOS in steady oscillation",
     ]
     lines += stress_lines(netlist_text, points)
+    terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
+    rf = [f"v({n})" for n in rf_nets(terminals) if n not in ("outp", "outn")]
     lines += ["", "* the record for plutile.post.tune", "set filetype=binary",
-              "write tune.raw v(outp) v(outn) i(vdd)", "",
+              "write tune.raw v(outp) v(outn) i(vdd) " + " ".join(rf), "",
               "* Im(Y) across the tank at each point's bias, for the LC figure",
               f"echo lc_f_hz = {LC_F_HZ:g}", "alter venh dc = 1"]
     for p in points:

@@ -126,7 +126,8 @@ def envelope(t, v, floor_v=FLOOR_V):
 
     Half cycles run between successive zero crossings of v (hysteresis floor_v);
     the parts before the first and after the last crossing are dropped.  Each
-    peak is refined by a parabola through the largest sample and its neighbours.
+    peak is refined by the parabola through the largest sample and its
+    neighbours at their own times, so that the steps may differ.
     """
     _, _, rising_at, falling_at = _events(t, v, floor_v)
     edges = np.sort(np.concatenate([rising_at, falling_at]))
@@ -140,14 +141,20 @@ def envelope(t, v, floor_v=FLOOR_V):
     order = np.lexsort((magnitude[index], segment))
     k = index[order[np.cumsum(np.diff(edges)) - 1]]
 
-    # refine inner peaks on a parabola
+    # refine inner peaks on the parabola through each and its neighbours, at their own times
     inner = (k > edges[:-1]) & (k < edges[1:] - 1)
-    left, centre, right = magnitude[k - 1], magnitude[k], magnitude[np.minimum(k + 1, len(v) - 1)]
-    bend = left - 2 * centre + right
-    offset = np.where(inner & (bend < 0), 0.5 * (left - right) / np.where(bend < 0, bend, -1.0), 0.0)
-    peaks = centre - 0.25 * (left - right) * offset
-    step = (t[np.minimum(k + 1, len(t) - 1)] - t[k - 1]) / 2
-    return t[k] + offset * step, peaks
+    after = np.minimum(k + 1, len(v) - 1)
+    t0, t1, t2 = t[k - 1], t[k], t[after]
+    y0, y1, y2 = magnitude[k - 1], magnitude[k], magnitude[after]
+    d0, d2 = t0 - t1, t2 - t1
+    ok = inner & (d0 < 0) & (d2 > 0)
+    d0, d2 = np.where(ok, d0, -1.0), np.where(ok, d2, 1.0)
+    a = ((y0 - y1) / d0 - (y2 - y1) / d2) / (d0 - d2)
+    b = (y0 - y1) / d0 - a * d0
+    bend = ok & (a < 0)
+    shift = np.where(bend, -b / (2 * np.where(bend, a, -1.0)), 0.0)
+    peaks = np.where(bend, y1 + b * shift + a * shift * shift, y1)
+    return t1 + shift, peaks
 
 
 # the settled test's averaging block: many cycles, a tenth of the 100 ns window

@@ -7,9 +7,11 @@ import sys
 
 import numpy as np
 
+from plutile.benches import netlist
 from plutile.benches import tune as bench
 from plutile.model import spiral
 from plutile.post import osc, raw
+from plutile.post.stress import rf_stress
 from plutile.post.trap import correct_frequency_steps
 
 BAND_HZ = (4.5e9, 5.0e9)
@@ -63,6 +65,45 @@ def read_log(text, points):
     if found["lc_f_hz"] <= 0:
         raise InputError(f"lc_f_hz = {found['lc_f_hz']} is no frequency")
     return found["lc_f_hz"], {point.name: found[f"yim_{point.name}"] for point in points}
+
+
+STRESS_LINE = re.compile(r"\s*vstress_sampled_(v|device)\s*=\s*(.*?)\s*$")
+
+
+def read_sampled_stress(text):
+    """(V, device) of the deck's largest sampled stress, each printed exactly once."""
+    found = {}
+    for line in text.splitlines():
+        if not line.lstrip().startswith("vstress_sampled_"):
+            continue
+        match = STRESS_LINE.match(line)
+        if not match:
+            raise InputError(f"the log line {line.strip()!r} does not parse")
+        if match[1] in found:
+            raise InputError(f"vstress_sampled_{match[1]} is printed twice in the log")
+        found[match[1]] = match[2]
+    for kind in ("v", "device"):
+        if kind not in found:
+            raise InputError(f"the log has no vstress_sampled_{kind}")
+    try:
+        volts = float(found["v"])
+    except ValueError:
+        raise InputError(f"vstress_sampled_v = {found['v']!r} is not a number") from None
+    if not math.isfinite(volts):
+        raise InputError(f"vstress_sampled_v = {found['v']} is not finite")
+    return volts, found["device"]
+
+
+def stress(t, plot, points, terminals, sampled, device):
+    """(V, words): the largest |Vgs|, |Vgd| or |Vds| over the measure windows, the tank's and
+    pair's devices refined from the record, every other device's sampled in the deck."""
+    inside = np.zeros(len(t), dtype=bool)
+    for point in points:
+        inside |= (t >= point.measure[0]) & (t <= point.measure[1])
+    refined, label = rf_stress(t, plot, netlist.stress_pairs(bench.rf_terminals(terminals)), None, None, inside)
+    if refined >= sampled:
+        return refined, f"{label} (refined from the record)"
+    return sampled, f"{device} (sampled in the deck)"
 
 
 def signals(plot, points):
@@ -228,7 +269,7 @@ def figures(t, v, supply, points, yim, lc_f_hz, temp_c, step_s=bench.STEP_S, rep
     return values, notes
 
 
-def run(environ, report=None):
+def run(environ, report=None, root="."):
     folder = environ.get("SIGNOFF_DIR")
     temp = environ.get("SIGNOFF_TEMP")
     if not folder or temp is None:
@@ -241,19 +282,29 @@ def run(environ, report=None):
         raise InputError(f"SIGNOFF_TEMP = {temp!r} is not a temperature")
     points = bench.schedule()
 
-    # read the deck's log
+    # read the deck's log and the netlist
     log = os.path.join(folder, "run.log")
     if not os.path.isfile(log):
         raise InputError(f"no deck log at {log}")
     with open(log, errors="replace") as f:
-        lc_f_hz, yim = read_log(f.read(), points)
+        text = f.read()
+    lc_f_hz, yim = read_log(text, points)
+    sampled, device = read_sampled_stress(text)
+    path = os.path.join(root, bench.NETLIST)
+    if not os.path.isfile(path):
+        raise InputError(f"no netlist at {path}")
+    with open(path) as f:
+        terminals = netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv")
 
     # read the record
     if report:
         report(f"reading {os.path.join(folder, 'tune.raw')}")
     plot = raw.read_raw(os.path.join(folder, "tune.raw"))
     t, v, supply = signals(plot, points)
-    return figures(t, v, supply, points, yim, lc_f_hz, temp_c, bench.STEP_S, report)
+    values, notes = figures(t, v, supply, points, yim, lc_f_hz, temp_c, bench.STEP_S, report)
+    values["vstress_max_v"], words = stress(t, plot, points, terminals, sampled, device)
+    notes.append(f"worst vstress_max_v: {words}")
+    return values, notes
 
 
 def main():
@@ -263,7 +314,7 @@ def main():
     report("measuring the tune record point by point")
     try:
         values, notes = run(os.environ, report)
-    except (InputError, raw.RawError, osc.StepNotHeld) as exc:
+    except (InputError, raw.RawError, osc.StepNotHeld, netlist.NetlistError) as exc:
         report(f"cannot judge: {exc}")
         return 1
     for name, value in values.items():

@@ -54,13 +54,15 @@ VDS_MIN_V = 0.15
 # tail's headroom, near I R above VSS at every corner: VB from VDD (R5's
 # window) left the tail mirror no headroom at slow and 1.08 V, where the
 # oscillation died in the first run of the core.  EN low opens the switch
-# under the rppd and the pull-up lifts VB to VDD, so a wake discharges the
-# pair's gates through the replica instead of charging them from a copy.
+# under the rppd and the pull-down grounds VB, so that the pair blocks the
+# tail mirror's off current (a VB lifted to VDD let 2 to 35 uA through at
+# 85 C, the pd bench, 2026-12-23).
 VB_COPIES = 4
 VB_REPLICA_W_UM, VB_REPLICA_NF = 6.0, 2
 VB_R_OHM_TT = 1500.0
 VB_SWITCH_W_UM = 10.0
-VB_PULLUP_W_UM = 1.0
+# also the width of MVMD and MVGD, which ground VMID and VG with EN low
+VB_PULLDOWN_W_UM = 1.0
 # VREF: flat within +-7 % over temperature and supply (V3)
 VREF_FLAT_FRAC = 0.07
 # Power-down: the bias's share of the locked 1.0 uA for the whole VCO
@@ -382,7 +384,8 @@ def size_bias(tables, cross_tables=None, vg_v=0.3, corners=None, cross_corners=N
         "vb_replica": {"w_um": VB_REPLICA_W_UM, "l_um": GATE_L_UM, "nf": VB_REPLICA_NF},
         "r_vbh": {"w_um": RPPD_W_UM, "l_um": rlen(vb_sq), "r_tt_ohm": vb_sq * tt.rppd_ohm_per_sq},
         "vb_switch": {"w_um": VB_SWITCH_W_UM, "l_um": GATE_L_UM, "nf": 2},
-        "vb_pullup": {"w_um": VB_PULLUP_W_UM, "l_um": GATE_L_UM, "nf": 1},
+        "vb_pulldown": {"w_um": VB_PULLDOWN_W_UM, "l_um": GATE_L_UM, "nf": 1},
+        "tank_bias_reset": {"w_um": VB_PULLDOWN_W_UM, "l_um": GATE_L_UM, "nf": 1},
         "vref_diode": mos(vref_w, L_UM),
         "r_vref": {"w_um": RPPD_W_UM, "l_um": rlen(vref_sq), "r_tt_ohm": vref_sq * tt.rppd_ohm_per_sq},
         "chain": {"w_um": CHAIN_RPPD_W_UM, "l_um": rlen(chain_sq, CHAIN_RPPD_W_UM), "r_tt_ohm": CHAIN_UNIT_OHM,

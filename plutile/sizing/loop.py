@@ -17,13 +17,15 @@ MOS = {
     "replica": (8.0, 0.13, 2),                               # MR, both followers' width
     "det_sink": (5.0, 1.0, 1),                               # half of IREF2
     "rep_sink": (10.0, 1.0, 2),                              # the replica's and the chain's current
-    "det_reset": (0.5, 0.13, 1),
+    "det_reset": (0.5, 0.13, 1), "vc_reset": (0.5, 0.13, 1),  # EN low: DET and VC to VSS
+    "bias_reset": (0.5, 0.13, 1), "pb_reset": (0.5, 0.13, 1),  # EN low: IREF, IREF2, NB1, CS to VSS, PB to VDD
     "pb_sink": (2.0, 1.0, 1), "pb_diode": (4.0, 1.0, 1),     # PB, the pmos bias
     "chain_pmos": (10.0, 1.0, 2),                            # the reference chain's current
     "ref_diode": (80.0, 1.0, 16),
     "vr_pmos": (0.5, 1.0, 1), "vr_diode": (1.0, 0.13, 1),    # VR, the adder's held gate
     "cmp_tail": (2.0, 1.0, 1), "cmp_det": (2.0, 0.5, 1), "cmp_rep": (1.0, 0.5, 1),
     "cmp_load": (1.0, 0.5, 1), "cmp_pullup": (0.5, 0.13, 1),
+    "cmp_foot": (2.0, 0.13, 1),                              # MLS: EN low opens the loads' path
     "inv_p": (1.0, 0.13, 1), "inv_n": (0.5, 0.13, 1),
     "ota_tail": (8.0, 1.0, 2), "ota_switch": (8.0, 0.13, 1),
     "ota_in": (8.0, 0.5, 1), "ota_load": (4.0, 0.5, 1),

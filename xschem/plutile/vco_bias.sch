@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_bias: beta multiplier (M1, M2 = K x M1, RBM) with its pmos mirror (MP1, MP2), copies to IREF, IREF2 and VREF (MP3..MP5); VB from MPVB (VB_COPIES x IREF) into the pair replica MVBR over RVBH; EN switches MSR under RBM and MVBS under RVBH, and MVBU lifts VB to VDD with EN low; VREF = I x RREF + Vgs(MREF); VMID and VG from the rppd chain RC1..RC4 switched by MPS; EN low: MPD lifts PG to VDD, MND grounds NB, MNR grounds VREF; start-up in xsu (vco_bias_startup)} -700 -600 0 0 0.3 0.3 {}
+T {vco_bias: beta multiplier (M1, M2 = K x M1, RBM) with its pmos mirror (MP1, MP2), copies to IREF, IREF2 and VREF (MP3..MP5); VB from MPVB (VB_COPIES x IREF) into the pair replica MVBR over RVBH; EN switches MSR under RBM and MVBS under RVBH, and MVBD grounds VB with EN low; VREF = I x RREF + Vgs(MREF); VMID and VG from the rppd chain RC1..RC4 switched by MPS, grounded by MVMD and MVGD with EN low; EN low: MPD lifts PG to VDD, MND grounds NB, MNR grounds VREF; start-up in xsu (vco_bias_startup)} -700 -600 0 0 0.3 0.3 {}
 T {sizes: plutile/cells.py from design/vco.sizes.json (sizes.bias), read through the Tcl array ::plutile that `python -m plutile.cells tcl` writes} -700 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -480 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -700 -460 0 0 {name=p1 lab=VSS}
@@ -218,12 +218,30 @@ N 1620 400 1660 400 {lab=VSS}
 C {lab_pin.sym} 1660 400 0 1 {name=l100 sig_type=std_logic lab=VSS}
 N 1580 400 1540 400 {lab=EN}
 C {lab_pin.sym} 1540 400 0 0 {name=l101 sig_type=std_logic lab=EN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -300 0 0 {name=MVBU l="tcleval($::plutile(vco_bias,vbpu_l))" w="tcleval($::plutile(vco_bias,vbpu_w))" ng="tcleval($::plutile(vco_bias,vbpu_ng))" m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1870 -330 1910 -330 {lab=VDD}
-C {lab_pin.sym} 1910 -330 0 1 {name=l102 sig_type=std_logic lab=VDD}
-N 1870 -270 1910 -270 {lab=VB}
-C {lab_pin.sym} 1910 -270 0 1 {name=l103 sig_type=std_logic lab=VB}
-N 1870 -300 1910 -300 {lab=VDD}
-C {lab_pin.sym} 1910 -300 0 1 {name=l104 sig_type=std_logic lab=VDD}
-N 1830 -300 1790 -300 {lab=EN}
-C {lab_pin.sym} 1790 -300 0 0 {name=l105 sig_type=std_logic lab=EN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -300 0 0 {name=MVBD l="tcleval($::plutile(vco_bias,vbpd_l))" w="tcleval($::plutile(vco_bias,vbpd_w))" ng="tcleval($::plutile(vco_bias,vbpd_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1870 -330 1910 -330 {lab=VB}
+C {lab_pin.sym} 1910 -330 0 1 {name=l102 sig_type=std_logic lab=VB}
+N 1870 -270 1910 -270 {lab=VSS}
+C {lab_pin.sym} 1910 -270 0 1 {name=l103 sig_type=std_logic lab=VSS}
+N 1870 -300 1910 -300 {lab=VSS}
+C {lab_pin.sym} 1910 -300 0 1 {name=l104 sig_type=std_logic lab=VSS}
+N 1830 -300 1790 -300 {lab=ENB}
+C {lab_pin.sym} 1790 -300 0 0 {name=l105 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MVMD l="tcleval($::plutile(vco_bias,tbr_l))" w="tcleval($::plutile(vco_bias,tbr_w))" ng="tcleval($::plutile(vco_bias,tbr_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 670 1560 670 {lab=VMID}
+C {lab_pin.sym} 1560 670 0 1 {name=l910 sig_type=std_logic lab=VMID}
+N 1520 730 1560 730 {lab=VSS}
+C {lab_pin.sym} 1560 730 0 1 {name=l911 sig_type=std_logic lab=VSS}
+N 1520 700 1560 700 {lab=VSS}
+C {lab_pin.sym} 1560 700 0 1 {name=l912 sig_type=std_logic lab=VSS}
+N 1480 700 1440 700 {lab=ENB}
+C {lab_pin.sym} 1440 700 0 0 {name=l913 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 700 0 0 {name=MVGD l="tcleval($::plutile(vco_bias,tbr_l))" w="tcleval($::plutile(vco_bias,tbr_w))" ng="tcleval($::plutile(vco_bias,tbr_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1770 670 1810 670 {lab=VG}
+C {lab_pin.sym} 1810 670 0 1 {name=l914 sig_type=std_logic lab=VG}
+N 1770 730 1810 730 {lab=VSS}
+C {lab_pin.sym} 1810 730 0 1 {name=l915 sig_type=std_logic lab=VSS}
+N 1770 700 1810 700 {lab=VSS}
+C {lab_pin.sym} 1810 700 0 1 {name=l916 sig_type=std_logic lab=VSS}
+N 1730 700 1690 700 {lab=ENB}
+C {lab_pin.sym} 1690 700 0 0 {name=l917 sig_type=std_logic lab=ENB}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_core: the pair (xp) cross-coupled through Cdec (CD1, CD2), its gates biased from VB through rppd (RG1, RG2); Ctail (CT) on the common source CS; the tail mirror (xm) fed by IREF, its segments on B0..B2; the amplitude loop: followers MD1, MD2 AC-coupled to OUTP/OUTN charge DET; the replica MR at the same gate bias gives REP; the reference I R + Vgs (MPCH, RR, MRD) floats on REP as RTOP; the OTA (MO1, MO2) integrates DET - RTOP on CL into VC, the gate of the adder MA on CS; the comparator (MC1, MC2) holds VC at VR through MVCR until DET passes REP; EN low resets DET and CO; the kick cap CK lifts the mirror's gate at each wake} -700 -700 0 0 0.3 0.3 {}
+T {vco_core: the pair (xp) cross-coupled through Cdec (CD1, CD2), its gates biased from VB through rppd (RG1, RG2); Ctail (CT) on the common source CS; the tail mirror (xm) fed by IREF, its segments on B0..B2; the amplitude loop: followers MD1, MD2 AC-coupled to OUTP/OUTN charge DET; the replica MR at the same gate bias gives REP; the reference I R + Vgs (MPCH, RR, MRD) floats on REP as RTOP; the OTA (MO1, MO2) integrates DET - RTOP on CL into VC, the gate of the adder MA on CS; the comparator (MC1, MC2) holds VC at VR through MVCR until DET passes REP; EN low resets DET, CO, VC, IREF, IREF2, NB1, CS and PB and opens the comparator's foot MLS; the kick cap CK lifts the mirror's gate at each wake} -700 -700 0 0 0.3 0.3 {}
 T {sizes: design/vco.sizes.json (sizes.pair, sizes.core, sizes.loop) through plutile/cells.py, read from the Tcl array ::plutile} -700 -640 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -580 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=VSS}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 340 400 0 0 {name=l106 sig_type=std_logic lab=REP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 400 0 0 {name=ML2 l="tcleval($::plutile(vco_core,cmp_load_l))" w="tcleval($::plutile(vco_core,cmp_load_w))" ng="tcleval($::plutile(vco_core,cmp_load_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 670 370 710 370 {lab=CM2}
 C {lab_pin.sym} 710 370 0 1 {name=l107 sig_type=std_logic lab=CM2}
-N 670 430 710 430 {lab=VSS}
-C {lab_pin.sym} 710 430 0 1 {name=l108 sig_type=std_logic lab=VSS}
+N 670 430 710 430 {lab=CLS}
+C {lab_pin.sym} 710 430 0 1 {name=l108 sig_type=std_logic lab=CLS}
 N 670 400 710 400 {lab=VSS}
 C {lab_pin.sym} 710 400 0 1 {name=l109 sig_type=std_logic lab=VSS}
 N 630 400 590 400 {lab=CM2}
@@ -251,8 +251,8 @@ C {lab_pin.sym} 590 400 0 0 {name=l110 sig_type=std_logic lab=CM2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=ML1 l="tcleval($::plutile(vco_core,cmp_load_l))" w="tcleval($::plutile(vco_core,cmp_load_w))" ng="tcleval($::plutile(vco_core,cmp_load_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 370 960 370 {lab=CO}
 C {lab_pin.sym} 960 370 0 1 {name=l111 sig_type=std_logic lab=CO}
-N 920 430 960 430 {lab=VSS}
-C {lab_pin.sym} 960 430 0 1 {name=l112 sig_type=std_logic lab=VSS}
+N 920 430 960 430 {lab=CLS}
+C {lab_pin.sym} 960 430 0 1 {name=l112 sig_type=std_logic lab=CLS}
 N 920 400 960 400 {lab=VSS}
 C {lab_pin.sym} 960 400 0 1 {name=l113 sig_type=std_logic lab=VSS}
 N 880 400 840 400 {lab=CM2}
@@ -404,3 +404,66 @@ N 500 1070 500 1050 {lab=RTOP}
 C {lab_pin.sym} 500 1050 3 0 {name=l181 sig_type=std_logic lab=RTOP}
 N 500 1130 500 1150 {lab=RM}
 C {lab_pin.sym} 500 1150 1 0 {name=l182 sig_type=std_logic lab=RM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MVCD l="tcleval($::plutile(vco_core,vc_reset_l))" w="tcleval($::plutile(vco_core,vc_reset_w))" ng="tcleval($::plutile(vco_core,vc_reset_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 770 460 770 {lab=VC}
+C {lab_pin.sym} 460 770 0 1 {name=l900 sig_type=std_logic lab=VC}
+N 420 830 460 830 {lab=VSS}
+C {lab_pin.sym} 460 830 0 1 {name=l901 sig_type=std_logic lab=VSS}
+N 420 800 460 800 {lab=VSS}
+C {lab_pin.sym} 460 800 0 1 {name=l902 sig_type=std_logic lab=VSS}
+N 380 800 340 800 {lab=ENB}
+C {lab_pin.sym} 340 800 0 0 {name=l903 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 800 0 0 {name=MLS l="tcleval($::plutile(vco_core,cmp_foot_l))" w="tcleval($::plutile(vco_core,cmp_foot_w))" ng="tcleval($::plutile(vco_core,cmp_foot_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 670 770 710 770 {lab=CLS}
+C {lab_pin.sym} 710 770 0 1 {name=l904 sig_type=std_logic lab=CLS}
+N 670 830 710 830 {lab=VSS}
+C {lab_pin.sym} 710 830 0 1 {name=l905 sig_type=std_logic lab=VSS}
+N 670 800 710 800 {lab=VSS}
+C {lab_pin.sym} 710 800 0 1 {name=l906 sig_type=std_logic lab=VSS}
+N 630 800 590 800 {lab=EN}
+C {lab_pin.sym} 590 800 0 0 {name=l907 sig_type=std_logic lab=EN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1300 0 0 {name=MIRR l="tcleval($::plutile(vco_core,bias_reset_l))" w="tcleval($::plutile(vco_core,bias_reset_w))" ng="tcleval($::plutile(vco_core,bias_reset_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N -580 1270 -540 1270 {lab=IREF}
+C {lab_pin.sym} -540 1270 0 1 {name=l910 sig_type=std_logic lab=IREF}
+N -580 1330 -540 1330 {lab=VSS}
+C {lab_pin.sym} -540 1330 0 1 {name=l911 sig_type=std_logic lab=VSS}
+N -580 1300 -540 1300 {lab=VSS}
+C {lab_pin.sym} -540 1300 0 1 {name=l912 sig_type=std_logic lab=VSS}
+N -620 1300 -660 1300 {lab=ENB}
+C {lab_pin.sym} -660 1300 0 0 {name=l913 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 1300 0 0 {name=MI2R l="tcleval($::plutile(vco_core,bias_reset_l))" w="tcleval($::plutile(vco_core,bias_reset_w))" ng="tcleval($::plutile(vco_core,bias_reset_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N -330 1270 -290 1270 {lab=IREF2}
+C {lab_pin.sym} -290 1270 0 1 {name=l914 sig_type=std_logic lab=IREF2}
+N -330 1330 -290 1330 {lab=VSS}
+C {lab_pin.sym} -290 1330 0 1 {name=l915 sig_type=std_logic lab=VSS}
+N -330 1300 -290 1300 {lab=VSS}
+C {lab_pin.sym} -290 1300 0 1 {name=l916 sig_type=std_logic lab=VSS}
+N -370 1300 -410 1300 {lab=ENB}
+C {lab_pin.sym} -410 1300 0 0 {name=l917 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1300 0 0 {name=MNBR l="tcleval($::plutile(vco_core,bias_reset_l))" w="tcleval($::plutile(vco_core,bias_reset_w))" ng="tcleval($::plutile(vco_core,bias_reset_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N -80 1270 -40 1270 {lab=NB1}
+C {lab_pin.sym} -40 1270 0 1 {name=l918 sig_type=std_logic lab=NB1}
+N -80 1330 -40 1330 {lab=VSS}
+C {lab_pin.sym} -40 1330 0 1 {name=l919 sig_type=std_logic lab=VSS}
+N -80 1300 -40 1300 {lab=VSS}
+C {lab_pin.sym} -40 1300 0 1 {name=l920 sig_type=std_logic lab=VSS}
+N -120 1300 -160 1300 {lab=ENB}
+C {lab_pin.sym} -160 1300 0 0 {name=l921 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 1300 0 0 {name=MCSR l="tcleval($::plutile(vco_core,bias_reset_l))" w="tcleval($::plutile(vco_core,bias_reset_w))" ng="tcleval($::plutile(vco_core,bias_reset_ng))" m=1 model=sg13_lv_nmos spiceprefix=X}
+N 170 1270 210 1270 {lab=CS}
+C {lab_pin.sym} 210 1270 0 1 {name=l922 sig_type=std_logic lab=CS}
+N 170 1330 210 1330 {lab=VSS}
+C {lab_pin.sym} 210 1330 0 1 {name=l923 sig_type=std_logic lab=VSS}
+N 170 1300 210 1300 {lab=VSS}
+C {lab_pin.sym} 210 1300 0 1 {name=l924 sig_type=std_logic lab=VSS}
+N 130 1300 90 1300 {lab=ENB}
+C {lab_pin.sym} 90 1300 0 0 {name=l925 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MPBU l="tcleval($::plutile(vco_core,pb_reset_l))" w="tcleval($::plutile(vco_core,pb_reset_w))" ng="tcleval($::plutile(vco_core,pb_reset_ng))" m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 1270 460 1270 {lab=VDD}
+C {lab_pin.sym} 460 1270 0 1 {name=l926 sig_type=std_logic lab=VDD}
+N 420 1330 460 1330 {lab=PB}
+C {lab_pin.sym} 460 1330 0 1 {name=l927 sig_type=std_logic lab=PB}
+N 420 1300 460 1300 {lab=VDD}
+C {lab_pin.sym} 460 1300 0 1 {name=l928 sig_type=std_logic lab=VDD}
+N 380 1300 340 1300 {lab=EN}
+C {lab_pin.sym} 340 1300 0 0 {name=l929 sig_type=std_logic lab=EN}

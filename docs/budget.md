@@ -14,27 +14,67 @@ netlist, and fails when they differ.
 
 | bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | nets at MOS terminals |
 |---|---|---|---|---|---|---|
-| tune | 15 | 1754 | 10 | 175400 | 95 | 78 |
+| tune | 15 | 1754 | 20 | 87700 | 104 | 80 |
+| wake | 5 | 5271 | 20 | 263550 | 104 | 80 |
+| enable | 40 | 406 | 20 | 20300 | 104 | 80 |
 
 The 15 runs of `tune` are its five corners and the five corners of each fault
 that fails a tune row (`pair_gm_short` and `msb_switch_removed`). Each run is
 one transient from a cold start followed by 40 schedule points and 40 small
-AC runs for the LC figure. In total the benches simulate 26.3 µs in 2.63
+AC runs for the LC figure. The 5 runs of `wake` are its corners: twelve wakes
+of 400 ns with their sleeps. The 40 runs of `enable` are its mismatch samples
+at tt, each one wake from cold held 400 ns, its own reference (V7). No fault
+reruns `wake` or `enable`. In total the benches simulate 68.9 µs in 3.45
 million steps.
+
+The steps column is the record length over the largest step. ngspice takes
+more: every 100 ps breakpoint of the noise source cuts the step to a tenth and
+lets it grow back, so a 20 ps record holds about 1.65 points a nominal step
+(434,714 points in the 5271 ns of a wake run).
 
 The bias benches (`ramp`, `bias_pd`), the tank's AC bench and the primitives'
 benches are cheap by comparison: each run takes seconds.
 
 ## Measured cost
 
-In `make test` on a clean clone (2026-12-23, an 8-core machine shared with a
-study running three more tune runs), each of the five tune runs of the spec
-check took 338 to 346 s of analysis time on one thread, 1.93 to 1.97 ms per
-step. An earlier run at 8 ps and 1594 ns a run, with less else on the machine,
-took 290 to 296 s, 1.46 ms per step (`signoff run signoff/vco.toml -j 8`,
-2026-12-23). At 1.46 to 1.97 ms per step the 15 runs of the table take 64 to 86
-CPU-minutes, 32 to 43 minutes on two cores, which leaves 17 to 28 minutes of
-the hour for everything else that `make test` does.
+The tune runs at their earlier 10 ps step (`make test` on a clean clone,
+2026-12-23, an 8-core machine shared with a study running three more tune
+runs) took 338 to 346 s of analysis time each on one thread, 1.93 to 1.97 ms
+a step.
+
+The wake runs of this design (`signoff sim` of `benches/wake.sp` at the five
+corners at once, 2026-12-23) took 754 to 800 s of analysis time each, 1.73 to
+1.84 ms a time point, 0.14 to 0.15 s a simulated ns. At that rate a tune run
+at 20 ps takes about 260 s and an enable run of 406 ns about 60 s.
+
+## Two cores
+
+At these costs `make test` spends about 64 CPU-minutes in `tune`, 67 in
+`wake` and 41 in `enable`: about 172 CPU-minutes, 86 minutes on two cores,
+before the 10 to 15 minutes of building, tests, DRC, LVS and the other
+benches. That is about 40 minutes past the hour CI has on two cores. On this
+8-core machine the same work fits in the hour.
+
+The first lever of plan section 8 is taken: the largest step that S6's
+correction keeps exact. `tune` now runs at 20 ps, as `wake` and `enable` do,
+and its stress on the tank's and pair's nets is taken from the record with
+each peak refined on a parabola (at 20 ps the sampled peak of a 5 GHz sine
+reads up to 4.9 % low). One wake run of an earlier design at 10 and 20 ps
+agreed within 0.6 ns in start-up time and 1 % in stress. It saves about 21
+CPU-minutes.
+
+The levers proposed next, in the order of plan section 8:
+
+1. Fewer simulated MOS: the bank as three binary cells (the four B2 capcells
+   and the two of B1 as one cell each) removes 12 of the 104 MOS and 8 rppd,
+   about a fifth of the cost of every transient run.
+2. Each fault only at the corner where its row is weakest instead of all five.
+   signoff does not offer this, so it would be a 'tool:' request; it would
+   save about 43 CPU-minutes of `tune`.
+3. Fewer breakpoints: the noise source's 100 ps steps cost about 40 % of the
+   time points of every run.
+
+No row, corner or sample is cut to fit.
 
 ## What the extracted vco will cost
 

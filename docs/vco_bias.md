@@ -49,8 +49,8 @@ With EN low no branch conducts. MPD lifts PG to VDD, so every pmos copy is
 off, and MND grounds NB. MSR and MVBS, under RBM and under RVBH, open, so that
 M2 and MVBR stand on floating sources (without them the L = 1 µm nmos leaked
 0.76 µA at fast and 85 °C). MNR grounds VREF and MPS opens the divider, so
-VMID and VG fall to VSS through the rppd. MVBU pulls VB to VDD, and VB
-carries no current. The start-up's sense node SN and the gate node NB are
+VMID and VG are grounded by MVMD and MVGD. MVBD grounds VB, so that the pair
+is off and blocks the tail mirror's off current. The start-up's sense node SN and the gate node NB are
 both grounded, so a wake after even a short sleep injects again (S5).
 
 ## Ports
@@ -62,7 +62,7 @@ both grounded, so a wake after even a short sleep injects again (S5).
 | EN | in | high runs the block, low powers it down |
 | IREF | out | current sourced from VDD into the tail mirror's IIN |
 | IREF2 | out | a second copy of IREF for the amplitude control |
-| VB | out | the pair's gate bias, a pair replica's Vgs over an rppd; VDD in power-down |
+| VB | out | the pair's gate bias, a pair replica's Vgs over an rppd; VSS in power-down |
 | VMID | out | VDD/2, the bank switches' off bias; VSS in power-down |
 | VG | out | VDD/4, the varactors' gate bias; VSS in power-down |
 | VREF | out | the amplitude reference; VSS in power-down |
@@ -79,7 +79,8 @@ and reaches the schematic through `plutile/cells.py`.
 | MPVB | sg13_lv_pmos 40 µm (8 fingers), L 1 µm (four copies) |
 | MVBR | sg13_lv_nmos 6 µm (2 fingers), L 0.13 µm |
 | RVBH | rppd 1 µm wide, 1.5 kΩ at tt |
-| MVBS, MVBU | sg13_lv_nmos 10 µm (2 fingers) and sg13_lv_pmos 1 µm, L 0.13 µm |
+| MVBS, MVBD | sg13_lv_nmos 10 µm (2 fingers) and 1 µm, L 0.13 µm |
+| MVMD, MVGD | sg13_lv_nmos 1 µm, L 0.13 µm |
 | M2 | sg13_lv_nmos 40 µm (8 fingers), L 1 µm (K = 4) |
 | MP1–MP5 | sg13_lv_pmos 10 µm (2 fingers), L 1 µm |
 | MREF | sg13_lv_nmos 20 µm (4 fingers), L 1 µm |

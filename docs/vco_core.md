@@ -14,8 +14,8 @@ its figures. vco_core has a schematic and no layout yet.
 | detector | CC1, CC2, RD1, RD2, MD1, MD2, CH, MSD | two followers, AC-coupled to OUTP and OUTN and biased at X (IREF2's stack MX over MNB), charge the hold node DET |
 | replica and reference | MR, MSR, MPCH, RR, MRD | the replica at the same bias gives REP; the reference I R + Vgs floats on it as RTOP |
 | loop | MOT, MOSW, MO1, MO2, MOL1, MOL2, CL | an OTA integrates DET - RTOP onto CL; its tail current over CL limits the rate |
-| hold | MC1, MC2, ML1, ML2, MCT, MCPU, MI1P..MI2N, MVCR, MPVR, MVR | the comparator holds VC at VR until DET passes REP by its offset, then releases the OTA |
-| wake | MEP, MEN, MKP, MKN, CK, MDRST | EN low resets DET and the comparator; at EN rising the kick cap CK lifts the mirror's gate line |
+| hold | MC1, MC2, ML1, ML2, MLS, MCT, MCPU, MI1P..MI2N, MVCR, MPVR, MVR | the comparator holds VC at VR until DET passes REP by its offset, then releases the OTA; MLS, its loads' foot, opens with EN low |
+| wake | MEP, MEN, MKP, MKN, CK, MDRST, MVCD, MIRR, MI2R, MNBR, MCSR, MPBU | EN low resets DET, VC, IREF, IREF2, NB1 and CS to VSS and PB to VDD, and the comparator's output high; at EN rising the kick cap CK lifts the mirror's gate line |
 
 The amplitude regulates where DET equals RTOP, that is where the detector's
 gain times the amplitude equals I R + Vgs of MRD. The gain (0.31 V/V) was read
