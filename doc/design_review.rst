@@ -78,8 +78,8 @@ spiral and the tank sizing)" and the probe that closes it.
        wake per mismatch sample (``plutile/benches/wake.py``,
        ``tests/test_wake_bench.py``). All three are counted in docs/budget.md
        and held by ``tests/test_budget.py``. A wake run took 754–800 s on one
-       thread (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23); the counted benches come to about 86 minutes on two
-       cores, about 40 minutes past CI's hour.
+       thread (``signoff sim`` of ``benches/wake.sp`` at the five corners, 2026-12-23); in ``make test`` the transient benches took 185 CPU-minutes, about
+       92 minutes on two cores, some 40 minutes past CI's hour.
      - open, ``plutile:budget:two_cores``, ``unbuilt:budget:cost_gate``
    * - R2
      - klayout-pex keeps the spiral as a device and writes only the pins' C,

@@ -17,6 +17,7 @@ netlist lacks ends the run with a message that starts 'pex:' and exit 1.
 import re
 import sys
 
+from plutile.benches.netlist import cards
 from plutile.model import spiral
 
 NODE = re.compile(r"[A-Za-z0-9_!$.#\[\]/-]+")
@@ -25,17 +26,6 @@ VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpfa])?[a-z
 
 class PexError(Exception):
     """A netlist that can't be turned into the form signoff accepts."""
-
-
-def cards(text):
-    """The lines of a SPICE text with '+' continuations joined, and their line numbers."""
-    out = []
-    for number, line in enumerate(text.split("\n"), 1):
-        if line.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-        else:
-            out.append((number, line.rstrip()))
-    return out
 
 
 def ports_of(cell, where, lines):

@@ -9,6 +9,8 @@ import numpy as np
 from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import splu
 
+from plutile.benches import netlist as spice_lines
+
 # Terminal counts of the kit devices that an extractor writes as subcircuit instances
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
              "rppd": 3, "rsil": 3, "rhigh": 3, "cap_cmim": 2, "cap_rfcmim": 3, "inductor3": 4}
@@ -59,14 +61,8 @@ def number(text, where):
 
 
 def cards(text):
-    """The lines of a SPICE text with '+' continuations joined, with their line numbers."""
-    out = []
-    for index, line in enumerate(text.split("\n"), 1):
-        if line.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-        else:
-            out.append((index, line.strip()))
-    return out
+    """The lines of a SPICE text with '+' continuations joined and both ends stripped, with their line numbers."""
+    return [(number, line.strip()) for number, line in spice_lines.cards(text)]
 
 
 class Netlist:

@@ -11,16 +11,21 @@ class NetlistError(ValueError):
     """A netlist line that cannot be placed."""
 
 
+def cards(text):
+    """The lines of a SPICE text with '+' continuations joined, and their line numbers."""
+    out = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if line.startswith("+") and out:
+            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
+        else:
+            out.append((number, line.rstrip()))
+    return out
+
+
 def read_subckts(text):
     """{name: (ports, [device or instance lines])} from a SPICE netlist; continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     subckts, current = {}, None
-    for line in lines:
+    for _, line in cards(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

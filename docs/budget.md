@@ -37,31 +37,33 @@ benches are cheap by comparison: each run takes seconds.
 
 ## Measured cost
 
-The tune runs at their earlier 10 ps step (`make test` on a clean clone,
-2026-12-23, an 8-core machine shared with a study running three more tune
-runs) took 338 to 346 s of analysis time each on one thread, 1.93 to 1.97 ms
-a step.
+In `make test` on a clean clone of commit bd55f5e (2026-12-23, this 8-core
+machine, `bash .ci/run` 40 minutes of wall time and 189 CPU-minutes), each run
+took on one thread, in analysis time:
 
-The wake runs of this design (`signoff sim` of `benches/wake.sp` at the five
-corners at once, 2026-12-23) took 754 to 800 s of analysis time each, 1.73 to
-1.84 ms a time point, 0.14 to 0.15 s a simulated ns. At that rate a tune run
-at 20 ps takes about 260 s and an enable run of 406 ns about 60 s.
+| bench | runs | each (s) | all runs (CPU-minutes) | per time point |
+|---|---|---|---|---|
+| tune | 5 of the spec check (the faults' 10 not read) | 291 to 323 | 75 for all 15, at the mean | about 2.1 ms |
+| wake | 5 | 778 to 855 | 68 | 1.8 to 2.0 ms |
+| enable | 40 | 55 to 70 | 41 | |
+
+The build, pytest (289 s), the primitives' sign-off and the cheap benches
+take about 10 minutes more.
 
 ## Two cores
 
-At these costs `make test` spends about 64 CPU-minutes in `tune`, 67 in
-`wake` and 41 in `enable`: about 172 CPU-minutes, 86 minutes on two cores,
-before the 10 to 15 minutes of building, tests, DRC, LVS and the other
-benches. That is about 40 minutes past the hour CI has on two cores. On this
-8-core machine the same work fits in the hour.
+At these costs the transient benches take about 185 CPU-minutes, 92 minutes
+on two cores, and `make test` about 100 minutes there: about 40 minutes past
+the hour CI has on two cores. On this 8-core machine the whole `.ci/run`
+took 40 minutes.
 
 The first lever of plan section 8 is taken: the largest step that S6's
 correction keeps exact. `tune` now runs at 20 ps, as `wake` and `enable` do,
 and its stress on the tank's and pair's nets is taken from the record with
 each peak refined on a parabola (at 20 ps the sampled peak of a 5 GHz sine
 reads up to 4.9 % low). One wake run of an earlier design at 10 and 20 ps
-agreed within 0.6 ns in start-up time and 1 % in stress. It saves about 21
-CPU-minutes.
+agreed within 0.6 ns in start-up time and 1 % in stress. The tune runs went
+from 338 to 346 s at 10 ps to 291 to 323 s at 20 ps.
 
 The levers proposed next, in the order of plan section 8:
 
@@ -70,7 +72,7 @@ The levers proposed next, in the order of plan section 8:
    about a fifth of the cost of every transient run.
 2. Each fault only at the corner where its row is weakest instead of all five.
    signoff does not offer this, so it would be a 'tool:' request; it would
-   save about 43 CPU-minutes of `tune`.
+   save about 40 CPU-minutes of `tune`.
 3. Fewer breakpoints: the noise source's 100 ps steps cost about 40 % of the
    time points of every run.
 

@@ -43,53 +43,61 @@ charge from the bias.
 
 ## Steady state
 
-Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone
-(2026-12-23), the `tune` bench at all five corners: a cold start, then every
-code at five Vtune points, 10 ps largest step, 1754 ns a run. Frequencies are
-corrected for the trapezoidal rule with the steps actually taken. Stress is
-taken over the measure windows, where the oscillation is steady.
+Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
+commit bd55f5e (2026-12-23), the `tune` bench at all five corners: a cold
+start, then every code at five Vtune points, 20 ps largest step, 1754 ns a
+run. Frequencies are corrected for the trapezoidal rule with the steps
+actually taken. Stress is taken over the measure windows, where the
+oscillation is steady; on the tank's and the pair's nets each peak is refined
+from the record on a parabola through its neighbouring samples.
 
 | corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
 |---|---|---|---|---|---|---|
-| tt | 220.5 | 3.06 | 0.956 | 0.016 | 3.1 | 1.516 |
-| slow | 365.4 | 2.90 | 0.907 | 0.012 | 8.0 | 1.396 |
-| fast | 61.5 | 3.08 | 0.995 | 0.037 | 9.8 | 1.749 |
-| hot_lowr | 36.0 | 3.68 | 1.109 | 0.011 | 10.0 | 1.656 |
-| cold_highr | 360.2 | 2.50 | 1.001 | 0.015 | 7.8 | 1.438 |
+| tt | 223.2 | 3.12 | 0.934 | 0.162 | 8.6 | 1.516 |
+| slow | 367.6 | 2.94 | 0.907 | 0.067 | 8.7 | 1.406 |
+| fast | 64.4 | 3.13 | 0.986 | 0.120 | 6.1 | 1.763 |
+| hot_lowr | 39.1 | 3.77 | 1.107 | 0.133 | 8.4 | 1.660 |
+| cold_highr | 362.9 | 2.54 | 0.999 | 0.162 | 3.1 | 1.450 |
 | bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
 
 The stress at fast and hot_lowr is the pair's |Vgd|. Every code's hold settled
-(the project row `tune_settled`) at all five corners.
+(the project row `tune_settled`) except code 2 at fast, whose envelope moves
+2.05 % over its last 100 ns (the ripple of the start-up section below).
 
-The settled amplitude of each code, from an earlier run of the same bench
-(`signoff run signoff/vco.toml -j 8`, 2026-12-23, 8 ps step and shorter
-holds), ran from 0.997 V (code 0) to 0.986 V (code 7) at tt, 0.925 to 0.907 V
-at slow, 1.036 to 1.028 V at fast, 1.148 to 1.123 V at hot_lowr and 1.053 to
-1.041 V at cold_highr. The band table below is of that run too; the clean
-clone's run moved no band edge by more than 2 MHz.
+The settled amplitude of each code (its hold at Vtune 1.2 V, same run) runs
+from 1.000 V (code 0) to 0.986 V (code 7) at tt, 0.928 to 0.908 V at slow,
+1.040 to 1.027 V at fast, 1.151 to 1.123 V at hot_lowr and 1.058 to 1.040 V
+at cold_highr.
 
-### Band (GHz, Vtune 1.2 V to 0 V)
+### Band (GHz, Vtune 1.2 V to 0 V, same run)
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.328–5.714 | 5.134–5.484 | 4.955–5.253 | 4.796–5.077 | 4.645–4.828 | 4.515–4.748 | 4.392–4.591 | 4.280–4.476 |
-| slow | 5.202–5.549 | 5.003–5.311 | 4.820–5.080 | 4.658–4.906 | 4.501–4.694 | 4.372–4.573 | 4.247–4.424 | 4.135–4.306 |
-| fast | 5.457–5.895 | 5.269–5.661 | 5.098–5.448 | 4.943–5.262 | 4.798–4.977 | 4.670–4.937 | 4.550–4.787 | 4.439–4.665 |
-| hot_lowr | 5.507–5.903 | 5.316–5.671 | 5.139–5.442 | 4.981–5.269 | 4.829–5.000 | 4.701–4.942 | 4.577–4.782 | 4.465–4.669 |
-| cold_highr | 5.189–5.545 | 4.991–5.306 | 4.807–5.082 | 4.654–4.907 | 4.490–4.709 | 4.370–4.575 | 4.249–4.424 | 4.140–4.315 |
+| tt | 5.322–5.707 | 5.128–5.478 | 4.951–5.245 | 4.791–5.070 | 4.642–4.819 | 4.512–4.745 | 4.389–4.586 | 4.277–4.473 |
+| slow | 5.197–5.544 | 4.999–5.308 | 4.816–5.074 | 4.654–4.902 | 4.499–4.687 | 4.369–4.571 | 4.245–4.420 | 4.132–4.303 |
+| fast | 5.450–5.888 | 5.263–5.654 | 5.093–5.441 | 4.938–5.255 | 4.794–4.962 | 4.666–4.933 | 4.546–4.781 | 4.436–4.661 |
+| hot_lowr | 5.500–5.896 | 5.309–5.664 | 5.132–5.434 | 4.976–5.262 | 4.825–4.989 | 4.697–4.936 | 4.574–4.777 | 4.461–4.665 |
+| cold_highr | 5.182–5.538 | 4.986–5.299 | 4.802–5.079 | 4.650–4.902 | 4.486–4.700 | 4.367–4.572 | 4.245–4.430 | 4.137–4.312 |
 
 The band sits above the sizing's figures, from 2.6 % (code 7 at hot_lowr) to
 5.5 % (code 0 at cold_highr), which is why the bottom margin at fast and
-hot_lowr is only 35 to 61 MHz. The sizing has not been redone against these
+hot_lowr is only 39 to 64 MHz. The sizing has not been redone against these
 runs. A spiral L 5 % under the closed form that the sizing uses, as the Neumann
 sum over the drawn spiral reads (docs/sizing.md), would alone explain 2.6 %.
+
+The LC figure moved from the previous design's run (3.1 % at tt, 10 ps step)
+to 8.6 % at tt, while the band edges moved by less than 6 MHz. Its C comes
+from small-signal AC runs at each point's DC operating point, and that
+operating point is what the power-down resets changed; the cause is not
+studied further.
 
 ## Start-up
 
 Run: the `wake` bench (`benches/wake.sp`, generated by `python -m
 plutile.benches.wake wake`) at each locked corner with `signoff sim ... wake
 --corner CORNER --schematic`, post-processed by `plutile.post.wake`
-(2026-12-23, the design of this commit). One transient a corner: eight wakes,
+(2026-12-23, the design of commit bd55f5e; `make test` on a clean clone of
+that commit gave the same figures). One transient a corner: eight wakes,
 one at each code with Vtune 1.2 V (each code's slow end), each after a 50 ns
 sleep except the first, which is from cold; then code 0 with Vtune 0 V after
 a 50 ns sleep, and three more there after sleeps of 5, 20 and 40 ns. EN is
@@ -149,7 +157,8 @@ The slowest regular wake at tt is code 7, so `enable` runs at code 7.
 ### Over mismatch
 
 Run: the `enable` bench (`benches/enable.sp`) with `signoff sim ... enable
---corner tt --schematic --samples 40` (2026-12-23): one wake from cold at
+--corner tt --schematic --samples 40` (2026-12-23, the same in `make test`
+on a clean clone of bd55f5e): one wake from cold at
 code 7, Vtune 1.2 V, 40 fixed-seed mismatch samples, each its own reference.
 
 | figure | least | mean | σ | most | bound |
@@ -164,7 +173,8 @@ about 1.55 V before the loop cuts the tail (sample 13: 0.98 V regulated).
 ## Power-down
 
 Run: the `pd` bench (`benches/pd.sp`) with `signoff sim ... pd --schematic`
-at every locked corner, at −40 and 85 °C (2026-12-23). EN is low, and the
+at every locked corner, at −40 and 85 °C (2026-12-23; `make test` on a clean
+clone of bd55f5e gave 0.691 µA at most too). EN is low, and the
 current is the largest of codes 0 and 7 at Vtune 0 and 1.2 V.
 
 | corner | −40 °C (µA) | 85 °C (µA) |
@@ -202,13 +212,13 @@ These cases stand in `signoff/pending` as `plutile:crossings:tune`.
 
 ## What is open
 
-- **LC agreement.** The LC figure misses 5 % at fast, hot_lowr and cold_highr.
+- **LC agreement.** The LC figure misses 5 % at tt, slow, fast and hot_lowr.
   Its C comes from a small-signal AC run at each point's DC operating point,
   where the varactors and the pair sit at their bias, while the oscillation
   sees their swing-averaged C. A large-signal C from a driven transient of the
   same netlist is the next attempt.
-- **Stress in steady oscillation.** The pair's |Vgd| reaches 1.749 V at fast
-  and 1.656 V at hot_lowr. Its gate follows the opposite drain through Cdec on
+- **Stress in steady oscillation.** The pair's |Vgd| reaches 1.763 V at fast
+  and 1.660 V at hot_lowr. Its gate follows the opposite drain through Cdec on
   top of VB, and VB, a pair replica, rises at −40 °C. A lower VB there costs
   the tail headroom that slow needs, so the trade is open.
 - **Stress after a code step.** For a few nanoseconds after the code steps
