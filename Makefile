@@ -62,7 +62,7 @@ $(BUILD)/xschem/sizes.tcl: plutile/cells.py design/vco.sizes.json | venv
 	$(PYTHON) -m plutile.cells tcl > $@
 
 # the sizing's bias points for the benches (signoff reads them through $$ROOT)
-$(BUILD)/bench/sizes.sp: plutile/cells.py design/vco.sizes.json | venv
+$(BUILD)/bench/sizes.sp: plutile/cells.py plutile/benches/seed.py design/vco.sizes.json design/devices.json | venv
 	mkdir -p $(BUILD)/bench
 	$(PYTHON) -m plutile.cells spice > $@
 
@@ -143,7 +143,7 @@ signoff: gds netlists pex
 	done
 
 pytest: | venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 pending:
 	@echo "==== signoff/pending: what is open ($$(grep -c -v -E '^\s*(#|$$)' signoff/pending) rows)"

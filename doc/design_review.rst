@@ -543,3 +543,197 @@ The severity is the review's own.
      - Each ``enable`` sample is held 400 ns and is its own reference, and
        docs/budget.md counts its 40 runs.
      - covered on the schematic; layout open, ``vco:spec:startup_mismatch``
+
+Faults T1 to T9
+===============
+
+T1 to T8 come from a review of the landed block by runs on a clean clone and
+by reading its records, and T9 from a held-out electromagnetic reference, in
+"Design review of the Plutile plan", section "Revision 3". The review gives no
+severity, so the rule above sets it. Work items are those of section 10 of the
+plan, revision 3.
+
+.. list-table:: Faults T1 to T9
+   :header-rows: 1
+   :widths: 5 25 8 22 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - T1
+     - The trrandom seed was sized as if it interpolated (sinc⁴), but it holds
+       each sample (sinc²), so at the sizing's point it was 2.9 times the
+       thermal 4kT/R_p. A trrandom source also draws only when a time point
+       lands on a multiple of its sample time, so a seed can be dead with
+       nothing in the record to say so (50 ps samples under a 20 ps step).
+     - serious
+     - σ from the held-sample density, at most thermal at every code and
+       corner. Each run proves its seed alive, and a test compares the
+       density with a simulated spectrum.
+     - ``plutile.benches.seed.sigma_a`` sets σ from the held-sample density,
+       at most the tank's thermal density at every code, Vtune end and corner
+       and 0.872 of it at the start-up row's point (cold_highr, code 7)
+       (``tests/test_seed.py::test_sigma_is_at_most_thermal_everywhere_and_near_it_at_the_startup_point``,
+       ``::test_startup_share_just_past_its_bound``). A 4 µs ngspice record
+       agrees with the formula within 15 % from 4.3 to 5.9 GHz
+       (``::test_spectrum_of_a_simulated_record``). Every tune, wake and
+       enable run reads the seed's current through a series source and fails
+       unless its RMS is within 10 % of σ with a new draw in 99 % of the
+       periods (``plutile.post.seed``; ``::test_rms_just_past_each_bound``,
+       ``::test_a_simulated_record_at_50_ps_samples_is_dead``).
+     - covered
+   * - T2
+     - ``make test`` took 40 minutes on 8 cores, its transients 185
+       CPU-minutes, about 100 minutes on two cores before any extraction.
+       Device evaluation is 86 % of a run's time.
+     - serious
+     - The targets and levers of section 8: transients at most 100
+       CPU-minutes on the schematic, the extracted vco at most 1.5 times its
+       cost a point, ``.ci/run`` at most 90 minutes on two cores.
+     - pytest runs in parallel workers (``make pytest``, ``-n auto``), each
+       tool run in its own folder. The other levers of work item 6b (faults
+       on cheap rows, the binary bank, shorter holds, stress from the record)
+       are not built.
+     - open (in work: work item 6b), ``plutile:budget:two_cores``
+   * - T3
+     - pair_gm_short and msb_switch_removed each rerun ``tune`` at five
+       corners, 50 of its 75 CPU-minutes.
+     - minor
+     - pair_gm_short fails a small-signal start-up row and
+       msb_switch_removed a bank-step row of the tank bench, both of which
+       cost seconds.
+     - Not built. Both faults are still judged on the tune rows.
+     - open (work item 6b), ``unbuilt:row:startup_gain``,
+       ``unbuilt:row:bank_step``
+   * - T4
+     - Stress misses at fast and hot_lowr in steady oscillation and at wake,
+       and in 6 of 40 enable samples, because the loop only adds current
+       beside the mirror. The regulated amplitude spreads 0.91–1.15 V.
+     - serious
+     - The loop commands the whole tail both ways from a wake value under the
+       least regulated current, and the sizing holds the stress inequality at
+       every crossing. A code-step stress row is added.
+     - Not built.
+     - open (work item 6c), ``unbuilt:sizing:loop_whole_tail``,
+       ``unbuilt:row:step_stress``, ``vco:spec:device_stress/schematic``,
+       ``vco:spec:wake_stress/schematic``, ``vco:spec:enable_stress/schematic``
+   * - T5
+     - At fast the envelope carries a 3 % ripple at 40–90 MHz, so code 2's
+       hold and wake never settle. Halving the gate rppd settled it in one
+       run.
+     - serious
+     - The squegging condition of the gate bias (RG·Cdec) beside the tail's,
+       in the sizing, with RG sized from it.
+     - Not built.
+     - open (work item 6c), ``unbuilt:sizing:gate_bias_squegging``,
+       ``vco:spec:startup/schematic``, ``vco:spec:tune_settled/schematic``
+   * - T6
+     - The LC figure's C is small-signal at the DC point, where the pair is
+       biased on, so C is overstated and the LC row misses by 6–9 % at four
+       corners.
+     - serious
+     - The tank's large-signal C at the oscillation amplitude for the LC row
+       and the sizing.
+     - Not built.
+     - open (work item 6c), ``unbuilt:sizing:large_signal_c``,
+       ``vco:spec:freq_lc_agree/schematic``
+   * - T7
+     - Each device's stress is computed twice, by generated sampling lines in
+       the deck (12,400 lines of ``wake.sp``) and from the saved record.
+     - minor
+     - One place: the post-processor reads the record and the netlist's
+       terminals for every device.
+     - Not built.
+     - open (work item 6b), ``unbuilt:check:stress_from_record``
+   * - T8
+     - No layout plan: probes on an own extracted netlist, the tank's current,
+       OUTP/OUTN balance and the layout-only faults had no plan.
+     - serious
+     - The layout paragraph of section 5.
+     - Not built.
+     - open (work items 7a to 7d), ``unbuilt:cell:vco_tank``,
+       ``unbuilt:cell:vco_bias``, ``unbuilt:cell:vco_core``,
+       ``unbuilt:cell:vco``
+   * - T9
+     - An independent electromagnetic simulation of a spiral close to the
+       sized one puts its L below the model's and its series loss far below
+       it at 5 GHz.
+     - serious
+     - L from the Neumann sum over the drawn polygons, series R from the
+       turns' current distribution against frequency, the tank re-sized.
+     - Not built.
+     - open (work item 6b'), ``unbuilt:check:spiral_model_geometry``
+
+Faults Q1 to Q5
+===============
+
+Q1 to Q5 come from one reviewer's reading of revision 3 against the next
+phase's budgets, in "Design review of the Plutile plan", section "Revision 3".
+The severity is the review's own.
+
+.. list-table:: Faults Q1 to Q5
+   :header-rows: 1
+   :widths: 5 25 8 22 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - Q1
+     - The whole vco's reduced netlist cannot be checked against its full RC
+       netlist in CI: the mirror's full netlist alone took 5,793 s for 400 ns.
+     - serious
+     - CI checks the form on each cell and block whose full netlist is
+       affordable. The whole vco's comparison runs outside CI with the GDS
+       hash recorded, and a CI test fails when the built GDS differs.
+     - ``make extraction-form`` runs the form check on xpair_x, capcell and
+       mirror outside ``make test``. The whole vco is not laid out.
+     - open (work item 7d), ``unbuilt:check:vco_form_outside_ci``,
+       ``unbuilt:check:extraction_form``
+   * - Q2
+     - The budget closed only at 1.5 times the schematic's cost a point,
+       while every reduced cell measured 1.6 to 3.4, and some costs were not
+       counted.
+     - serious
+     - Everything is counted, the ratio is measured on the extracted vco_tank
+       first, and a two-core estimate is written before a landing that adds
+       extracted rows.
+     - docs/budget.md counts the transient benches and the faults' reruns
+       (``tests/test_budget.py``). No extracted block exists yet.
+     - open (work items 7a and 7d), ``unbuilt:budget:cost_gate``,
+       ``plutile:budget:two_cores``
+   * - Q3
+     - Work items 6b, 6c, 7a and 7d each held several times three hours of
+       work.
+     - serious
+     - Each is split into issues of about three hours.
+     - No test or run applies to a work order. Each issue's closing note
+       records its wall time.
+     - open, no pending key
+   * - Q4
+     - Item 6b still ordered noise samples of 50 ps, which had been measured
+       as a dead seed.
+     - serious
+     - Struck. The 100 ps live seed stays.
+     - The seed keeps 100 ps samples (``plutile.benches.seed.SAMPLE_S``), and
+       every tune, wake and enable run proves it alive. A 50 ps seed under
+       the benches' 20 ps step fails the same check
+       (``tests/test_seed.py::test_a_simulated_record_at_50_ps_samples_is_dead``).
+     - covered
+   * - Q5
+     - Once vco_bias is laid out, startup_removed cannot be caught: the ramp
+       bench's leak, nodesets and start-up switch sit on inner nets, one inside
+       the deleted start-up instance, and only labelled nets resolve under a
+       fault.
+     - serious
+     - Benches touch only nets present in every fault's copy, or labelled
+       ones. vco_bias and vco_core get own reduced netlists, and
+       startup_removed is shown caught on the extracted bias.
+     - Not built. startup_removed is caught on the schematic
+       (``signoff run signoff/vco.toml`` in ``make test``).
+     - open (work item 7b), ``unbuilt:case:bench_nets_in_fault_copies``

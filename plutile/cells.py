@@ -1,8 +1,9 @@
 """Cells and their sizes"""
 import json
-import math
 import os
 import sys
+
+from plutile.benches import seed
 
 # a layout study, not the core's pair: the provisional 30 um a half in two rows
 # (2-D common centroid), 12 fingers of 2.5 um
@@ -244,25 +245,12 @@ def bench_params():
               f".param mirror_n = {mirror['ratio_n']} mirror_n_on = {mirror['segments_units'][0]}",
               f".param mirror_w = {mirror['w_um'] * mirror['nf']:g}u mirror_l = {mirror['l_um']:g}u"
               f" mirror_nf = {mirror['nf']} mirror_rw = {mirror['r_w_um']:g}u mirror_rl = {mirror['r_l_um']:g}u"]
-    lines.append(f".param noise_sigma = {noise_sigma_a(sizes):.4g}")
+    temps = seed.corner_temperatures()
+    sigma = seed.sigma_a(sizes, temps)
+    lines += [f".param noise_sigma = {sigma:.4g}",
+              f"* the seed's density over the tank's thermal density (samples held {seed.SAMPLE_S * 1e12:g} ps)"]
+    lines += ["* " + row for row in seed.table(sizes, temps, sigma)]
     return "\n".join(lines) + "\n"
-
-
-# the benches' noise source: Gaussian samples every NOISE_STEP_S, linear in between
-NOISE_STEP_S = 100e-12
-NOISE_TEMP_K = 300.15
-BOLTZMANN = 1.380649e-23
-
-
-def noise_sigma_a(sizes):
-    """The sample sigma of a trrandom current whose one-sided density at the tank's
-    frequency equals the thermal 4kT/R_p of the tank (tt, code 0, Vtune 0).  Linear
-    interpolation of samples ts apart gives 2 sigma^2 ts sinc^4(f ts)."""
-    point = sizes["amplitude"]["tt"]["codes"]["0"]["least_c"]
-    f_hz, r_p = point["f_ghz"] * 1e9, point["r_p_ohm"]
-    x = math.pi * f_hz * NOISE_STEP_S
-    sinc = math.sin(x) / x
-    return math.sqrt(4 * BOLTZMANN * NOISE_TEMP_K / r_p / (2 * NOISE_STEP_S * sinc ** 4))
 
 
 def tcl():

@@ -240,13 +240,14 @@ def test_run_unknown_corner(tmp_path):
 
 
 def test_command_line(tmp_path):
-    env = dict(os.environ, **_environ(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=ROOT, env=env,
+    # Run in the test's folder, with the repository on PYTHONPATH in place of the working folder.
+    env = dict(os.environ, PYTHONPATH=str(ROOT), **_environ(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert "c_off_ok" in names and all(" = " in line for line in done.stdout.splitlines())
     (tmp_path / "run.log").write_text("garbage\n")
-    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=ROOT, env=env,
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and "cannot judge" in done.stderr

@@ -276,8 +276,7 @@ def test_ring_draw(kind, cont_rows, width_um):
 
 def klayout_run(script, out_dir):
     """Run `script` under KLayout, writing its GDS into out_dir."""
-    out_dir.mkdir(parents=True, exist_ok=True)
-    run = klayout_script.run_file(script, env={"PLUTILE_GDS_DIR": str(out_dir)})
+    run = klayout_script.run_file(script, out_dir, env={"PLUTILE_GDS_DIR": str(out_dir)})
     assert run.returncode == 0, run.stdout + run.stderr
 
 

@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from plutile.benches import netlist
+from plutile.benches import seed as seed_bench
 from plutile.benches import tune as bench
 from plutile.model import spiral
-from plutile.post import osc, raw, tune
+from plutile.post import osc, raw, seed, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 # synthetic records at 10 ps, inside the deck's largest step; test_nominal_at_the_deck_step runs at that step
@@ -24,6 +25,7 @@ TEMP_C = 27.0
 LC_F_HZ = 4.75e9
 GEOM = spiral.cell_geometry("spiral")
 RNG_SEED = 20261223
+SEED_SIGMA_A = 4e-7
 
 
 def planned(point):
@@ -92,7 +94,8 @@ SAMPLED_LINES = f"vstress_sampled_v = {SAMPLED_V}\nvstress_sampled_device = xv.x
 
 def log_text(capacitance=None, drop=(), extra="", sampled=SAMPLED_LINES):
     capacitance = {point.name: capacitance_for(planned(point)) for point in POINTS} | (capacitance or {})
-    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}", sampled.rstrip("\n")]
+    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}", sampled.rstrip("\n"),
+             f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}"]
     lines += [f"yim_{point.name} = {yim_for(capacitance[point.name]):.9e}" for point in POINTS
               if point.name not in drop]
     return "\n".join(lines) + "\n" + extra
@@ -119,12 +122,19 @@ def rf_nets():
     return [n for n in bench.rf_nets(terminals) if n not in ("outp", "outn")]
 
 
+def live_seed(t, sigma=SEED_SIGMA_A):
+    """Gaussian samples of sigma held for the seed's sample time, as the deck's seed draws them."""
+    draws = np.random.default_rng(RNG_SEED).standard_normal(int(t[-1] / seed_bench.SAMPLE_S) + 1)
+    return sigma * draws[(t / seed_bench.SAMPLE_S).astype(int)]
+
+
 def write_run(folder, record=None, log=None, names=("v(outp)", "v(outn)", "i(vdd)"), rf_v=0.6):
     """A tune.raw and run.log in folder; every RF net but OUTP and OUTN sits at rf_v (VDD at 1.2 V)."""
     t, outp, outn, supply, _ = record or build()
     columns = dict(zip(("time",) + tuple(names), (t, outp, outn, supply)))
     for net in rf_nets():
         columns[f"v({net})"] = np.full_like(t, 1.2 if net == "vdd" else rf_v)
+    columns[seed_bench.VECTOR] = live_seed(t)
     raw.write_raw(str(folder / "tune.raw"), columns)
     (folder / "run.log").write_text(log_text() if log is None else log)
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": str(TEMP_C), "SIGNOFF_VDD": "1.2"}
@@ -411,6 +421,38 @@ def test_run_from_files(tmp_path):
     assert values["cover_margin_mhz"] == pytest.approx(50.0, abs=0.1)
     assert values["idd_max_ma"] == pytest.approx(3.0, rel=1e-4)
     assert values["settled_all"] == 1
+
+
+def test_run_proves_the_seed_alive(tmp_path):
+    values, notes = tune.run(write_run(tmp_path))
+    print(notes[0])
+    assert notes[0].startswith("seed: ")
+    assert values["seed_rms_ratio"] == pytest.approx(1.0, abs=0.03)
+    assert values["seed_drawn_pct"] == 100
+
+
+@pytest.mark.parametrize("damage, why", [
+    ("held", "drew a new value in 0 %"),
+    ("low", "outside 10 %"),
+    ("missing", "no seed current"),
+    ("no_sigma", "has no seed_sigma_a"),
+])
+def test_run_fails_on_a_dead_seed(tmp_path, damage, why):
+    environ = write_run(tmp_path)
+    plot = raw.read_raw(str(tmp_path / "tune.raw"))
+    if damage == "held":
+        plot[seed_bench.VECTOR] = np.full_like(plot["time"], SEED_SIGMA_A)
+    elif damage == "low":
+        plot[seed_bench.VECTOR] *= 0.89
+    elif damage == "missing":
+        del plot[seed_bench.VECTOR]
+    if damage == "no_sigma":
+        text = (tmp_path / "run.log").read_text()
+        (tmp_path / "run.log").write_text(text.replace(seed_bench.SIGMA_NAME, "sigma"))
+    else:
+        raw.write_raw(str(tmp_path / "tune.raw"), plot)
+    with pytest.raises(seed.DeadSeed, match=why):
+        tune.run(environ)
 
 
 def test_run_reads_other_vector_names(tmp_path):

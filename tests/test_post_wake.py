@@ -2,10 +2,13 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from plutile.benches import netlist
+from plutile.benches import seed as seed_bench
 from plutile.benches import wake as bench
 from plutile.post import raw, wake
 
@@ -274,3 +277,51 @@ def test_command_line_fails_on_a_truncated_record(tmp_path):
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, "-m", "plutile.post.wake", "enable"], env=env, capture_output=True, text=True)
     assert done.returncode == 1, done.stdout
+
+
+# ---- the seed, end to end -------------------------------------------------------------------
+
+SEED_SIGMA_A = 4e-7
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write_enable_run(folder, damage=None):
+    """An enable.raw and run.log in folder: a 50 ns start-up, every RF net of the vco netlist
+    at 0.6 V unless build() drives it, and a live seed of SEED_SIGMA_A unless damaged."""
+    wakes = bench.enable_schedule()
+    plot, log = build(wakes, [ramp_to(50e-9)])
+    with open(ROOT / bench.NETLIST) as f:
+        terminals = netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv")
+    for net in bench.rf_nets(terminals):
+        plot.setdefault(f"v({net})", np.full_like(plot["time"], 0.6))
+    t = plot["time"]
+    draws = np.random.default_rng(7).standard_normal(int(t[-1] / seed_bench.SAMPLE_S) + 1)
+    plot[seed_bench.VECTOR] = SEED_SIGMA_A * draws[(t / seed_bench.SAMPLE_S).astype(int)]
+    if damage == "held":
+        plot[seed_bench.VECTOR] = np.full_like(t, SEED_SIGMA_A)
+    elif damage == "missing":
+        del plot[seed_bench.VECTOR]
+    raw.write_raw(str(folder / "enable.raw"), plot)
+    (folder / "run.log").write_text(log + f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}\n")
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
+
+
+def test_command_line_proves_the_seed_alive(tmp_path):
+    print("writing a synthetic enable record with a live seed")
+    done = subprocess.run([sys.executable, "-m", "plutile.post.wake", "enable"], env=write_enable_run(tmp_path),
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if not line.startswith("#"))
+    print({k: figures[k] for k in ("startup_ns", "seed_rms_ratio", "seed_drawn_pct")})
+    assert float(figures["startup_ns"]) == pytest.approx(50.0, abs=0.3)
+    assert float(figures["seed_rms_ratio"]) == pytest.approx(1.0, abs=0.05)
+    assert float(figures["seed_drawn_pct"]) == 100
+
+
+@pytest.mark.parametrize("damage, why", [("held", "drew a new value in 0 %"), ("missing", "no seed current")])
+def test_command_line_fails_on_a_dead_seed(tmp_path, damage, why):
+    done = subprocess.run([sys.executable, "-m", "plutile.post.wake", "enable"],
+                          env=write_enable_run(tmp_path, damage), cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 1 and done.stdout == ""
+    assert why in done.stderr

@@ -1,12 +1,15 @@
 """Tests of plutile.checks.rings on layouts written by tests/cases/rings/make_cases.py."""
 
 import importlib.util
+import os
 import random
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import klayout_script
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -74,21 +77,22 @@ def test_truncated_gds(tmp_path):
     assert not ok and "unreadable" in lines[0]
 
 
-def _run(*paths):
+def _run(folder, *paths):
+    # Run in the test's folder, with the repository on PYTHONPATH in place of the working folder.
     return subprocess.run([sys.executable, "-m", "plutile.checks.rings", *map(str, paths)],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=folder, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
 
 
 def test_command_line(tmp_path):
     good = make_cases.write("p_ring_nmos", tmp_path / "good.gds")
     bad = make_cases.write("no_ring", tmp_path / "bad.gds")
-    run = _run(good)
+    run = _run(tmp_path, good)
     assert run.returncode == 0 and run.stdout.splitlines()[-1] == "rings = pass"
-    run = _run(good, bad)
+    run = _run(tmp_path, good, bad)
     assert run.returncode == 1 and run.stdout.splitlines()[-1] == "rings = fail"
-    run = _run(tmp_path / "absent.gds")
+    run = _run(tmp_path, tmp_path / "absent.gds")
     assert run.returncode == 1 and run.stdout.splitlines()[-1] == "rings = fail"
-    run = _run()
+    run = _run(tmp_path)
     assert run.returncode == 1 and run.stdout.splitlines()[-1] == "rings = fail"
 
 
@@ -98,6 +102,7 @@ def test_under_klayout(tmp_path):
     bad = make_cases.write("p_ring_gap", tmp_path / "bad.gds")
     script = ROOT / "plutile" / "checks" / "rings.py"
     for path, rc, verdict in ((good, 0, "rings = pass"), (bad, 1, "rings = fail")):
-        run = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % path, "-r", str(script)],
+        run = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % path, "-r", str(script)], cwd=tmp_path,
+                             env=klayout_script.run_folder_environment(os.environ, tmp_path),
                              capture_output=True, text=True)
         assert run.returncode == rc and run.stdout.splitlines()[-1] == verdict, run.stdout

@@ -25,7 +25,7 @@ EPS = 1e-4
 def stub_paths(tmp_path_factory):
     d = tmp_path_factory.mktemp("stub")
     five, cross = str(d / "devices_stub.json"), str(d / "crossings_stub.json")
-    subprocess.run([sys.executable, STUB_SCRIPT, five, "--crossings", cross], check=True)
+    subprocess.run([sys.executable, STUB_SCRIPT, five, "--crossings", cross], cwd=d, check=True)
     return five, cross
 
 

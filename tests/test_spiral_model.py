@@ -194,9 +194,14 @@ def test_cell_geometry_refuses_unknown_and_non_spiral_cells():
         spiral.cell_geometry("xpair")
 
 
-def test_shunt_elements_unknown_cell_fails():
+def module_env():
+    """The environment of a module run in a test's folder: the repository stands in for the working folder."""
+    return dict(os.environ, PYTHONPATH=spiral.REPO)
+
+
+def test_shunt_elements_unknown_cell_fails(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "plutile.model.spiral", "shunt-elements", "no_such_cell"],
-                          cwd=spiral.REPO, capture_output=True, text=True)
+                          cwd=tmp_path, env=module_env(), capture_output=True, text=True)
     assert proc.returncode != 0 and "no cell 'no_such_cell'" in proc.stderr and not proc.stdout.strip()
 
 
@@ -267,9 +272,9 @@ def test_kit_check_prints_figures_and_a_verdict_of_its_own_comparison():
     assert ok == chk.compare_kit(v["l_total_h"], v["r_tm2_dc_ohm"] + v["r_cross_dc_ohm"])[0]
 
 
-def test_kit_check_cli_exit_follows_the_verdict():
-    proc = subprocess.run([sys.executable, "-m", "plutile.checks.spiral_model", "kit"], cwd=spiral.REPO,
-                          capture_output=True, text=True)
+def test_kit_check_cli_exit_follows_the_verdict(tmp_path):
+    proc = subprocess.run([sys.executable, "-m", "plutile.checks.spiral_model", "kit"], cwd=tmp_path,
+                          env=module_env(), capture_output=True, text=True)
     last = proc.stdout.strip().splitlines()[-1]
     assert last in ("spiral_model_kit = pass", "spiral_model_kit = fail")
     assert (proc.returncode == 0) == last.endswith("pass")

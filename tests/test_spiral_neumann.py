@@ -6,6 +6,7 @@ bar cut in pieces, a square loop, two filaments meeting at a corner), then the
 PCell under KLayout.  Lengths in um, inductances in H unless the name says.
 """
 import math
+import os
 import subprocess
 import sys
 import types
@@ -148,7 +149,7 @@ def spiral_gds(tmp_path_factory):
 def sized_spiral_gds(tmp_path_factory):
     """The signed-off spiral, as `make gds` builds it from the sizing's geometry."""
     out = tmp_path_factory.mktemp("sized_spiral")
-    run = klayout_script.run_file(ROOT / "scripts" / "build_layout.py", timeout_s=300,
+    run = klayout_script.run_file(ROOT / "scripts" / "build_layout.py", out, timeout_s=300,
                                   env={"PLUTILE_GDS_DIR": str(out), "PLUTILE_CELLS": "spiral"})
     gds = out / "spiral.gds"
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
@@ -354,10 +355,11 @@ def test_cli_exit_follows_the_five_percent(spiral_gds, spiral_walk, monkeypatch,
     assert "l_err_pct = 5.10" in out and out.rstrip().endswith("spiral_neumann = fail"), out
 
 
-def test_cli_as_a_module(sized_spiral_gds):
+def test_cli_as_a_module(sized_spiral_gds, tmp_path):
     # python -m ... --cell spiral (sizes from plutile.cells): the result lines and the verdict last
     run = subprocess.run([sys.executable, "-m", "plutile.checks.spiral_neumann", str(sized_spiral_gds),
-                          "--cell", "spiral"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                          "--cell", "spiral"], cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                         capture_output=True, text=True, timeout=120)
     lines = run.stdout.strip().splitlines()
     assert lines and lines[-1] in ("spiral_neumann = pass", "spiral_neumann = fail"), run.stdout + run.stderr
     assert (run.returncode == 0) == (lines[-1] == "spiral_neumann = pass")

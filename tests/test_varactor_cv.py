@@ -210,10 +210,11 @@ def command(tmp_path, text=None, env_dir=True, process="tt"):
     run_dir.mkdir()
     if text is not None:
         (run_dir / "run.log").write_text(text)
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_PROCESS": process}
+    # Run in the test's folder, with the repository on PYTHONPATH in place of the working folder.
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "SIGNOFF_PROCESS": process}
     if env_dir:
         env["SIGNOFF_DIR"] = str(run_dir)
-    return subprocess.run([sys.executable, "-m", "plutile.checks.varactor_cv"], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "-m", "plutile.checks.varactor_cv"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
 
 

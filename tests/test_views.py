@@ -40,7 +40,7 @@ def um(text):
 
 def test_symbols_regenerate_identical(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "xschem_symbols.py"), str(tmp_path)],
-                         capture_output=True, text=True)
+                         cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     made = sorted(p.name for p in tmp_path.glob("*.sym"))
     assert made == sorted(p.name for p in SYMBOLS.glob("*.sym"))
@@ -58,9 +58,10 @@ def test_symbol_pin_order(cell):
     assert re.findall(r"^B 5 .*\{name=(\S+) dir=", text, re.M) == PORTS[cell]
 
 
-def test_sizes_tcl():
-    run = subprocess.run([sys.executable, "-m", "plutile.cells", "tcl"], cwd=ROOT,
-                         capture_output=True, text=True)
+def test_sizes_tcl(tmp_path):
+    # Run in the test's folder, with the repository on PYTHONPATH in place of the working folder.
+    run = subprocess.run([sys.executable, "-m", "plutile.cells", "tcl"], cwd=tmp_path,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert lines[0].startswith("#") and "generated" in lines[0].lower()
@@ -154,12 +155,13 @@ def _netlist(cell, tmp_path):
     (home / ".xschem").mkdir(parents=True)
     sizes = tmp_path / "sizes.tcl"
     sizes.write_text(cells.tcl())
-    env = dict(os.environ, HOME=str(home), PDK=kit.KIT)
+    # Set PWD as well as the working folder: the kit's xschemrc puts netlist_dir under $PWD.
+    env = dict(os.environ, HOME=str(home), PDK=kit.KIT, PWD=str(tmp_path))
     run = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
          "--tcl", f"set undo_type memory; set lvs_netlist 1; set top_subckt 1; source {sizes}",
-         "-o", str(tmp_path), "-N", cell + ".spice", f"xschem/plutile/{cell}.sch"],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+         "-o", str(tmp_path), "-N", cell + ".spice", str(ROOT / "xschem" / "plutile" / f"{cell}.sch")],
+        cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     return (tmp_path / (cell + ".spice")).read_text()
 

@@ -3,8 +3,7 @@ import os
 import sys
 from collections import namedtuple
 
-from plutile import cells
-from plutile.benches import netlist
+from plutile.benches import netlist, seed
 
 # the deck's largest time step; the tune post-processor corrects every frequency for the steps taken
 STEP_S = 20e-12
@@ -131,8 +130,7 @@ def deck(netlist_text):
         "Xv vdd 0 en b0 b1 b2 vtune outp outn vco",
         "Cloadp outp 0 20f",
         "Cloadn outn 0 20f",
-        "* thermal current noise of the tank at 27 C, the only seed of the oscillation",
-        f"Inoise outp outn dc 0 trrandom(2 {cells.NOISE_STEP_S:g} 0 {{noise_sigma}} 0)",
+        *seed.deck_lines(),
         "* a unit AC current into OUTP, for the LC runs",
         "Iac outn outp dc 0 ac 1",
         "",
@@ -140,6 +138,7 @@ def deck(netlist_text):
         "set num_threads=1",
         f"tran {STEP_S:.3g} {stop_s():.6g} 0 {STEP_S:.3g}",
         "rusage time totiter",
+        *seed.control_lines(),
         "",
         "* largest sampled stress of any MOS in steady oscillation",
     ]
@@ -147,7 +146,7 @@ def deck(netlist_text):
     terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
     rf = [f"v({n})" for n in rf_nets(terminals) if n not in ("outp", "outn")]
     lines += ["", "* the record for plutile.post.tune", "set filetype=binary",
-              "write tune.raw v(outp) v(outn) i(vdd) " + " ".join(rf), "",
+              "write tune.raw v(outp) v(outn) i(vdd) " + " ".join(rf + [seed.VECTOR]), "",
               "* Im(Y) across the tank at each point's bias, for the LC figure",
               f"echo lc_f_hz = {LC_F_HZ:g}", "alter venh dc = 1"]
     for p in points:

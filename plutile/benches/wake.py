@@ -2,8 +2,7 @@
 import sys
 from collections import namedtuple
 
-from plutile import cells
-from plutile.benches import netlist
+from plutile.benches import netlist, seed
 from plutile.benches.tune import NETLIST, PORTS, VTUNE_V, _pwl, rf_nets, rf_terminals
 
 # the deck's largest time step
@@ -113,7 +112,7 @@ def stress_lines(terminals, wakes):
 
 def deck(netlist_text, wakes, title):
     terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
-    saved = ["v(outp)", "v(outn)", "v(en)", "i(vdd)"]
+    saved = ["v(outp)", "v(outn)", "v(en)", "i(vdd)", seed.VECTOR]
     saved += [f"v({n})" for n in BIAS_NETS]
     saved += [f"v({n})" for n in rf_nets(terminals) if n not in ("outp", "outn") and n not in BIAS_NETS]
     lines = [
@@ -137,13 +136,13 @@ def deck(netlist_text, wakes, title):
         "Cloadn outn 0 20f",
         "* what the record and the stress probes read",
         ".save " + " ".join(saved + [f"v({n})" for n in _terminal_nets(terminals) if f"v({n})" not in saved]),
-        "* thermal current noise of the tank at 27 C, the only seed of the oscillation",
-        f"Inoise outp outn dc 0 trrandom(2 {cells.NOISE_STEP_S:g} 0 {{noise_sigma}} 0)",
+        *seed.deck_lines(),
         "",
         ".control",
         "set num_threads=1",
         f"tran {STEP_S:.3g} {stop_s(wakes):.6g} 0 {STEP_S:.3g}",
         "rusage time totiter",
+        *seed.control_lines(),
         "",
         "* largest sampled stress of any MOS from each EN rise",
     ]

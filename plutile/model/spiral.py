@@ -40,6 +40,7 @@ Usage:
   python -m plutile.model.spiral figures [CELL]    the model's figures
 """
 import cmath
+import functools
 import math
 import os
 import sys
@@ -308,7 +309,12 @@ def geometry(w_um, s_um=None, d_um=None, turns=None):
 
 def evaluate(geom):
     """Every named value of EXPRESSIONS at a geometry (SI units), 27 C, F_MODEL_HZ."""
-    g = geometry(geom)
+    return dict(_evaluate_geometry(geometry(geom)))
+
+
+# the sizing asks the network at thousands of frequencies of one geometry
+@functools.lru_cache(maxsize=256)
+def _evaluate_geometry(g):
     scope = dict(_FUNCTIONS, w=g.w_um * 1e-6, s=g.s_um * 1e-6, d=g.d_um * 1e-6, nr_r=float(g.turns))
     scope["__builtins__"] = {}
     return _evaluate_in(scope, g)

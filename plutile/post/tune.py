@@ -10,7 +10,7 @@ import numpy as np
 from plutile.benches import netlist
 from plutile.benches import tune as bench
 from plutile.model import spiral
-from plutile.post import osc, raw
+from plutile.post import osc, raw, seed
 from plutile.post.stress import rf_stress
 from plutile.post.trap import correct_frequency_steps
 
@@ -301,10 +301,11 @@ def run(environ, report=None, root="."):
         report(f"reading {os.path.join(folder, 'tune.raw')}")
     plot = raw.read_raw(os.path.join(folder, "tune.raw"))
     t, v, supply = signals(plot, points)
+    live, live_notes = seed.figures(plot, text)
     values, notes = figures(t, v, supply, points, yim, lc_f_hz, temp_c, bench.STEP_S, report)
     values["vstress_max_v"], words = stress(t, plot, points, terminals, sampled, device)
     notes.append(f"worst vstress_max_v: {words}")
-    return values, notes
+    return {**values, **live}, live_notes + notes
 
 
 def main():
@@ -314,7 +315,7 @@ def main():
     report("measuring the tune record point by point")
     try:
         values, notes = run(os.environ, report)
-    except (InputError, raw.RawError, osc.StepNotHeld, netlist.NetlistError) as exc:
+    except (InputError, raw.RawError, osc.StepNotHeld, netlist.NetlistError, seed.DeadSeed) as exc:
         report(f"cannot judge: {exc}")
         return 1
     for name, value in values.items():

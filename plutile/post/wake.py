@@ -8,7 +8,7 @@ import numpy as np
 
 from plutile.benches import netlist
 from plutile.benches import wake as bench
-from plutile.post import osc, raw
+from plutile.post import osc, raw, seed
 from plutile.post.stress import peak_abs, rf_stress, vector  # noqa: F401  (peak_abs for the tests)
 
 # 90 % of the settled amplitude
@@ -192,7 +192,11 @@ def run(which, environ, root="."):
     with open(log, errors="replace") as f:
         text = f.read()
     plot = raw.read_raw(os.path.join(folder, f"{which}.raw"))
-    return figures(plot, text, wakes, terminals, vdd)
+
+    # prove the seed alive, then judge the wakes
+    live, live_notes = seed.figures(plot, text)
+    values, notes = figures(plot, text, wakes, terminals, vdd)
+    return {**values, **live}, live_notes + notes
 
 
 def main(argv=None):

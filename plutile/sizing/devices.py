@@ -69,6 +69,7 @@ raises; nothing is written then.
 import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import re
 import shutil
@@ -529,7 +530,9 @@ def run_corners(corners, workdir=WORKDIR, step_v=VGS_STEP_V, workers=None, ngspi
             key, kind, out = _job(job)
             raw[key][kind] = out
         return raw
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    # start workers from a fresh server: a forked copy of a threaded caller (a pytest worker) can deadlock
+    context = multiprocessing.get_context("forkserver")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         for key, kind, out in pool.map(_job, jobs):
             raw[key][kind] = out
     return raw

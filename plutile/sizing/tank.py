@@ -294,12 +294,17 @@ class Corner:
         if not ids[0] <= id_a_per_um <= ids[-1]:
             raise TableError(f"{self.path}: corners.{self.name}.nmos: {id_a_per_um:.4g} A/um lies outside the "
                              f"table's {ids[0]:.3g}..{ids[-1]:.3g} A/um")
-        vgs = float(np.interp(math.log(id_a_per_um), np.log(np.maximum(ids, 1e-30)), self.vgs_v))
-        out = {"vgs_v": vgs}
-        for k, arr in self.nmos.items():
-            out[k] = float(np.interp(vgs, self.vgs_v, arr))
-        out["id_a_per_um"] = id_a_per_um
-        return out
+
+        # look up a point asked before (the sizing asks the same few many times)
+        cache = self.__dict__.setdefault("_at_id", {})
+        if id_a_per_um not in cache:
+            vgs = float(np.interp(math.log(id_a_per_um), np.log(np.maximum(ids, 1e-30)), self.vgs_v))
+            out = {"vgs_v": vgs}
+            for k, arr in self.nmos.items():
+                out[k] = float(np.interp(vgs, self.vgs_v, arr))
+            out["id_a_per_um"] = id_a_per_um
+            cache[id_a_per_um] = out
+        return dict(cache[id_a_per_um])
 
     def cmim_f(self, w_um, l_um):
         """cap_cmim of w x l: area and perimeter terms (the contract's two figures)."""
@@ -367,10 +372,15 @@ class Spiral:
         self.srf_hz = spiral_model.srf_hz(self.geom, 27.0) if srf else math.nan
         # its shunt C, differential: the C that resonates with the winding at its SRF
         self.c_self_f = 1.0 / ((2 * math.pi * self.srf_hz) ** 2 * self.l_h) if srf else math.nan
+        # the sizing asks the same points many times over
+        self._g_par = {}
 
     def g_par_s(self, f_hz, temp_c):
         """The spiral's parallel conductance at f (full model, shunt branches and TC)."""
-        return (1.0 / spiral_model.impedance(f_hz, temp_c, self.geom, shunt=True)).real
+        key = (f_hz, temp_c)
+        if key not in self._g_par:
+            self._g_par[key] = (1.0 / spiral_model.impedance(f_hz, temp_c, self.geom, shunt=True)).real
+        return self._g_par[key]
 
 
 def spiral_candidates():

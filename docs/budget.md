@@ -47,8 +47,18 @@ took on one thread, in analysis time:
 | wake | 5 | 778 to 855 | 68 | 1.8 to 2.0 ms |
 | enable | 40 | 55 to 70 | 41 | |
 
-The build, pytest (289 s), the primitives' sign-off and the cheap benches
-take about 10 minutes more.
+The build, pytest, the primitives' sign-off and the cheap benches take about
+10 minutes more.
+
+pytest runs in parallel workers (`make pytest` passes `-n auto`), each test
+that runs a tool in its own folder. On this 8-core machine it took 161 s of
+wall time and 8.2 CPU-minutes (2026-12-24, `.venv/bin/python -m pytest -q -n
+auto tests`), against 289 s serial before. The longest test, which runs the
+whole sizing again and compares its output with design/vco.sizes.json, takes
+145 s alone and is started first (tests/conftest.py). The sizing itself went
+from about 5 minutes to 2 minutes 18 s by remembering the spiral model's
+geometry terms and the nmos table's look-ups, with the same output byte for
+byte.
 
 ## Two cores
 
@@ -65,16 +75,22 @@ reads up to 4.9 % low). One wake run of an earlier design at 10 and 20 ps
 agreed within 0.6 ns in start-up time and 1 % in stress. The tune runs went
 from 338 to 346 s at 10 ps to 291 to 323 s at 20 ps.
 
-The levers proposed next, in the order of plan section 8:
+The levers taken next, in the order of plan section 8 (revision 3):
 
-1. Fewer simulated MOS: the bank as three binary cells (the four B2 capcells
-   and the two of B1 as one cell each) removes 12 of the 104 MOS and 8 rppd,
-   about a fifth of the cost of every transient run.
-2. Each fault only at the corner where its row is weakest instead of all five.
-   signoff does not offer this, so it would be a 'tool:' request; it would
-   save about 40 CPU-minutes of `tune`.
-3. Fewer breakpoints: the noise source's 100 ps steps cost about 40 % of the
-   time points of every run.
+1. The two faults that rerun `tune` at five corners (`pair_gm_short`,
+   `msb_switch_removed`) moved onto a small-signal start-up row and a
+   bank-step row that cost seconds, about 50 CPU-minutes.
+2. Fewer simulated MOS: the bank as three binary cells (the four B2 capcells
+   and the two of B1 as one cell each) removes 12 of the 104 MOS and 8 rppd.
+3. Tune holds no longer than the settled test needs, and every device's
+   stress taken from the saved record.
+4. A 25 ps step where the frequency correction and the stress refinement
+   agree with 10 ps.
+
+The noise source's 100 ps breakpoints stay. They cost about 40 % of the time
+points of every run, but they are what keeps the seed alive: with 50 ps
+samples under a 20 ps step the source draws only now and then (docs/vco.md,
+"Noise seed").
 
 No row, corner or sample is cut to fit.
 
