@@ -1,7 +1,8 @@
 * tank: vco_tank alone at 4.75 GHz, its capacitance at every code and Vtune point
-* Figures: c_code0_ff .. c_code7_ff (Vtune 0), c_vt0_ff .. c_vt12_ff (code 0,
-* Vtune 0 to 1.2 V in 0.1 V steps), step_max_ff (the largest C(code + 1) - C(code)),
-* var_range_ff (the largest less the least C over Vtune) and var_to_step.
+* Figures: c_code0_ff .. c_code7_ff (Vtune 0), c_vt0_ff and c_vt12_ff (code 0,
+* Vtune 0 and 1.2 V of a sweep in 0.1 V steps), step_max_ff (the largest
+* C(code + 1) - C(code)), var_range_ff (the largest less the least C over
+* Vtune) and var_to_step; plutile.post.tank reads the eight codes' C.
 * C = Im(Y)/w of the differential admittance across OUTP-OUTN; the spiral's
 * -1/(w L) is the same at every point, so it drops out of every difference.
 .include $ROOT/build/bench/sizes.sp
@@ -80,9 +81,16 @@ let step_max_ff = maximum(steps) * 1e15
 let var_range_ff = (maximum(cvt) - minimum(cvt)) * 1e15
 let var_to_step = var_range_ff / step_max_ff
 let c_code0_ff = ccode[0] * 1e15
+let c_code1_ff = ccode[1] * 1e15
+let c_code2_ff = ccode[2] * 1e15
+let c_code3_ff = ccode[3] * 1e15
+let c_code4_ff = ccode[4] * 1e15
+let c_code5_ff = ccode[5] * 1e15
+let c_code6_ff = ccode[6] * 1e15
 let c_code7_ff = ccode[7] * 1e15
 let c_vt0_ff = cvt[0] * 1e15
 let c_vt12_ff = cvt[12] * 1e15
-print step_max_ff var_range_ff var_to_step c_code0_ff c_code7_ff c_vt0_ff c_vt12_ff
+print step_max_ff var_range_ff var_to_step c_vt0_ff c_vt12_ff
+print c_code0_ff c_code1_ff c_code2_ff c_code3_ff c_code4_ff c_code5_ff c_code6_ff c_code7_ff
 .endc
 .end

@@ -594,9 +594,11 @@ plan, revision 3.
        CPU-minutes on the schematic, the extracted vco at most 1.5 times its
        cost a point, ``.ci/run`` at most 90 minutes on two cores.
      - pytest runs in parallel workers (``make pytest``, ``-n auto``), each
-       tool run in its own folder. The other levers of work item 6b (faults
-       on cheap rows, the binary bank, shorter holds, stress from the record)
-       are not built.
+       tool run in its own folder, and no fault reruns ``tune`` (T3). The
+       transients come to about 135 CPU-minutes by the counts of
+       docs/budget.md, about 78 minutes of ``make test`` on two cores. The
+       other levers of work item 6b (the binary bank, shorter holds, stress
+       from the record) are not built.
      - open (in work: work item 6b), ``plutile:budget:two_cores``
    * - T3
      - pair_gm_short and msb_switch_removed each rerun ``tune`` at five
@@ -605,9 +607,16 @@ plan, revision 3.
      - pair_gm_short fails a small-signal start-up row and
        msb_switch_removed a bank-step row of the tank bench, both of which
        cost seconds.
-     - Not built. Both faults are still judged on the tune rows.
-     - open (work item 6b), ``unbuilt:row:startup_gain``,
-       ``unbuilt:row:bank_step``
+     - The ``smallsig`` bench holds the whole vco at its wake point and
+       gives the start-up gain at every code and both Vtune ends
+       (``plutile.post.smallsig``, ``tests/test_post_smallsig.py``), and the
+       tank bench's post-processor gives each bank step over the unit step
+       (``plutile.post.tank``, ``tests/test_post_tank.py``). pair_gm_short
+       fails ``startup_gain`` and msb_switch_removed fails ``bank_step``
+       (``signoff run signoff/vco.toml`` in ``make test``); no fault reruns
+       ``tune``. Both rows are met on the schematic at five corners.
+     - covered on the schematic; layout open, ``vco:spec:startup_gain``,
+       ``vco:spec:bank_step``
    * - T4
      - Stress misses at fast and hot_lowr in steady oscillation and at wake,
        and in 6 of 40 enable samples, because the loop only adds current
@@ -735,5 +744,7 @@ The severity is the review's own.
        ones. vco_bias and vco_core get own reduced netlists, and
        startup_removed is shown caught on the extracted bias.
      - Not built. startup_removed is caught on the schematic
-       (``signoff run signoff/vco.toml`` in ``make test``).
-     - open (work item 7b), ``unbuilt:case:bench_nets_in_fault_copies``
+       (``signoff run signoff/vco.toml`` in ``make test``). The ``smallsig``
+       bench, which pair_gm_short now fails, reads VC, VR, VMID and VG inside
+       the vco too, so it joins the same case.
+     - open (work items 7a to 7d), ``unbuilt:case:bench_nets_in_fault_copies``

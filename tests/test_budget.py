@@ -61,3 +61,34 @@ def test_total_holds_the_rows():
     with open(os.path.join(ROOT, "docs", "budget.md")) as f:
         text = " ".join(f.read().split())
     assert f"simulate {simulated_us:.1f} µs in {steps_m:.2f} million steps" in text
+
+
+def deck_counts(path):
+    """(resets, AC sweeps, points per sweep) that a deck's control block runs, loops unrolled."""
+    repeat, resets, sweeps, points = [1], 0, 0, set()
+    with open(os.path.join(ROOT, path)) as f:
+        for line in f:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == "foreach":
+                repeat.append(repeat[-1] * (len(words) - 2))
+            elif words[0] in ("if", "while", "repeat", "dowhile"):
+                repeat.append(repeat[-1])
+            elif words[0] == "end":
+                repeat.pop()
+            elif words[0] == "reset":
+                resets += repeat[-1]
+            elif words[0] == "ac":
+                sweeps += repeat[-1]
+                points.add(int(words[2]))
+    assert len(repeat) == 1 and len(points) == 1, f"{path}: unbalanced loops or mixed sweeps"
+    return resets, sweeps, points.pop()
+
+
+def test_ac_rows_hold_the_deck_counts():
+    for bench in ("smallsig", "tank"):
+        counts = [runs(bench), *deck_counts(f"benches/{bench}.sp")]
+        print(f"{bench}: runs, operating points, AC sweeps, frequencies = {counts}")
+        assert table_row(bench) == counts
+

@@ -34,14 +34,14 @@ def log(sigma=SIGMA):
     return f"Circuit: a bench\n{bench.SIGMA_NAME} = {sigma:.5E}\n"
 
 
-# ---- the held-sample density against ngspice and a hand figure ----------------------------
+# ---- the held-sample density against ngspice and its closed form ----------------------------
 
-def test_held_density_by_hand():
+def test_held_density_against_its_closed_form():
     # sigma 1 A, 100 ps: 2 x 1e-10 x (sin(pi/2) / (pi/2))^2 = 8.1057e-11 A^2/Hz at 5 GHz
-    hand = 2 * 1e-10 * (1 / (math.pi / 2)) ** 2
-    print(bench.held_density(1.0, 5e9), hand)
+    closed_form = 2 * 1e-10 * (1 / (math.pi / 2)) ** 2
+    print(bench.held_density(1.0, 5e9), closed_form)
     assert bench.held_density(1.0, 5e9, 100e-12) == pytest.approx(8.1057e-11, rel=1e-4)
-    assert bench.held_density(1.0, 5e9, 100e-12) == pytest.approx(hand, rel=1e-12)
+    assert bench.held_density(1.0, 5e9, 100e-12) == pytest.approx(closed_form, rel=1e-12)
 
 
 def run_trrandom(folder, sample="100p", stop="4u"):
@@ -195,14 +195,14 @@ def test_sigma_is_at_most_thermal_everywhere_and_near_it_at_the_startup_point():
     assert f"{sigma:.4g}" in cells.bench_params()
 
 
-def test_one_point_by_hand():
+def test_one_point_from_the_formula():
     # tt, code 0, Vtune 0: 4kT/R_p at 27 C against 2 sigma^2 ts sinc^2(pi f ts)
     sizes = sized()
     point = sizes["amplitude"]["tt"]["codes"]["0"]["least_c"]
     f, r_p = point["f_ghz"] * 1e9, point["r_p_nogds_ohm"]
     x = math.pi * f * 100e-12
-    hand = 2 * SIGMA ** 2 * 100e-12 * (math.sin(x) / x) ** 2 / (4 * 1.380649e-23 * 300.15 / r_p)
-    assert bench.ratios(sizes, TEMPS, SIGMA)[("tt", 0, "least_c")] == pytest.approx(hand, rel=1e-9)
+    formula = 2 * SIGMA ** 2 * 100e-12 * (math.sin(x) / x) ** 2 / (4 * 1.380649e-23 * 300.15 / r_p)
+    assert bench.ratios(sizes, TEMPS, SIGMA)[("tt", 0, "least_c")] == pytest.approx(formula, rel=1e-9)
 
 
 def with_share(sizes, key, factor):

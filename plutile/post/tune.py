@@ -11,6 +11,7 @@ from plutile.benches import netlist
 from plutile.benches import tune as bench
 from plutile.model import spiral
 from plutile.post import osc, raw, seed
+from plutile.post.report import emit
 from plutile.post.stress import rf_stress
 from plutile.post.trap import correct_frequency_steps
 
@@ -318,10 +319,7 @@ def main():
     except (InputError, raw.RawError, osc.StepNotHeld, netlist.NetlistError, seed.DeadSeed) as exc:
         report(f"cannot judge: {exc}")
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"# {note}")
+    emit(values, notes)
     return 0
 
 

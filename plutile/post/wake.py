@@ -9,6 +9,7 @@ import numpy as np
 from plutile.benches import netlist
 from plutile.benches import wake as bench
 from plutile.post import osc, raw, seed
+from plutile.post.report import emit
 from plutile.post.stress import peak_abs, rf_stress, vector  # noqa: F401  (peak_abs for the tests)
 
 # 90 % of the settled amplitude
@@ -209,10 +210,7 @@ def main(argv=None):
     except (InputError, raw.RawError, netlist.NetlistError, ValueError) as exc:
         print(f"{argv[0]} post: cannot judge: {exc}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"# {note}")
+    emit(values, notes)
     return 0
 
 

@@ -7,9 +7,9 @@ switched MIM cell, an inversion-mode varactor and a centre-tapped spiral, each
 with its xschem schematic and symbol and clean in DRC and LVS. The block built
 from them is an NMOS-only class-C LC VCO at 1.2 V for duty-cycled radios,
 whose figure of merit is start-up time after enable. The whole block (vco) has
-a schematic, judged on it by the `tune`, `wake`, `enable` and `pd` benches at
-five corners and 40 mismatch samples; its layout is not built yet (see
-`signoff/pending`).
+a schematic, judged on it by the `tune`, `wake`, `enable`, `smallsig` and
+`pd` benches at five corners and 40 mismatch samples; its layout is not built
+yet (see `signoff/pending`).
 
 ## Use
 

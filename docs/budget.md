@@ -14,18 +14,34 @@ netlist, and fails when they differ.
 
 | bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | nets at MOS terminals |
 |---|---|---|---|---|---|---|
-| tune | 15 | 1754 | 20 | 87700 | 104 | 80 |
+| tune | 5 | 1754 | 20 | 87700 | 104 | 80 |
 | wake | 5 | 5271 | 20 | 263550 | 104 | 80 |
 | enable | 40 | 406 | 20 | 20300 | 104 | 80 |
 
-The 15 runs of `tune` are its five corners and the five corners of each fault
-that fails a tune row (`pair_gm_short` and `msb_switch_removed`). Each run is
-one transient from a cold start followed by 40 schedule points and 40 small
-AC runs for the LC figure. The 5 runs of `wake` are its corners: twelve wakes
-of 400 ns with their sleeps. The 40 runs of `enable` are its mismatch samples
-at tt, each one wake from cold held 400 ns, its own reference (V7). No fault
-reruns `wake` or `enable`. In total the benches simulate 68.9 µs in 3.45
+The 5 runs of `tune` are its corners; no fault reruns it. Each run is one
+transient from a cold start followed by 40 schedule points and 40 small AC
+runs for the LC figure. The 5 runs of `wake` are its corners: twelve wakes of
+400 ns with their sleeps. The 40 runs of `enable` are its mismatch samples at
+tt, each one wake from cold held 400 ns, its own reference (V7). No fault
+reruns `wake` or `enable`. In total the benches simulate 51.4 µs in 2.57
 million steps.
+
+The AC benches cost seconds a run, and `tests/test_budget.py` holds their
+counts to the decks too:
+
+| bench | runs in `make test` | operating points per run | AC sweeps per run | frequencies per sweep |
+|---|---|---|---|---|
+| smallsig | 10 | 16 | 32 | 451 |
+| tank | 15 | 21 | 21 | 1 |
+
+The 10 runs of `smallsig` are its five corners and those of `pair_gm_short`;
+the 15 of `tank` add those of `varactor_halved` and `msb_switch_removed`.
+
+The two faults that used to rerun `tune` at five corners each now fail cheap
+rows: `pair_gm_short` the start-up gain of the `smallsig` bench (16 operating
+points and 32 AC sweeps a corner, about 30 s a run) and `msb_switch_removed`
+the bank step of the `tank` bench (seconds a run). That took 10 of the 15 tune
+runs, about 50 CPU-minutes, out of `make test`.
 
 The steps column is the record length over the largest step. ngspice takes
 more: every 100 ps breakpoint of the noise source cuts the step to a tenth and
@@ -62,10 +78,19 @@ byte.
 
 ## Two cores
 
-At these costs the transient benches take about 185 CPU-minutes, 92 minutes
-on two cores, and `make test` about 100 minutes there: about 40 minutes past
-the hour CI has on two cores. On this 8-core machine the whole `.ci/run`
-took 40 minutes.
+At these costs the transient benches of that run took about 185
+CPU-minutes, 92 minutes on two cores, and `make test` about 100 minutes
+there. With the two tune faults moved onto cheap rows, the runs of the table
+above come to about 135 CPU-minutes at the same cost a run (5 tune runs of
+about 307 s, 5 wake runs of about 817 s, 40 enable runs of about 62 s). That
+is about 68 minutes on two cores and `make test` about 78 minutes there:
+inside CI's 90, but 18 minutes past its hour.
+
+Every wake run must also finish inside the bench's 30-minute limit. A wake
+run takes about 14 minutes alone on one thread, so it has room, but not when
+the machine is loaded past its cores: in a `make test` run beside other
+simulations on this machine (2026-12-24) three of the five wake runs timed
+out.
 
 The first lever of plan section 8 is taken: the largest step that S6's
 correction keeps exact. `tune` now runs at 20 ps, as `wake` and `enable` do,
@@ -77,7 +102,7 @@ from 338 to 346 s at 10 ps to 291 to 323 s at 20 ps.
 
 The levers taken next, in the order of plan section 8 (revision 3):
 
-1. The two faults that rerun `tune` at five corners (`pair_gm_short`,
+1. Taken: the two faults that reran `tune` at five corners (`pair_gm_short`,
    `msb_switch_removed`) moved onto a small-signal start-up row and a
    bank-step row that cost seconds, about 50 CPU-minutes.
 2. Fewer simulated MOS: the bank as three binary cells (the four B2 capcells

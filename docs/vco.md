@@ -82,7 +82,7 @@ the 100 ps periods and the RMS over the record is within 10 % of σ. It prints
 ## Steady state
 
 Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
-commit bd55f5e (2026-12-23), the `tune` bench at all five corners: a cold
+commit 6aa85f6 (2026-12-24), the `tune` bench at all five corners: a cold
 start, then every code at five Vtune points, 20 ps largest step, 1754 ns a
 run. Frequencies are corrected for the trapezoidal rule with the steps
 actually taken. Stress is taken over the measure windows, where the
@@ -91,16 +91,26 @@ from the record on a parabola through its neighbouring samples.
 
 | corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
 |---|---|---|---|---|---|---|
-| tt | 223.2 | 3.12 | 0.934 | 0.162 | 8.6 | 1.516 |
-| slow | 367.6 | 2.94 | 0.907 | 0.067 | 8.7 | 1.406 |
-| fast | 64.4 | 3.13 | 0.986 | 0.120 | 6.1 | 1.763 |
-| hot_lowr | 39.1 | 3.77 | 1.107 | 0.133 | 8.4 | 1.660 |
-| cold_highr | 362.9 | 2.54 | 0.999 | 0.162 | 3.1 | 1.450 |
+| tt | 223.2 | 3.12 | 0.935 | 0.200 | 8.6 | 1.517 |
+| slow | 367.6 | 2.94 | 0.908 | 0.075 | 8.7 | 1.406 |
+| fast | 64.4 | 3.13 | 0.990 | 0.282 | 11.3 | 1.755 |
+| hot_lowr | 39.1 | 3.77 | 1.107 | 0.132 | 10.3 | 1.661 |
+| cold_highr | 362.9 | 2.54 | 0.999 | 0.172 | 3.1 | 1.451 |
 | bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
 
 The stress at fast and hot_lowr is the pair's |Vgd|. Every code's hold settled
-(the project row `tune_settled`) except code 2 at fast, whose envelope moves
-2.05 % over its last 100 ns (the ripple of the start-up section below).
+(the project row `tune_settled`) except code 1 at tt, whose envelope moves
+1.34 % over its last 100 ns, and code 2 at fast, 1.93 % (the ripple of the
+start-up section below). On the previous, stronger seed code 1 at tt had
+settled and code 2 at fast moved 2.05 %; the seed changes which cycles the
+ripple starts from, not the design.
+
+The band, supply, amplitude and stress moved by under 0.01 V and 0.01 mA
+from the run on the previous seed, and the band edges by 2 MHz at most. The LC
+figure moved at fast (6.1 to 11.3 %) and hot_lowr (8.4 to 10.3 %): its C
+comes from AC runs at a DC operating point solved after the transient, which
+is not unique in a circuit with a comparator, and is the C that the large-
+signal figure of the plan is to replace.
 
 The settled amplitude of each code (its hold at Vtune 1.2 V, same run) runs
 from 1.000 V (code 0) to 0.986 V (code 7) at tt, 0.928 to 0.908 V at slow,
@@ -111,11 +121,11 @@ at cold_highr.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.322–5.707 | 5.128–5.478 | 4.951–5.245 | 4.791–5.070 | 4.642–4.819 | 4.512–4.745 | 4.389–4.586 | 4.277–4.473 |
-| slow | 5.197–5.544 | 4.999–5.308 | 4.816–5.074 | 4.654–4.902 | 4.499–4.687 | 4.369–4.571 | 4.245–4.420 | 4.132–4.303 |
-| fast | 5.450–5.888 | 5.263–5.654 | 5.093–5.441 | 4.938–5.255 | 4.794–4.962 | 4.666–4.933 | 4.546–4.781 | 4.436–4.661 |
+| tt | 5.322–5.708 | 5.127–5.478 | 4.951–5.245 | 4.791–5.069 | 4.642–4.819 | 4.512–4.745 | 4.389–4.586 | 4.277–4.473 |
+| slow | 5.197–5.544 | 4.999–5.308 | 4.816–5.074 | 4.654–4.902 | 4.499–4.688 | 4.369–4.571 | 4.245–4.420 | 4.132–4.303 |
+| fast | 5.450–5.888 | 5.263–5.654 | 5.093–5.441 | 4.938–5.256 | 4.794–4.964 | 4.666–4.932 | 4.546–4.781 | 4.436–4.661 |
 | hot_lowr | 5.500–5.896 | 5.309–5.664 | 5.132–5.434 | 4.976–5.262 | 4.825–4.989 | 4.697–4.936 | 4.574–4.777 | 4.461–4.665 |
-| cold_highr | 5.182–5.538 | 4.986–5.299 | 4.802–5.079 | 4.650–4.902 | 4.486–4.700 | 4.367–4.572 | 4.245–4.430 | 4.137–4.312 |
+| cold_highr | 5.182–5.539 | 4.986–5.299 | 4.802–5.079 | 4.650–4.902 | 4.486–4.700 | 4.367–4.572 | 4.245–4.430 | 4.137–4.312 |
 
 The band sits above the sizing's figures, from 2.6 % (code 7 at hot_lowr) to
 5.5 % (code 0 at cold_highr), which is why the bottom margin at fast and
@@ -128,6 +138,50 @@ to 8.6 % at tt, while the band edges moved by less than 6 MHz. Its C comes
 from small-signal AC runs at each point's DC operating point, and that
 operating point is what the power-down resets changed; the cause is not
 studied further.
+
+## Start-up condition
+
+The `smallsig` bench (`benches/smallsig.sp`) holds the whole vco at its wake
+point: EN high at DC, so the bias runs and the mirror gives each code's wake
+current, while the comparator holds the loop at VR (VC − VR is 3.5 µV at tt).
+A unit AC current across OUTP and OUTN gives the admittance Y of the whole
+vco, and the same across a second vco_tank on the vco's own VMID and VG gives
+the tank's. At the frequency where Im(Y) of the whole vco crosses zero, the
+start-up gain is the conductance that the pair, its gate bias and the tail
+add, taken negative, over the tank's own loss conductance,
+(G_tank − G_vco)/G_tank. Above 1 the oscillation grows from noise; the row
+`startup_gain` asks at least 1.2 at every code and both Vtune ends.
+
+Run: `signoff sim signoff/vco.toml smallsig --schematic -j 5` (2026-12-24),
+post-processed by `plutile.post.smallsig`. Start-up gain, Vtune 0 V:
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.60 | 2.45 | 2.34 | 2.25 | 2.19 | 2.13 | 2.09 | 2.05 |
+| slow | 2.10 | 1.92 | 1.80 | 1.71 | 1.64 | 1.59 | 1.54 | 1.51 |
+| fast | 3.16 | 3.04 | 2.94 | 2.87 | 2.82 | 2.77 | 2.73 | 2.70 |
+| hot_lowr | 2.98 | 2.83 | 2.71 | 2.63 | 2.55 | 2.50 | 2.45 | 2.41 |
+| cold_highr | 2.06 | 1.90 | 1.79 | 1.71 | 1.64 | 1.59 | 1.56 | 1.52 |
+
+Vtune 1.2 V:
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.35 | 2.25 | 2.17 | 2.10 | 2.05 | 2.01 | 1.97 | 1.94 |
+| slow | 1.90 | 1.77 | 1.68 | 1.61 | 1.56 | 1.51 | 1.48 | 1.44 |
+| fast | 2.85 | 2.77 | 2.71 | 2.67 | 2.63 | 2.60 | 2.57 | 2.55 |
+| hot_lowr | 2.68 | 2.58 | 2.50 | 2.44 | 2.39 | 2.34 | 2.31 | 2.27 |
+| cold_highr | 1.88 | 1.76 | 1.68 | 1.61 | 1.56 | 1.52 | 1.49 | 1.46 |
+
+The least is 1.44, at slow, code 7, Vtune 1.2 V, the lowest frequency and so
+the least R_p. Higher codes carry more wake current, but R_p falls faster.
+At tt, code 0, Vtune 0 the active conductance, −2.78 mS, agrees within 7.3 %
+with k·gm/2 − gds/2 − 1/(2R_G) = −2.58 mS from the device tables at the
+sizing's wake current of 0.70 mA (tests/test_post_smallsig.py). Against the
+sizing's own k·gm·R_p/2 the gain misses by 26 % (2.60 against 1.93), because
+the sizing places that point at 5.36 GHz where the bench finds 5.72 GHz, and
+keeps gds and the gate bias inside R_p. That listed miss stands in
+`signoff/pending` until the sizing is redone on the new spiral model.
 
 ## Start-up
 
@@ -202,8 +256,9 @@ The slowest regular wake at tt is code 7, so `enable` runs at code 7.
 
 Run: the `enable` bench (`benches/enable.sp`) with `signoff sim
 signoff/vco.toml enable --corner tt --schematic --samples 40 -j 3`
-(2026-12-24, on the thermal, live seed): one wake from cold at code 7,
-Vtune 1.2 V, 40 fixed-seed mismatch samples, each its own reference.
+(2026-12-24, on the thermal, live seed; `make test` on a clean clone of
+6aa85f6 gave the same figures): one wake from cold at code 7, Vtune 1.2 V, 40
+fixed-seed mismatch samples, each its own reference.
 
 | figure | least | mean | σ | most | bound |
 |---|---|---|---|---|---|

@@ -52,7 +52,18 @@ schematic, with the sizing's own figures beside it:
 
 The row is met at every corner on the schematic. The item stands in
 `signoff/pending` until the layout exists and the row is judged after
-extraction. The schematic's step is 7 to 9 % larger than the sizing's because the
+extraction.
+
+The same bench gives the bank_step row. `plutile.post.tank` reads the eight
+codes' C and divides each adjacent step by the unit step, (C7 − C0)/7, and the
+least of the seven ratios must be at least 0.5. A bank that misses a switch or
+a bit, or whose code takes capacitance away, fails it: with B2's four
+capcells removed (the `msb_switch_removed` fault) the step from code 3 to 4
+is −7 unit steps. On the schematic every step is 1.000 of the unit step at
+every corner (`signoff sim signoff/vco.toml tank --schematic`, 2026-12-24),
+since the seven capcells are the same cell and the bank is linear at the
+bench's small signal. The unit step there is the largest step of the table
+above. The schematic's step is 7 to 9 % larger than the sizing's because the
 schematic holds the bank's devices alone, while the sizing carries the
 capcell's layout allowance, whose extra switch-node C raises C_off and so
 narrows the step (docs/capcell.md). After extraction the step should come
