@@ -40,8 +40,9 @@ The state column takes one of four values.
   project's pending list (``signoff/pending``) is named. "open (in work: ...)"
   marks a row that the work now in progress is building.
 
-The tests named below passed in ``make test`` on a clean clone on 2026-12-23
-(pytest: 919 passed, one listed miss), and the runs named are that command's
+The tests named below passed in ``make test`` on a clean clone of commit
+a2bd5ae on 2026-12-24 (pytest: 1039 passed, two listed misses), and the runs
+named are that command's
 ``signoff run signoff/primitives.toml`` and ``signoff run signoff/vco.toml``.
 vco_tank, vco_core, vco_bias and vco have schematics and no layout, so a row
 that needs the running oscillator is covered on the schematic at most.
@@ -595,8 +596,9 @@ plan, revision 3.
        cost a point, ``.ci/run`` at most 90 minutes on two cores.
      - pytest runs in parallel workers (``make pytest``, ``-n auto``), each
        tool run in its own folder, and no fault reruns ``tune`` (T3). The
-       transients come to about 135 CPU-minutes by the counts of
-       docs/budget.md, about 78 minutes of ``make test`` on two cores. The
+       transients come to about 135 to 207 CPU-minutes by the counts of
+       docs/budget.md and the costs a run of two clean-clone runs of this
+       machine, about 78 to 114 minutes of ``make test`` on two cores. The
        other levers of work item 6b (the binary bank, shorter holds, stress
        from the record) are not built.
      - open (in work: work item 6b), ``plutile:budget:two_cores``

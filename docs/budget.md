@@ -86,9 +86,19 @@ about 307 s, 5 wake runs of about 817 s, 40 enable runs of about 62 s). That
 is about 68 minutes on two cores and `make test` about 78 minutes there:
 inside CI's 90, but 18 minutes past its hour.
 
+The machine's speed moves more than that. In `make test` on a clean clone of
+commit a2bd5ae (2026-12-24, this 8-core machine, `.ci/run` 37 minutes of
+wall time and 234 CPU-minutes) the same decks took 466 to 550 s a tune run,
+1150 to 1353 s a wake run and 78 to 115 s an enable run, about 1.6 times the
+costs above. The enable deck of before and after this change, run side by
+side at tt, took 76.9 and 81.1 s for the same 104,388 iterations, so the rise
+is the machine's and not the decks'. At those costs the transients come to
+about 207 CPU-minutes, about 104 minutes on two cores and `make test` about
+114 minutes there, past CI's 90.
+
 Every wake run must also finish inside the bench's 30-minute limit. A wake
-run takes about 14 minutes alone on one thread, so it has room, but not when
-the machine is loaded past its cores: in a `make test` run beside other
+run took 14 to 23 minutes in the two clean-clone runs above, so it has room,
+but not when the machine is loaded past its cores: in a `make test` run beside other
 simulations on this machine (2026-12-24) three of the five wake runs timed
 out.
 

@@ -60,7 +60,8 @@ least of the seven ratios must be at least 0.5. A bank that misses a switch or
 a bit, or whose code takes capacitance away, fails it: with B2's four
 capcells removed (the `msb_switch_removed` fault) the step from code 3 to 4
 is −7 unit steps. On the schematic every step is 1.000 of the unit step at
-every corner (`signoff sim signoff/vco.toml tank --schematic`, 2026-12-24),
+every corner (`signoff sim signoff/vco.toml tank --schematic`, 2026-12-24, and
+`make test` on a clean clone of a2bd5ae),
 since the seven capcells are the same cell and the bank is linear at the
 bench's small signal. The unit step there is the largest step of the table
 above. The schematic's step is 7 to 9 % larger than the sizing's because the
