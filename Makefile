@@ -27,7 +27,7 @@ PYTHON ?= $(VENV)/bin/python
 VENV_PYTHON ?= $(lastword $(sort $(wildcard /root/.pyenv/versions/3.12*/bin/python)))
 KLAYOUT ?= klayout
 XSCHEM ?= xschem
-CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral varactor varactor_pair capcell mirror
+CELLS := ring_p ring_n xpair xpair_x xpair_2d spiral varactor varactor_pair capcell capcell_x2 capcell_x4 mirror
 # blocks with a schematic and no layout yet; `make netlists CELLS=...` builds only those cells
 BLOCKS := vco_tank vco_bias vco_core vco
 ifeq ($(origin CELLS),command line)
@@ -87,8 +87,10 @@ pex: gds netlists | venv
 	mkdir -p $(BUILD)/pex
 	for c in $(PEX_CELLS); do PYTHON=$(PYTHON) bash scripts/pex.sh $$c; done
 
-# the vco benches' decks, generated from the vco netlist (their stress probes name every MOS)
+# the vco benches' decks, generated from the vco netlist (their stress probes name every MOS),
+# and the bank cells' decks from benches/capcell.sp
 decks: netlists
+	$(PYTHON) -m plutile.benches.capcell
 	$(PYTHON) -m plutile.benches.tune > benches/tune.sp
 	$(PYTHON) -m plutile.benches.wake wake > benches/wake.sp
 	$(PYTHON) -m plutile.benches.wake enable > benches/enable.sp

@@ -90,8 +90,23 @@ CELLS = {
     "mirror": ("mirror", dict(MIRROR, rows=3, **RING_ARGS)),
     "varactor": ("varactor", dict(VARACTOR, pair=False, **RING_ARGS)),
     "varactor_pair": ("varactor", dict(VARACTOR, pair=True, **RING_ARGS)),
-    "capcell": ("capcell", dict(CAPCELL, **RING_ARGS)),
 }
+# the bank's three cells, B0 x1, B1 x2 and B2 x4 (bank.bits_units)
+BANK_CELLS = {"b0": "capcell", "b1": "capcell_x2", "b2": "capcell_x4"}
+
+
+def _bank_cells():
+    bits = _sizes()["sizes"]["bank"]["bits_units"]
+    if sorted(bits) != sorted(BANK_CELLS):
+        raise ValueError(f"{SIZES_PATH}: vco_tank.sch draws bits {', '.join(sorted(BANK_CELLS))}, "
+                         f"the sizes ask {', '.join(sorted(bits))}")
+    out = {}
+    for bit, name in BANK_CELLS.items():
+        out[name] = ("capcell", dict(CAPCELL, units=bits[bit], **RING_ARGS))
+    return out
+
+
+CELLS.update(_bank_cells())
 
 
 def schematic_values():
@@ -149,12 +164,15 @@ def _spiral_values(p):
     return {"w": f"{p['w_um']:g}u", "s": f"{p['s_um']:g}u", "d": f"{p['d_um']:g}u", "nr_r": str(p["turns"])}
 
 
-def _capcell_values(p):
-    """Each cap, the switch (sw_nf fingers in one device), each rppd, the inverter's two devices.
+def _capcell_values(unit):
+    """Each cap, the switch (sw_nf fingers in one device), each rppd, the inverter's two devices,
+    at the cell's weight (capcell.weighted, the layout's own scaling).
 
-    The rppd's value is the sizing's, for the symbol's label; LVS compares w and l."""
+    The rppd's value is the sizing's over the weight, for the symbol's label; LVS compares w and l."""
+    from plutile.primitives import capcell
+    p = dict(unit, **capcell.weighted(**unit))
     um = lambda key: f"{p[key]:g}u"  # noqa: E731
-    r_ohm = _sizes()["sizes"]["bank"]["unit"]["r_bias_rppd"]["r_tt_ohm"]
+    r_ohm = _sizes()["sizes"]["bank"]["unit"]["r_bias_rppd"]["r_tt_ohm"] / unit["units"]
     return {"cw": um("cap_w_um"), "cl": um("cap_l_um"), "sww": um("sw_w_um"), "swl": um("sw_l_um"),
             "swng": str(p["sw_nf"]), "rw": _metres(p["r_w_um"]), "rl": _metres(p["r_l_um"]), "rr": f"{r_ohm:.6g}",
             "nw": um("inv_nmos_w_um"), "nl": um("inv_nmos_l_um"), "pw": um("inv_pmos_w_um"),

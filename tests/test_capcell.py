@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,6 +46,62 @@ def test_inside(change):
 def test_sizes_in_nm():
     p = check()
     assert (p["cap_w"], p["sw_finger"], p["sw_nf"], p["r_l"], p["inv_pmos"]) == (8020, 3000, 17, 38925, (1000, 130))
+
+
+# ---- the weight: units 1, 2 or 4 ----------------------------------------------------
+
+@pytest.mark.parametrize("units", [1, 2, 4])
+def test_units_inside(units):
+    p = check(units=units)
+    fx, fy = capcell.cap_factors(units)
+    assert (p["units"], p["sw_nf"], p["r_w"], p["inv_pmos"][0]) == (units, 17 * units, 500 * units, 1000 * units)
+    assert (p["cap_w"], p["cap_l"]) == (8020 * fx, 8020 * fy)
+    assert p["cap_w"] * p["cap_l"] == units * 8020 * 8020
+
+
+@pytest.mark.parametrize("units, why", [
+    (0, "units=0 is under the minimum 1"), (3, "units=3 is not a power of two"),
+    (5, "units=5 is over the maximum 4"), (8, "units=8 is over the maximum 4"),
+    (2.0, "units=2.0: not an integer"), (True, "units=True: not an integer"), (None, "units=None: not an integer"),
+])
+def test_units_outside(units, why):
+    with pytest.raises(ValueError, match=re.escape(why)):
+        check(units=units)
+
+
+@pytest.mark.parametrize("change, units, ok, why", [
+    # the largest of each that four units allow, and just past it
+    (dict(r_w_um=2.5), 4, True, ""), (dict(r_w_um=2.505), 4, False, "r_w_um=2.505 at units=4 is 10.02 um"),
+    (dict(inv_pmos_w_um=2.5), 4, True, ""),
+    (dict(inv_pmos_w_um=2.505), 4, False, "inv_pmos_w_um=2.505 at units=4 is 10.02 um"),
+    (dict(inv_nmos_w_um=5.0), 2, True, ""), (dict(inv_nmos_w_um=5.005), 2, False, "inv_nmos_w_um=5.005 at units=2"),
+    (dict(sw_nf=25, sw_w_um=75.0), 4, True, ""),
+    (dict(sw_nf=26, sw_w_um=78.0), 4, False, "sw_nf=26 at units=4 is 104 fingers, over the maximum 100"),
+    (dict(cap_w_um=37.5, cap_l_um=37.5), 4, True, ""),
+    (dict(cap_w_um=37.5, cap_l_um=37.505), 4, False, "at units=4 = 5625.75 um2 is over the maximum 5625 um2"),
+], ids=["r_w 4 in", "r_w 4 past", "pmos 4 in", "pmos 4 past", "nmos 2 in", "nmos 2 past", "nf 4 in",
+        "nf 4 past", "mim 4 in", "mim 4 past"])
+def test_weighted_bounds(change, units, ok, why):
+    if ok:
+        check(units=units, **change)
+        return
+    with pytest.raises(ValueError, match=re.escape(why)):
+        check(units=units, **change)
+
+
+def test_weighted_keeps_lengths_and_unknown_keys_out():
+    got = capcell.weighted(2, cap_w_um=7.795, cap_l_um=7.795, sw_w_um=27.0, sw_nf=9, r_w_um=0.5, r_l_um=38.925)
+    assert got == {"cap_w_um": 7.795, "cap_l_um": 15.59, "sw_w_um": 54.0, "sw_nf": 18, "r_w_um": 1.0}
+
+
+def test_bank_cells_are_the_unit_at_three_weights():
+    unit = cells.CELLS["capcell"][1]
+    for name, units in (("capcell", 1), ("capcell_x2", 2), ("capcell_x4", 4)):
+        kind, p = cells.CELLS[name]
+        assert kind == "capcell" and p == dict(unit, units=units)
+    values = cells.schematic_values()
+    assert values["capcell_x4"]["swng"] == str(4 * unit["sw_nf"])
+    assert float(values["capcell_x2"]["rr"]) == pytest.approx(float(values["capcell"]["rr"]) / 2)
 
 
 OUTSIDE = [
@@ -149,23 +206,30 @@ def test_read_bench_refuses(log, why):
         post.read_bench(log)
 
 
-SIZES = {"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": 10.0, "q_on": 40.0}}}}
+def _cells(**figures):
+    return {"tank": {"tt": {"bank_cells": figures}}}
+
+
+SIZES = _cells(capcell={"c_on_ff": 50.0, "c_off_ff": 10.0, "q_on": 40.0},
+               capcell_x4={"c_on_ff": 200.0, "c_off_ff": 38.0, "q_on": 30.0})
 
 
 def test_sizing_figures_at_the_band_centre():
     assert post.sizing_figures(SIZES, "tt", 4.75e9) == {"c_on": 50.0, "c_off": 10.0, "q_on": 40.0}
+    assert post.sizing_figures(SIZES, "tt", 4.75e9, "capcell_x4") == {"c_on": 200.0, "c_off": 38.0, "q_on": 30.0}
 
 
-@pytest.mark.parametrize("sizes, corner, f_hz", [
-    (SIZES, "slow", 4.75e9),
-    (SIZES, "tt", 4.0e9),
-    ({"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": -1.0, "q_on": 40.0}}}}, "tt", 4.75e9),
-    ({"tank": {"tt": {"bank_unit": {"c_on_ff": "x", "c_off_ff": 1.0, "q_on": 40.0}}}}, "tt", 4.75e9),
-    ({"tank": {"tt": {"bank_unit": {"c_on_ff": 50.0, "c_off_ff": 10.0}}}}, "tt", 4.75e9),
-], ids=["no corner", "other frequency", "negative", "garbled", "no q_on"])
-def test_sizing_refuses(sizes, corner, f_hz):
+@pytest.mark.parametrize("sizes, corner, f_hz, cell", [
+    (SIZES, "slow", 4.75e9, "capcell"),
+    (SIZES, "tt", 4.0e9, "capcell"),
+    (SIZES, "tt", 4.75e9, "capcell_x2"),
+    (_cells(capcell={"c_on_ff": 50.0, "c_off_ff": -1.0, "q_on": 40.0}), "tt", 4.75e9, "capcell"),
+    (_cells(capcell={"c_on_ff": "x", "c_off_ff": 1.0, "q_on": 40.0}), "tt", 4.75e9, "capcell"),
+    (_cells(capcell={"c_on_ff": 50.0, "c_off_ff": 10.0}), "tt", 4.75e9, "capcell"),
+], ids=["no corner", "other frequency", "no such cell", "negative", "garbled", "no q_on"])
+def test_sizing_refuses(sizes, corner, f_hz, cell):
     with pytest.raises(post.InputError):
-        post.sizing_figures(sizes, corner, f_hz)
+        post.sizing_figures(sizes, corner, f_hz, cell)
 
 
 def test_hand_c_on():
@@ -214,10 +278,24 @@ def _environ(tmp_path, log=LOG):
     return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_CAP": "typ"}
 
 
-def test_run_on_the_sizes_file(tmp_path):
-    got = post.run(_environ(tmp_path))
+@pytest.mark.parametrize("cell", sorted(cells.BANK_CELLS.values()))
+def test_run_on_the_sizes_file(tmp_path, cell):
+    got = post.run(_environ(tmp_path), cell)
     assert set(got) >= {"c_on_ok", "c_off_ok", "q_on_ok", "c_on_hand_ok", "c_off_err_pct"}
     assert all(math.isfinite(v) for v in got.values())
+
+
+def test_each_cell_is_judged_against_its_own_figures(tmp_path):
+    # the same log against the unit's and the four units' figures: C_on's hand figure grows with the MIMs
+    unit, quad = post.run(_environ(tmp_path), "capcell"), post.run(_environ(tmp_path), "capcell_x4")
+    assert quad["c_on_hand_ff"] == pytest.approx(4 * unit["c_on_hand_ff"], rel=0.02)
+    assert quad["c_on_sizing"] == pytest.approx(4 * unit["c_on_sizing"], rel=0.03)
+    assert quad["c_on_hand_ok"] == 0
+
+
+def test_run_refuses_a_cell_that_is_not_in_the_bank(tmp_path):
+    with pytest.raises(post.InputError, match="not a bank cell"):
+        post.run(_environ(tmp_path), "mirror")
 
 
 @pytest.mark.parametrize("drop", ["SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_CAP"])
@@ -235,19 +313,22 @@ def test_run_without_log(tmp_path):
 
 def test_run_unknown_corner(tmp_path):
     env = dict(_environ(tmp_path), SIGNOFF_CORNER="nokit")
-    with pytest.raises(post.InputError, match="no bank unit figures"):
+    with pytest.raises(post.InputError, match="no figures of bank cell"):
         post.run(env)
 
 
 def test_command_line(tmp_path):
     # Run in the test's folder, with the repository on PYTHONPATH in place of the working folder.
     env = dict(os.environ, PYTHONPATH=str(ROOT), **_environ(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=tmp_path, env=env,
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell", "capcell"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert "c_off_ok" in names and all(" = " in line for line in done.stdout.splitlines())
-    (tmp_path / "run.log").write_text("garbage\n")
     done = subprocess.run([sys.executable, "-m", "plutile.post.capcell"], cwd=tmp_path, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == "" and "usage" in done.stderr
+    (tmp_path / "run.log").write_text("garbage\n")
+    done = subprocess.run([sys.executable, "-m", "plutile.post.capcell", "capcell"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and "cannot judge" in done.stderr

@@ -84,7 +84,8 @@ def pair_deck(netlist, title="xpair_x in the ideal tank"):
 
 
 def bank_deck(netlist, on, title="capcell bank in the ideal tank"):
-    """Seven capcells across the tank (the bank's B0 x1, B1 x2, B2 x4), all on or all off,
+    """Seven unit capcells across the tank (the bank's seven units, which vco_tank draws as
+    cells of 1, 2 and 4 units; the form is checked on the unit), all on or all off,
     driven by the pair's two halves as kit devices; the tank's own C is cut so that the
     bank on rings near 4.75 GHz."""
     c_unit = _capcell_c_on_f()

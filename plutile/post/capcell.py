@@ -1,4 +1,4 @@
-"""Bank unit figures against the sizing's and against a hand calculation."""
+"""Bank cell figures against the sizing's and against a hand calculation."""
 import json
 import math
 import os
@@ -11,11 +11,12 @@ from plutile import cells
 BENCH = ("f_ghz", "c_on_ff", "c_off_ff", "q_on")
 SIZING_F_HZ = 4.75e9
 
-# Tolerances against the sizing (design/vco.sizes.json, tank.<corner>.bank_unit).
+# Tolerances against the sizing (design/vco.sizes.json, tank.<corner>.bank_cells.<cell>).
 # The sizing builds each unit from device tables and a layout allowance taken
-# from the first extraction of this cell (plutile/sizing/tank.py,
-# BANK_NODE_C_F_PER_UM and the two after it), so these bounds hold the drawn
-# cell to the unit the tank was sized with.  Each is what the tank can absorb
+# from the first extraction of the unit cell (plutile/sizing/tank.py,
+# BANK_NODE_C_F_PER_UM and the two after it), and a cell of u units as u units
+# in parallel sharing the cell's drawn MIMs, so these bounds hold each drawn
+# cell to the cell the tank was sized with.  Each is what the tank can absorb
 # with seven units in one state, at the sizes of 2026-12-23 (92.4 fF caps,
 # 27 um switch).  C_off within 15 %: 14 fF over seven units at code 0, a third
 # of the 44 fF of tank C that the least reach above 5.0 GHz leaves (224 MHz of
@@ -71,15 +72,16 @@ def _number(text, name):
     return value
 
 
-def sizing_figures(sizes, corner, f_hz):
-    """The sizing's C_on, C_off (fF) and Q_on of a unit at one corner, which it states at 4.75 GHz."""
+def sizing_figures(sizes, corner, f_hz, cell="capcell"):
+    """The sizing's C_on, C_off (fF) and Q_on of a bank cell at one corner, which it states at 4.75 GHz."""
     if abs(f_hz - SIZING_F_HZ) > 1e3:
-        raise InputError(f"the bench ran at {f_hz / 1e9:g} GHz; the sizing states the unit at 4.75 GHz")
+        raise InputError(f"the bench ran at {f_hz / 1e9:g} GHz; the sizing states the cells at 4.75 GHz")
     try:
-        unit = sizes["tank"][corner]["bank_unit"]
+        unit = sizes["tank"][corner]["bank_cells"][cell]
         c_on, c_off, q_on = (float(unit[k]) for k in ("c_on_ff", "c_off_ff", "q_on"))
     except (KeyError, TypeError, ValueError) as exc:
-        raise InputError(f"the sizes file has no bank unit figures for corner {corner!r} ({exc!r})") from None
+        raise InputError(f"the sizes file has no figures of bank cell {cell!r} at corner {corner!r} ({exc!r})") \
+            from None
     for name, value in (("c_on_ff", c_on), ("c_off_ff", c_off), ("q_on", q_on)):
         if not math.isfinite(value) or value <= 0:
             raise InputError(f"the sizing's {name} at {corner} is {value}, not a positive number")
@@ -87,7 +89,7 @@ def sizing_figures(sizes, corner, f_hz):
 
 
 def hand_c_on_ff(w_um, l_um, cap_corner):
-    """C/2 of the unit's two cap_cmim of w x l at a cap corner (typ, bcs, wcs)."""
+    """C/2 of a cell's two cap_cmim of w x l at a cap corner (typ, bcs, wcs)."""
     if cap_corner not in CAP_CORNER_FACTOR:
         raise InputError(f"cap corner {cap_corner!r} is none of {', '.join(CAP_CORNER_FACTOR)}")
     c = CAP_AREA_FF_PER_UM2 * CAP_CORNER_FACTOR[cap_corner] * w_um * l_um \
@@ -115,7 +117,17 @@ def judge(bench, sizing, hand_c_on):
     return out
 
 
-def run(environ):
+def cell_caps_um(cell):
+    """The drawn sides of a bank cell's MIMs (plutile.cells and capcell.weighted)."""
+    from plutile.primitives import capcell
+    entry = cells.CELLS.get(cell)
+    if entry is None or entry[0] != "capcell":
+        raise InputError(f"{cell!r} is not a bank cell (plutile.cells has {', '.join(cells.BANK_CELLS.values())})")
+    s = capcell.weighted(**entry[1])
+    return s["cap_w_um"], s["cap_l_um"]
+
+
+def run(environ, cell="capcell"):
     folder = environ.get("SIGNOFF_DIR")
     corner = environ.get("SIGNOFF_CORNER")
     cap_corner = environ.get("SIGNOFF_CAP")
@@ -131,15 +143,19 @@ def run(environ):
             sizes = json.load(f)
     except (OSError, ValueError) as exc:
         raise InputError(f"the sizes file {cells.SIZES_PATH} cannot be read: {exc}") from None
-    params = cells.CELLS["capcell"][1]
-    sizing = sizing_figures(sizes, corner, bench["f_ghz"] * 1e9)
-    return judge(bench, sizing, hand_c_on_ff(params["cap_w_um"], params["cap_l_um"], cap_corner))
+    w_um, l_um = cell_caps_um(cell)
+    sizing = sizing_figures(sizes, corner, bench["f_ghz"] * 1e9, cell)
+    return judge(bench, sizing, hand_c_on_ff(w_um, l_um, cap_corner))
 
 
-def main():
-    print("capcell post: comparing the bench with the sizing and the hand calculation", file=sys.stderr)
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m plutile.post.capcell CELL (capcell, capcell_x2 or capcell_x4)", file=sys.stderr)
+        return 2
+    print(f"capcell post: comparing {argv[0]}'s bench with the sizing and the hand calculation", file=sys.stderr)
     try:
-        figures = run(os.environ)
+        figures = run(os.environ, argv[0])
     except InputError as exc:
         print(f"capcell post: cannot judge: {exc}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""capcell: the switched cap_cmim unit of the VCO's bank, in its guard rings."""
+"""capcell: the switched cap_cmim cell of the VCO's bank, of 1, 2 or 4 units, in its guard rings."""
 import klayout.db as kdb
 
 from plutile import kit, pcells, route
@@ -36,6 +36,9 @@ RPPD_MIN_UM = 0.5              # Rppd.a (5.x) and the PCell's minW and minL
 RPPD_MAX_W_UM = 10.0
 RPPD_MAX_L_UM = 1000.0
 
+# weights of the bank's cells: B0 x1, B1 x2, B2 x4
+UNITS = (1, 2, 4)
+
 # generator limits
 SWITCH_MIN_W_UM = 0.7          # a finger's end pad of two Via1 (5.19): END_MIN
 INV_MIN_W_UM = 0.5             # a drain stripe with its via pad: M1.d (5.16); the B bar to it: Mn.b (5.17)
@@ -47,7 +50,7 @@ STRAP_H = kit.CNT_W + 2 * kit.M1_ENDCAP_CNT
 END_MIN = 2 * kit.VIA_W + kit.VIA_S + 2 * kit.VIA_ENDCAP
 B_PAD_W = 290                                          # Via1 and Via2 with their 50 nm endcaps
 B_PAD_EXT = 300                                        # the pad's reach below the strap: Mn.d area
-BUS_H = 1000
+BUS_H = 1000                                           # a unit's; a cell's is BUS_H x units
 BUS_S = 300
 RING_MARGIN = 600                                      # contents to ring Activ: > pSD.j 300 + pSD.c1 30
 STACK_W = 2600                                         # two TopVia1 columns (5.21, 5.22)
@@ -63,8 +66,70 @@ LEG_W = 600
 JOIN_W = 1000
 
 
+def cap_factors(units):
+    """(x, y) factors of each MIM's sides at a weight: y doubles first, then x."""
+    k = UNITS.index(units)
+    return 2 ** (k // 2), 2 ** ((k + 1) // 2)
+
+
+# what a weight scales: "u" by the units, "x" and "y" by the MIM's side factors
+WEIGHTED = {"cap_w_um": "x", "cap_l_um": "y", "sw_w_um": "u", "sw_nf": "u", "r_w_um": "u",
+            "inv_nmos_w_um": "u", "inv_pmos_w_um": "u"}
+
+
+def weighted(units, **unit):
+    """The drawn sizes of a cell of `units` units from the unit's (the WEIGHTED keys given):
+    MIM area, switch fingers, bias rppd width and inverter widths times `units`, lengths kept."""
+    units = _units(units)
+    fx, fy = cap_factors(units)
+    factor = {"u": units, "x": fx, "y": fy}
+    out = {}
+    for key, value in unit.items():
+        if key in WEIGHTED:
+            value = value * factor[WEIGHTED[key]]
+            out[key] = value if isinstance(value, int) else round(value, 6)
+    return out
+
+
+def _units(units):
+    if isinstance(units, bool) or not isinstance(units, int):
+        raise ValueError(f"units={units!r}: not an integer")
+    if units not in UNITS:
+        bound = "under the minimum 1" if units < UNITS[0] else \
+            "over the maximum 4" if units > UNITS[-1] else "not a power of two"
+        raise ValueError(f"units={units} is {bound}: a cell holds 1, 2 or 4 units")
+    return units
+
+
 def check(cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um, inv_nmos_w_um, inv_nmos_l_um,
-          inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows):
+          inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows, units=1):
+    """The drawn sizes in nm of a cell of `units` units; the unit's sizes are checked, then the weighted."""
+    unit = check_unit(cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um, inv_nmos_w_um, inv_nmos_l_um,
+                      inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows)
+    units = _units(units)
+    if units == 1:
+        return dict(unit, units=1)
+    s = weighted(units, cap_w_um=cap_w_um, cap_l_um=cap_l_um, sw_w_um=sw_w_um, sw_nf=sw_nf, r_w_um=r_w_um,
+                 inv_nmos_w_um=inv_nmos_w_um, inv_pmos_w_um=inv_pmos_w_um)
+    area = s["cap_w_um"] * s["cap_l_um"]
+    if area > MIM_MAX_AREA_UM2:
+        raise ValueError(f"cap_w_um x cap_l_um at units={units} = {area:g} um2 is over the maximum "
+                         f"{MIM_MAX_AREA_UM2:g} um2 (SG13G2 Layout Rules 6.11 MIM.g)")
+    if s["sw_nf"] > MOS_MAX_NF:
+        raise ValueError(f"sw_nf={sw_nf} at units={units} is {s['sw_nf']} fingers, over the maximum {MOS_MAX_NF}")
+    given = {"r_w_um": r_w_um, "inv_nmos_w_um": inv_nmos_w_um, "inv_pmos_w_um": inv_pmos_w_um}
+    for key, maximum in (("r_w_um", RPPD_MAX_W_UM), ("inv_nmos_w_um", MOS_MAX_W_UM),
+                         ("inv_pmos_w_um", MOS_MAX_W_UM)):
+        if s[key] > maximum + 1e-9:
+            raise ValueError(f"{key}={given[key]} at units={units} is {s[key]:g} um, over the maximum {maximum} um")
+    return dict(unit, units=units, cap_w=kit.um_to_nm(s["cap_w_um"]), cap_l=kit.um_to_nm(s["cap_l_um"]),
+                sw_nf=s["sw_nf"], r_w=kit.um_to_nm(s["r_w_um"]),
+                inv_nmos=(kit.um_to_nm(s["inv_nmos_w_um"]), unit["inv_nmos"][1]),
+                inv_pmos=(kit.um_to_nm(s["inv_pmos_w_um"]), unit["inv_pmos"][1]))
+
+
+def check_unit(cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um, inv_nmos_w_um, inv_nmos_l_um,
+               inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows):
     cap_w = grid_nm("cap_w_um", cap_w_um, MIM_MIN_UM)
     cap_l = grid_nm("cap_l_um", cap_l_um, MIM_MIN_UM)
     area = cap_w * cap_l / 1e6
@@ -149,7 +214,7 @@ def _stripes(layout, dev):
     return sorted((p.bbox() for p in merged.each()), key=lambda b: b.left)
 
 
-def _switch(cell, layout, finger, l, nf):
+def _switch(cell, layout, finger, l, nf, bus_h):
     """The switch: one multi-finger nmos at the origin, its gates strapped below the row.
 
     SP leaves every even stripe at its bottom end for a Metal2 bus below the
@@ -182,8 +247,8 @@ def _switch(cell, layout, finger, l, nf):
 
     # buses, and each stripe's end pad with two Via1 and a Metal2 leg into its bus
     sp_top = b_pad.bottom - kit.MN_WIDE_S - 60
-    buses = {"SP": kdb.Box(stripes[0].left, sp_top - BUS_H, stripes[-1].right, sp_top),
-             "SN": kdb.Box(stripes[0].left, finger + BUS_S, stripes[-1].right, finger + BUS_S + BUS_H)}
+    buses = {"SP": kdb.Box(stripes[0].left, sp_top - bus_h, stripes[-1].right, sp_top),
+             "SN": kdb.Box(stripes[0].left, finger + BUS_S, stripes[-1].right, finger + BUS_S + bus_h)}
     half = kit.VIA_W // 2 + kit.VIA_ENC
     end_h = max(END_MIN, route.snap(finger // 2))
     for s, stripe in enumerate(stripes):
@@ -196,6 +261,10 @@ def _switch(cell, layout, finger, l, nf):
             leg = (pad.bottom, buses["SN"].bottom + 10)
         route.via_array(cell, layout, 1, pad, enc_x=kit.VIA_ENC, enc_y=kit.VIA_ENDCAP)
         route.box(cell, layout, kit.METAL2, pad.left, leg[0], pad.right, leg[1])
+        # each bus reaches over its own legs (M2.a at a leg past the row's last stripe)
+        bus = buses["SP" if s % 2 == 0 else "SN"]
+        buses["SP" if s % 2 == 0 else "SN"] = kdb.Box(min(bus.left, pad.left), bus.bottom,
+                                                      max(bus.right, pad.right), bus.top)
     for bus in buses.values():
         route.box(cell, layout, kit.METAL2, bus.left, bus.bottom, bus.right, bus.top)
     return {"buses": buses, "b_pad": b_pad, "contents": cell.bbox()}
@@ -233,18 +302,18 @@ def _port_pad(cell, layout, cap, net, left):
     return pad
 
 
-def _plate_stack(cell, layout, cap, x0, bus, bottom):
+def _plate_stack(cell, layout, cap, x0, bus, bottom, width):
     """From the top plate down to the switch's bus, returning the stack's box.
 
-    The stack, Metal2 to TopMetal1 with full via arrays, stands beside the cap
-    and at least as tall as it: its vias are most of the switch node's wiring
+    The stack, Metal2 to TopMetal1 with full via arrays, stands beside the cap,
+    at least as tall as it and as many columns wide as the cap is units wide: its vias are most of the switch node's wiring
     resistance, which a shorter stack raised faster than its capacitance fell.
     TopMetal1 bridges it to the plate; its Metal4 runs on down to y = bottom,
     the strip to the bias rppd.
     """
     m5, plate = cap["m5"], cap["plate"]
     y0 = route.snap(bus.center().y - STACK_H // 2)
-    stack = kdb.Box(x0, min(m5.bottom, y0), x0 + STACK_W, max(m5.top, y0 + STACK_H))
+    stack = kdb.Box(x0, min(m5.bottom, y0), x0 + width, max(m5.top, y0 + STACK_H))
     _stack(cell, layout, stack, 2, 5)
     route.box(cell, layout, kit.TOPMETAL1, stack.left, stack.bottom, stack.right, stack.top)
     _vias(cell, layout, TOPVIA1, stack.enlarged(-(TV1_TM1_ENC - TV1_M5_ENC), -(TV1_TM1_ENC - TV1_M5_ENC)),
@@ -354,21 +423,25 @@ def _end_stack(cell, layout, end, top_metal, outward):
 
 def draw(layout, *, cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um,
          inv_nmos_w_um, inv_nmos_l_um, inv_pmos_w_um, inv_pmos_l_um,
-         ring_width_um=0.5, ring_cont_rows=1, name=None):
-    """Draw the bank unit; returns its cell.
+         ring_width_um=0.5, ring_cont_rows=1, units=1, name=None):
+    """Draw a bank cell of `units` units (1, 2 or 4); returns its cell.
 
+    The sizes are the unit's, which weighted() scales:
     cap_w_um, cap_l_um   each cap_cmim (both equal)
     sw_w_um, sw_l_um     the switch's total width and length, in sw_nf fingers
     r_w_um, r_l_um       each straight rppd from a switch node to the inverter
     inv_*                the VMID inverter's devices (one finger each)
     """
     p = check(cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um, inv_nmos_w_um, inv_nmos_l_um,
-              inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows)
+              inv_pmos_w_um, inv_pmos_l_um, ring_width_um, ring_cont_rows, units)
+    stack_w = STACK_W * cap_factors(p["units"])[0]
     cell = layout.create_cell(name or "capcell")
     rw, rows = p["ring_width"], p["ring_cont_rows"]
 
     # switch and its p+ ring
-    sw = _switch(cell, layout, p["sw_finger"], p["sw_l"], p["sw_nf"])
+    # a bus fed from one end: as tall as the cell has units, so its resistance
+    # does not grow with the row's length against the switch's R_on / units
+    sw = _switch(cell, layout, p["sw_finger"], p["sw_l"], p["sw_nf"], BUS_H * p["units"])
     inner = ring.opening(sw["contents"], RING_MARGIN)
     sw_ring = ring.draw_into(cell, layout, "p", inner.width(), inner.height(), rw, rows,
                              origin=(inner.left, inner.bottom), net="VSS")
@@ -376,10 +449,10 @@ def draw(layout, *, cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um,
     y_centre = route.snap(p["sw_finger"] // 2)
 
     # caps beside the plate stacks, ports beyond the caps
-    sp_x0 = sw_ring.left - STACK_S - STACK_W
+    sp_x0 = sw_ring.left - STACK_S - stack_w
     sn_x0 = sw_ring.right + STACK_S
     cap_p = _cap(cell, layout, p["cap_w"], p["cap_l"], sp_x0 - M5_S, y_centre, left=False)
-    cap_n = _cap(cell, layout, p["cap_w"], p["cap_l"], sn_x0 + STACK_W + M5_S, y_centre, left=True)
+    cap_n = _cap(cell, layout, p["cap_w"], p["cap_l"], sn_x0 + stack_w + M5_S, y_centre, left=True)
     _port_pad(cell, layout, cap_p, "P", left=True)
     _port_pad(cell, layout, cap_n, "N", left=False)
 
@@ -392,8 +465,8 @@ def draw(layout, *, cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um,
     rail_top = inv_bottom - ROW_GAP
     rail_bottom = rail_top - RAIL_H
     r_top = rail_bottom - ROW_GAP
-    sp_cx = sp_x0 + STACK_W // 2
-    sn_cx = sn_x0 + STACK_W // 2
+    sp_cx = sp_x0 + stack_w // 2
+    sn_cx = sn_x0 + stack_w // 2
     r1_near, r1_far, _ = _rppd(cell, layout, p["r_w"], p["r_l"], sp_cx, r_top, towards_left=True)
     r2_near, r2_far, _ = _rppd(cell, layout, p["r_w"], p["r_l"], sn_cx, r_top, towards_left=False)
     sp_end = _end_stack(cell, layout, r1_near, 4, +1)
@@ -402,8 +475,8 @@ def draw(layout, *, cap_w_um, cap_l_um, sw_w_um, sw_l_um, sw_nf, r_w_um, r_l_um,
     x2_end = _end_stack(cell, layout, r2_far, 3, +1)
 
     # plate stacks with their Metal4 strips down to the rppd ends
-    _plate_stack(cell, layout, cap_p, sp_x0, sw["buses"]["SP"], sp_end.bottom)
-    _plate_stack(cell, layout, cap_n, sn_x0, sw["buses"]["SN"], sn_end.bottom)
+    _plate_stack(cell, layout, cap_p, sp_x0, sw["buses"]["SP"], sp_end.bottom, stack_w)
+    _plate_stack(cell, layout, cap_n, sn_x0, sw["buses"]["SN"], sn_end.bottom, stack_w)
 
     # X: Metal3 rail over both far ends and the inverter's drains
     m2, m3 = kit.METAL2, kit.METAL3

@@ -5,6 +5,7 @@ import math
 import os
 import sys
 
+from plutile import cells
 from plutile.sizing import amplitude as amp
 from plutile.sizing import core
 from plutile.sizing import loop
@@ -148,19 +149,20 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
     tank_corners = {}
     for c in tables.values():
         w = 2 * math.pi * tk.F_RATIO_HZ
-        c_mim = c.cmim_f(tank.cap_w_um, tank.cap_l_um)
-        on = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um,
-                            tank.r_bias_sq * c.rppd_ohm_per_sq, True)
-        off = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um,
-                             tank.r_bias_sq * c.rppd_ohm_per_sq, False)
         f_floor = notes["f_floor_hz"]
-        r_bias = tank.r_bias_sq * c.rppd_ohm_per_sq
-        on_floor = tk.bank_unit_y(f_floor, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, True)
-        on_bare = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, True,
-                                 layout=False)
-        off_bare = tk.bank_unit_y(tk.F_RATIO_HZ, c_mim, tank.sw_w_um, c.ron_ohm_um, c.coff_f_per_um, r_bias, False,
-                                  layout=False)
-        r_sw = c.ron_ohm_um / tank.sw_w_um
+        bank_cells = {}
+        for bit, units in enumerate(tk.BITS):
+            on = tank.y_cell(c, tk.F_RATIO_HZ, units, True)
+            off = tank.y_cell(c, tk.F_RATIO_HZ, units, False)
+            on_floor = tank.y_cell(c, f_floor, units, True)
+            on_bare = tank.y_cell(c, tk.F_RATIO_HZ, units, True, layout=False)
+            off_bare = tank.y_cell(c, tk.F_RATIO_HZ, units, False, layout=False)
+            bank_cells[cells.BANK_CELLS[f"b{bit}"]] = {
+                "units": units, "c_on_ff": on.imag / w * 1e15, "c_off_ff": off.imag / w * 1e15,
+                "r_on_ohm": c.ron_ohm_um / (tank.sw_w_um * units), "q_on": on.imag / on.real,
+                "q_on_at_floor": on_floor.imag / on_floor.real,
+                "devices_only": {"c_on_ff": on_bare.imag / w * 1e15, "c_off_ff": off_bare.imag / w * 1e15,
+                                 "q_on": on_bare.imag / on_bare.real}}
         c_pair, k = tk.pair_c_diff_f(c, tank.pair_w_um, cdec_f=tank.cdec_f)
         b = band[c.name]
         vcs = [tank.y_var(c, tk.F_RATIO_HZ, i).imag / w for i in range(len(c.vtune_v))]
@@ -173,12 +175,8 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
             "c_fixed_ff": {"pair": c_pair * 1e15, "load": tk.C_LOAD_SIDE_F / 2 * 1e15,
                            "wiring": tk.WIRING_C_SIDE_F / 2 * 1e15, "spiral": sp.c_self_f * 1e15,
                            "total": tank.c_fixed_f(c) * 1e15, "cdec_k": k},
-            # with the capcell's layout allowance; devices_only leaves it out
-            "bank_unit": {"c_on_ff": on.imag / w * 1e15, "c_off_ff": off.imag / w * 1e15,
-                          "r_on_ohm": r_sw, "q_on": on.imag / on.real,
-                          "q_on_at_floor": on_floor.imag / on_floor.real,
-                          "devices_only": {"c_on_ff": on_bare.imag / w * 1e15, "c_off_ff": off_bare.imag / w * 1e15,
-                                           "q_on": on_bare.imag / on_bare.real}},
+            # each bank cell with the capcell's layout allowance; devices_only leaves it out
+            "bank_cells": bank_cells,
             "lsb_ff": b["largest_step_f"] * 1e15,
             "varactor_diff_ff": {"min": min(vcs) * 1e15, "max": max(vcs) * 1e15},
             "var_to_step": b["var_to_step"],
@@ -332,7 +330,8 @@ def markdown(data):
                f"L {u['switch']['l_um']:g} µm |")
     out.append(f"| bank unit bias rppd (2 a unit) | {u['r_bias_rppd']['w_um']:g} × "
                f"{u['r_bias_rppd']['l_um']:.4g} µm, {u['r_bias_rppd']['r_tt_ohm'] / 1e3:.4g} kΩ at tt |")
-    out.append("| bank bits | B0 ×1, B1 ×2, B2 ×4 units |")
+    out.append("| bank cells | B0 capcell (1 unit), B1 capcell_x2 (2 units), B2 capcell_x4 (4 units): MIM area, "
+               "switch fingers, bias rppd width and inverter widths times the units |")
     v = s["varactor"]
     out.append(f"| varactor sg13_lv_pmos (a side) | W {v['w_um']:g} µm × {v['nf']} fingers, L {v['l_um']:g} µm "
                f"({v['area_um2']:.4g} µm²), vg {v['vg_v']:g} V |")

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 
+from plutile.primitives import capcell
 from plutile.sizing import devices as dev
 from plutile.sizing import tank as tk
 
@@ -85,26 +86,28 @@ def deck(sizes, code, vtune_v, f_centre_hz):
     lines += [
         f"Cloadp outp 0 {tk.C_LOAD_SIDE_F:.9g}",
         f"Cloadn outn 0 {tk.C_LOAD_SIDE_F:.9g}",
-        "* the bank: B0 x1, B1 x2, B2 x4 unit cells",
+        "* the bank: B0, B1 and B2 as capcells of 1, 2 and 4 units (capcell.weighted)",
     ]
-    cap = f"cap_cmim w={unit['cap_cmim']['w_um']:g}u l={unit['cap_cmim']['l_um']:g}u"
-    sw = f"sg13_lv_nmos w={unit['switch']['w_um']:g}u l={unit['switch']['l_um']:g}u ng={unit['switch']['nf']}"
-    rb = f"rppd w={unit['r_bias_rppd']['w_um']:g}u l={unit['r_bias_rppd']['l_um']:g}u"
-    c_node = tk.BANK_NODE_C_F_PER_UM * unit["switch"]["w_um"]
-    u = 0
-    for bit, weight in enumerate(tk.BITS):
+    unit_sizes = {"cap_w_um": unit["cap_cmim"]["w_um"], "cap_l_um": unit["cap_cmim"]["l_um"],
+                  "sw_w_um": unit["switch"]["w_um"], "sw_nf": unit["switch"]["nf"],
+                  "r_w_um": unit["r_bias_rppd"]["w_um"]}
+    for bit, units in enumerate(tk.BITS):
         on = bool(code >> bit & 1)
-        lines.append(f"Vg{bit} g{bit} 0 dc {vdd if on else 0}")
-        lines.append(f"Vb{bit} b{bit} 0 dc {0 if on else vmid}")
-        for _ in range(weight):
-            # the sizing's layout allowance as ideal elements: series R, node C, plate C
-            lines += [f"Rsp{u} outp tp{u} {tk.BANK_R_SERIES_OHM / 2:.6g}", f"Rsn{u} outn tn{u} {tk.BANK_R_SERIES_OHM / 2:.6g}",
-                      f"Xcp{u} tp{u} p{u} {cap}", f"Xcn{u} tn{u} n{u} {cap}",
-                      f"Xsw{u} p{u} g{bit} n{u} 0 {sw}",
-                      f"Xrp{u} p{u} b{bit} 0 {rb}", f"Xrn{u} n{u} b{bit} 0 {rb}",
-                      f"Cnp{u} p{u} 0 {c_node:.6g}", f"Cnn{u} n{u} 0 {c_node:.6g}",
-                      f"Cpp{u} outp 0 {tk.BANK_PLATE_C_SIDE_F:.6g}", f"Cpn{u} outn 0 {tk.BANK_PLATE_C_SIDE_F:.6g}"]
-            u += 1
+        d = capcell.weighted(units, **unit_sizes)
+        cap = f"cap_cmim w={d['cap_w_um']:g}u l={d['cap_l_um']:g}u"
+        sw = f"sg13_lv_nmos w={d['sw_w_um']:g}u l={unit['switch']['l_um']:g}u ng={d['sw_nf']}"
+        rb = f"rppd w={d['r_w_um']:g}u l={unit['r_bias_rppd']['l_um']:g}u"
+        # the sizing's layout allowance of its units in parallel, as ideal elements: series R, node C, plate C
+        r_half = tk.BANK_R_SERIES_OHM / 2 / units
+        c_node = tk.BANK_NODE_C_F_PER_UM * d["sw_w_um"]
+        c_plate = tk.BANK_PLATE_C_SIDE_F * units
+        lines += [f"Vg{bit} g{bit} 0 dc {vdd if on else 0}", f"Vb{bit} b{bit} 0 dc {0 if on else vmid}",
+                  f"Rsp{bit} outp tp{bit} {r_half:.6g}", f"Rsn{bit} outn tn{bit} {r_half:.6g}",
+                  f"Xcp{bit} tp{bit} p{bit} {cap}", f"Xcn{bit} tn{bit} n{bit} {cap}",
+                  f"Xsw{bit} p{bit} g{bit} n{bit} 0 {sw}",
+                  f"Xrp{bit} p{bit} b{bit} 0 {rb}", f"Xrn{bit} n{bit} b{bit} 0 {rb}",
+                  f"Cnp{bit} p{bit} 0 {c_node:.6g}", f"Cnn{bit} n{bit} 0 {c_node:.6g}",
+                  f"Cpp{bit} outp 0 {c_plate:.6g}", f"Cpn{bit} outn 0 {c_plate:.6g}"]
     cc = f"cap_cmim w={var['cc_cmim']['w_um']:g}u l={var['cc_cmim']['l_um']:g}u"
     pm = f"sg13_lv_pmos w={var['w_um'] * var['nf']:g}u l={var['l_um']:g}u ng={var['nf']}"
     rg = f"rppd w={var['r_gate_rppd']['w_um']:g}u l={var['r_gate_rppd']['l_um']:g}u"

@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 
 from plutile import cells
 from plutile.model import spiral as spiral_model
+from plutile.primitives import capcell
 from plutile.sizing import devices
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -24,7 +25,7 @@ F_RATIO_HZ = 4.75e9                # varactor_range row: "both differential at 4
 C_LOAD_SIDE_F = 20e-15             # header: OUTP and OUTN each loaded with 20 fF to VSS
 VTUNE_SPAN_V = (0.0, 1.2)          # header: Vtune swept over 0 to 1.2 V
 CODES = tuple(range(8))            # codes 0 to 7
-BITS = (1, 2, 4)                   # plan section 2: B0 x1, B1 x2, B2 x4 unit cells
+BITS = (1, 2, 4)                   # plan section 2: B0 x1, B1 x2, B2 x4 units, one capcell a bit
 
 # ---- stated estimates and design choices (each used as it stands) ----------------
 # The pair: provisional size of plutile/cells.py until the core sizing fixes it.
@@ -420,6 +421,13 @@ def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, o
     return y
 
 
+def cell_mim_f(table, cap_w_um, cap_l_um, units):
+    """A unit's share of a bank cell's MIM: the C of the cell's drawn sides (capcell.weighted) over
+    its units.  A cell of u units is taken as u units in parallel, each with this cap."""
+    s = capcell.weighted(units, cap_w_um=cap_w_um, cap_l_um=cap_l_um)
+    return table.cmim_f(s["cap_w_um"], s["cap_l_um"]) / units
+
+
 def varactor_y(f_hz, c_var_f, cc_f, r_gate_ohm):
     """Y of the varactor pair: per side Cc, then the gate node (the varactor's C
     with its stated series R to VTUNE, in parallel with the gate rppd to vg)."""
@@ -502,15 +510,15 @@ class Tank:
         c_pair, _ = pair_c_diff_f(corner, self.pair_w_um, cdec_f=self.cdec_f)
         return c_pair + C_LOAD_SIDE_F / 2 + WIRING_C_SIDE_F / 2 + self.spiral.c_self_f
 
-    def y_bank(self, corner, f_hz, code):
-        c_mim = corner.cmim_f(self.cap_w_um, self.cap_l_um)
+    def y_cell(self, corner, f_hz, units, on, layout=True):
+        """Y of the bank cell of `units` units: its units in parallel, each with its share of the drawn MIM."""
+        c_mim = cell_mim_f(corner, self.cap_w_um, self.cap_l_um, units)
         r_bias = self.r_bias_sq * corner.rppd_ohm_per_sq
-        y = 0j
-        for bit, weight in enumerate(BITS):
-            on = bool(code >> bit & 1)
-            y += weight * bank_unit_y(f_hz, c_mim, self.sw_w_um, corner.ron_ohm_um, corner.coff_f_per_um,
-                                      r_bias, on)
-        return y
+        return units * bank_unit_y(f_hz, c_mim, self.sw_w_um, corner.ron_ohm_um, corner.coff_f_per_um,
+                                   r_bias, on, layout)
+
+    def y_bank(self, corner, f_hz, code):
+        return sum(self.y_cell(corner, f_hz, units, bool(code >> bit & 1)) for bit, units in enumerate(BITS))
 
     def c_var_side_f(self, corner, vt_index, diff_amp_v=0.0):
         """One varactor's C at a Vtune point: small-signal (diff_amp_v = 0), or its
@@ -798,10 +806,13 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0, pair_w
         # at slow, code 7, f_floor the bank's loss is the spiral's over BANK_Q_OVER_QL.
         g_l = spiral.g_par_s(f_floor_hz, slow.temp_c)
 
-        def switch_w(c_mim_f):
+        def switch_w(side):
+            c_mims = [cell_mim_f(tt, side, side, units) for units in BITS]
+            c_mim_f = c_mims[0]
+
             def excess(w_um):
-                y = sum(weight * bank_unit_y(f_floor_hz, c_mim_f, w_um, slow.ron_ohm_um, slow.coff_f_per_um,
-                                             math.inf, True) for weight in BITS)
+                y = sum(units * bank_unit_y(f_floor_hz, c, w_um, slow.ron_ohm_um, slow.coff_f_per_um,
+                                            math.inf, True) for units, c in zip(BITS, c_mims))
                 return y.real - g_l / BANK_Q_OVER_QL
             # the loss peaks where R_on/2 meets the cap's reactance (Q_on near 1); a switch
             # starts wider than that, where the loss falls as the width grows
@@ -818,7 +829,7 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0, pair_w
 
         def build(c_mim_typ_f):
             side = _square_cap(tt, c_mim_typ_f)
-            w_sw = SWITCH_FINGER_W_UM * math.ceil(switch_w(tt.cmim_f(side, side)) / SWITCH_FINGER_W_UM - 1e-9)
+            w_sw = SWITCH_FINGER_W_UM * math.ceil(switch_w(side) / SWITCH_FINGER_W_UM - 1e-9)
             t = Tank(spiral, tt.cmim_f(side, side), side, side, w_sw, tt.nmos_l_um, VAR_FINGER_W_UM, var_l_um,
                      1, vg, 1.0, 1.0, r_bias_sq, r_gate_sq, cfix_side_um, pair_w_um, cdec_f)
             # varactor: the ratio target at every corner (section 2.3.2: its range a little

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tank: the tank alone. The spiral's centre tap is on VDD; two fixed MIMs in antiparallel across OUTP/OUTN; the bank of B0 x1, B1 x2, B2 x4 capcells; the varactor pair, each gate AC-coupled to its output by a MIM and biased from VG through rppd} -600 -500 0 0 0.3 0.3 {}
+T {vco_tank: the tank alone. The spiral's centre tap is on VDD; two fixed MIMs in antiparallel across OUTP/OUTN; the bank of three capcells of B0 x1, B1 x2 and B2 x4 units; the varactor pair, each gate AC-coupled to its output by a MIM and biased from VG through rppd} -600 -500 0 0 0.3 0.3 {}
 T {sizes: design/vco.sizes.json through plutile/cells.py, read from the Tcl array ::plutile that `python -m plutile.cells tcl` writes} -600 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p0 lab=OUTP}
 C {iopin.sym} -600 -380 0 0 {name=p1 lab=OUTN}
@@ -27,55 +27,27 @@ C {lab_pin.sym} 250 30 0 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 350 0 0 0 {name=CF1 model=cap_cmim w="tcleval($::plutile(vco_tank,cfix_w))" l="tcleval($::plutile(vco_tank,cfix_l))" m=1 spiceprefix=X}
 C {lab_pin.sym} 350 -30 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 350 30 0 0 {name=l8 sig_type=std_logic lab=OUTP}
-C {plutile/capcell.sym} 0 200 0 0 {name=xb0_0}
+C {plutile/capcell.sym} 0 200 0 0 {name=xb0}
 C {lab_pin.sym} -80 180 0 0 {name=l9 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 200 0 0 {name=l10 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 220 0 0 {name=l11 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 80 180 0 1 {name=l12 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 80 200 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 220 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 320 0 0 {name=xb1_0}
+C {plutile/capcell_x2.sym} 0 320 0 0 {name=xb1}
 C {lab_pin.sym} -80 300 0 0 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 320 0 0 {name=l16 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 340 0 0 {name=l17 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 80 300 0 1 {name=l18 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 80 320 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 340 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 440 0 0 {name=xb1_1}
-C {lab_pin.sym} -80 420 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -80 440 0 0 {name=l22 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -80 460 0 0 {name=l23 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 80 420 0 1 {name=l24 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 80 440 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 460 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 560 0 0 {name=xb2_0}
+C {plutile/capcell_x4.sym} 0 560 0 0 {name=xb2}
 C {lab_pin.sym} -80 540 0 0 {name=l27 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 560 0 0 {name=l28 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 580 0 0 {name=l29 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 80 540 0 1 {name=l30 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 80 560 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 580 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 680 0 0 {name=xb2_1}
-C {lab_pin.sym} -80 660 0 0 {name=l33 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -80 680 0 0 {name=l34 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -80 700 0 0 {name=l35 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 80 660 0 1 {name=l36 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 80 680 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 700 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 800 0 0 {name=xb2_2}
-C {lab_pin.sym} -80 780 0 0 {name=l39 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -80 800 0 0 {name=l40 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -80 820 0 0 {name=l41 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 80 780 0 1 {name=l42 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 80 800 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 820 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {plutile/capcell.sym} 0 920 0 0 {name=xb2_3}
-C {lab_pin.sym} -80 900 0 0 {name=l45 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -80 920 0 0 {name=l46 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -80 940 0 0 {name=l47 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 80 900 0 1 {name=l48 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 80 920 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 940 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CC0 model=cap_cmim w="tcleval($::plutile(vco_tank,cc_w))" l="tcleval($::plutile(vco_tank,cc_l))" m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 500 30 0 0 {name=l52 sig_type=std_logic lab=G1}

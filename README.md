@@ -58,13 +58,13 @@ compared by `signoff run`.
 | spiral | the kit's inductor3 (differential octagonal spiral, centre tap) in a p+ ring | LA LB LC VSS | docs/img/spiral.png |
 | varactor, varactor_pair | inversion-mode sg13_lv_pmos array (source = drain on SD, n-well W), dummies, n-well ring; the pair's two arrays ABBA in one row | G SD W; G1 G2 SD W | docs/img/varactor.png, varactor_pair.png |
 | mirror | 1:N sg13_lv_nmos tail mirror of rppd-degenerated units, 2-D common centroid, dummies, switched output segments, p+ ring with a tie strip in every row | IIN IOUT VSS EN1 EN2 EN3 | docs/img/mirror.png |
-| capcell | bank unit: cap_cmim, sg13_lv_nmos switch, cap_cmim; switch source and drain biased through rppd from an inverter on VMID; p+ and n-well rings | P N B VMID VDD VSS | docs/img/capcell.png |
+| capcell, capcell_x2, capcell_x4 | bank cell of 1, 2 or 4 units (parameter `units`): cap_cmim, sg13_lv_nmos switch, cap_cmim; switch source and drain biased through rppd from an inverter on VMID; p+ and n-well rings | P N B VMID VDD VSS | docs/img/capcell.png, capcell_x2.png, capcell_x4.png |
 
 Blocks with a schematic and no layout yet:
 
 | block | what | ports |
 |---|---|---|
-| vco_tank | spiral, two fixed MIMs, the bank of B0 ×1, B1 ×2, B2 ×4 capcells, the varactor pair with its coupling MIMs and gate rppd | OUTP OUTN VDD VSS B0 B1 B2 VTUNE VMID VG |
+| vco_tank | spiral, two fixed MIMs, the bank of three cells (B0 capcell, B1 capcell_x2, B2 capcell_x4), the varactor pair with its coupling MIMs and gate rppd | OUTP OUTN VDD VSS B0 B1 B2 VTUNE VMID VG |
 | vco_bias | beta multiplier on rppd with its start-up (vco_bias_startup) and EN gating; IREF, IREF2, VB (a pair replica on rppd), VMID, VG, VREF | VDD VSS EN IREF IREF2 VB VMID VG VREF |
 | vco_core | the pair (xpair) cross-coupled through Cdec, gate bias from VB, Ctail, the tail mirror on B[2:0], and the amplitude loop (peak detector with replica, OTA, adder, hold comparator) | VDD VSS EN B0 B1 B2 IREF IREF2 VB OUTP OUTN |
 | vco | vco_tank, vco_core and vco_bias | VDD VSS EN B0 B1 B2 VTUNE OUTP OUTN |

@@ -14,9 +14,9 @@ netlist, and fails when they differ.
 
 | bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | nets at MOS terminals |
 |---|---|---|---|---|---|---|
-| tune | 5 | 1754 | 20 | 87700 | 104 | 80 |
-| wake | 5 | 5271 | 20 | 263550 | 104 | 80 |
-| enable | 40 | 406 | 20 | 20300 | 104 | 80 |
+| tune | 5 | 1754 | 20 | 87700 | 92 | 68 |
+| wake | 5 | 5271 | 20 | 263550 | 92 | 68 |
+| enable | 40 | 406 | 20 | 20300 | 92 | 68 |
 
 The 5 runs of `tune` are its corners; no fault reruns it. Each run is one
 transient from a cold start followed by 40 schedule points and 40 small AC

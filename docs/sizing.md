@@ -6,7 +6,7 @@ spiral's pi model (`plutile/model/spiral.py`), and writes
 `design/vco.sizes.json`: every size and margin, the band at each corner, the
 amplitude window at every code and corner, and the crossings. It is pure
 Python and runs no simulator. Every figure on this page comes from that
-command, run on 2026-12-23 on the device tables of commit 3d8ad70 (the tables
+command, run on 2026-12-24 on the device tables of commit 3d8ad70 (the tables
 below are what `python -m plutile.sizing --markdown` prints from the written
 file), except the second calculation, whose command is given with it. The
 equations are those of "Design of a 5 GHz class-C oscillator with a stacked
@@ -60,6 +60,15 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
   earlier target, cannot be had with a band that closes: the switch then grows
   until its own node C takes the bank's range. The capcell's datasheet rows
   hold the extraction to the sized unit.
+- **Bank cells.** The bank is drawn as three capcells of 1, 2 and 4 units
+  (B0, B1, B2). A cell of u units has u times the unit's MIM area (its
+  length doubles first, then its width), switch fingers, bias rppd width and
+  inverter widths (`plutile.primitives.capcell.weighted`, which the layout,
+  the schematics and the sizing all call). The sizing takes such a cell as u
+  units in parallel, each with a u-th of the cell's drawn MIM C and the
+  unit's layout allowance; the MIM's perimeter term is the only place where
+  the weights differ from u copies of the unit. docs/capcell.md compares the
+  three extracted cells with this.
 - **Varactor** (section 2.3.2; R8): sg13_lv_pmos in inversion (n-well VDD,
   S = D on VTUNE), gate through Cc = 10 × its largest C and DC-biased at vg
   through 20 kΩ. vg is the tables' bias with a monotonic C–V at every corner,
@@ -90,10 +99,10 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
 | size | value |
 |---|---|
 | spiral (inductor3) | w 15 µm, s 2.1 µm, d 200 µm, 2 turns; L(5 GHz) 1.793 nH, SRF 36.58 GHz, own C 10.6 fF |
-| bank unit cap_cmim (2 a unit) | 7.795 × 7.795 µm, 92.39 fF at tt |
+| bank unit cap_cmim (2 a unit) | 7.81 × 7.81 µm, 92.74 fF at tt |
 | bank unit switch sg13_lv_nmos | W 27 µm (9 fingers), L 0.13 µm |
 | bank unit bias rppd (2 a unit) | 0.5 × 38.92 µm, 20 kΩ at tt |
-| bank bits | B0 ×1, B1 ×2, B2 ×4 units |
+| bank cells | B0 capcell (1 unit), B1 capcell_x2 (2 units), B2 capcell_x4 (4 units): MIM area, switch fingers, bias rppd width and inverter widths times the units |
 | varactor sg13_lv_pmos (a side) | W 2 µm × 16 fingers, L 0.5 µm (16 µm²), vg 0.3 V |
 | Cc cap_cmim (a side) | 37.03 × 37.03 µm, 2063 fF at tt |
 | varactor gate rppd (a side) | 0.5 × 38.92 µm, 20 kΩ at tt |
@@ -106,22 +115,22 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
 
 | corner | C_fixed (fF) | LSB step (fF) | varactor range (fF) | var/step | reach below 4.5 GHz (MHz) | reach above 5.0 GHz (MHz) | cover margin (MHz) | least overlap (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | 151.7 | 40.06 | 65.24 | 1.63 | 455.5 | 224 | 224 | 64.88 |
-| fast | 153.4 | 31.69 | 68.34 | 2.16 | 191.7 | 477.6 | 191.7 | 115 |
-| hot_lowr | 144.8 | 31.58 | 62.12 | 1.97 | 146.5 | 529 | 146.5 | 98.42 |
-| slow | 146.8 | 40 | 63.03 | 1.58 | 438.9 | 246.8 | 246.8 | 59.97 |
-| tt | 149.3 | 35.87 | 65.67 | 1.83 | 319 | 362.9 | 319 | 85.06 |
+| cold_highr | 151.7 | 40.24 | 65.24 | 1.62 | 455 | 224 | 224 | 64.44 |
+| fast | 153.4 | 31.84 | 68.34 | 2.15 | 190.4 | 477.7 | 190.4 | 114.7 |
+| hot_lowr | 144.8 | 31.73 | 62.12 | 1.96 | 145.2 | 529.1 | 145.2 | 98.04 |
+| slow | 146.8 | 40.18 | 63.03 | 1.57 | 438.4 | 246.9 | 246.9 | 59.52 |
+| tt | 149.3 | 36.04 | 65.67 | 1.82 | 318.1 | 363 | 318.1 | 84.65 |
 
 Each code's range over the tables' 13 Vtune points from 0 to 1.2 V, and how
 many codes reach into 4.5–5.0 GHz:
 
 | corner | code 0 (GHz) | code 1 (GHz) | code 2 (GHz) | code 3 (GHz) | code 4 (GHz) | code 5 (GHz) | code 6 (GHz) | code 7 (GHz) | codes in band |
 |---|---|---|---|---|---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.762–5.033 | 4.616–4.861 | 4.482–4.706 | 4.360–4.565 | 4.247–4.436 | 4.142–4.317 | 4.045–4.207 | 5 |
-| fast | 5.119–5.478 | 4.975–5.302 | 4.842–5.142 | 4.719–4.996 | 4.606–4.862 | 4.500–4.738 | 4.401–4.623 | 4.308–4.516 | 7 |
-| hot_lowr | 5.191–5.529 | 5.042–5.349 | 4.904–5.186 | 4.777–5.037 | 4.660–4.900 | 4.551–4.773 | 4.449–4.656 | 4.353–4.547 | 6 |
-| slow | 4.952–5.247 | 4.788–5.054 | 4.640–4.880 | 4.504–4.723 | 4.380–4.581 | 4.266–4.450 | 4.160–4.330 | 4.061–4.220 | 5 |
-| tt | 5.037–5.363 | 4.882–5.177 | 4.741–5.010 | 4.611–4.857 | 4.491–4.718 | 4.380–4.590 | 4.277–4.472 | 4.181–4.362 | 5 |
+| cold_highr | 4.923–5.224 | 4.761–5.032 | 4.616–4.861 | 4.482–4.705 | 4.361–4.566 | 4.247–4.436 | 4.143–4.318 | 4.045–4.207 | 5 |
+| fast | 5.119–5.478 | 4.974–5.301 | 4.842–5.142 | 4.719–4.996 | 4.608–4.864 | 4.501–4.740 | 4.403–4.625 | 4.310–4.517 | 7 |
+| hot_lowr | 5.191–5.529 | 5.041–5.349 | 4.904–5.186 | 4.777–5.036 | 4.662–4.902 | 4.552–4.775 | 4.451–4.658 | 4.355–4.549 | 6 |
+| slow | 4.952–5.247 | 4.787–5.053 | 4.640–4.880 | 4.504–4.723 | 4.382–4.582 | 4.266–4.451 | 4.161–4.331 | 4.062–4.220 | 5 |
+| tt | 5.037–5.363 | 4.881–5.176 | 4.740–5.009 | 4.610–4.856 | 4.493–4.720 | 4.381–4.591 | 4.278–4.473 | 4.182–4.363 | 5 |
 
 K_VCO in MHz/V at every code: the mean slope (f(1.2 V) − f(0 V))/1.2 V, and in
 parentheses the steepest slope between adjacent Vtune points. It is negative
@@ -129,11 +138,11 @@ because the inversion-mode varactor's C grows with Vtune.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | -251 (-1612) | -226 (-1448) | -205 (-1310) | -187 (-1192) | -171 (-1091) | -157 (-1003) | -146 (-927) | -135 (-860) |
-| fast | -299 (-1992) | -273 (-1818) | -250 (-1668) | -231 (-1538) | -214 (-1424) | -198 (-1323) | -185 (-1234) | -173 (-1154) |
-| hot_lowr | -282 (-1582) | -256 (-1440) | -235 (-1318) | -216 (-1212) | -200 (-1120) | -186 (-1039) | -173 (-967) | -161 (-903) |
-| slow | -246 (-1231) | -221 (-1107) | -200 (-1003) | -183 (-914) | -167 (-838) | -154 (-771) | -142 (-713) | -132 (-662) |
-| tt | -272 (-1568) | -246 (-1420) | -224 (-1294) | -205 (-1185) | -189 (-1091) | -175 (-1009) | -162 (-936) | -151 (-872) |
+| cold_highr | -251 (-1612) | -226 (-1447) | -205 (-1310) | -186 (-1192) | -171 (-1092) | -158 (-1004) | -146 (-928) | -135 (-860) |
+| fast | -299 (-1992) | -273 (-1817) | -250 (-1668) | -231 (-1538) | -214 (-1426) | -199 (-1325) | -185 (-1236) | -173 (-1155) |
+| hot_lowr | -282 (-1582) | -256 (-1439) | -235 (-1318) | -216 (-1212) | -200 (-1122) | -186 (-1040) | -173 (-968) | -162 (-904) |
+| slow | -246 (-1231) | -221 (-1107) | -200 (-1003) | -182 (-914) | -167 (-839) | -154 (-772) | -142 (-714) | -132 (-662) |
+| tt | -272 (-1568) | -246 (-1419) | -224 (-1294) | -205 (-1185) | -189 (-1092) | -175 (-1010) | -162 (-937) | -151 (-873) |
 
 The fixed capacitor moves the band down onto 4.5–5.0 GHz. Without it (the
 sizing of commit 3d8ad70) the top reached 1.53–1.75 GHz past 5.0 GHz, codes
@@ -163,19 +172,19 @@ file).
 
 | corner | code 0 (GHz) | code 7 (GHz) | R_p code 0, least C (Ω) | R_p code 7, most C (Ω) |
 |---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.045–4.207 | 754.1 | 446.9 |
-| fast | 5.119–5.478 | 4.308–4.516 | 793.4 | 528.2 |
-| hot_lowr | 5.191–5.529 | 4.353–4.547 | 647.3 | 417.8 |
-| slow | 4.952–5.247 | 4.061–4.22 | 596 | 348.6 |
-| tt | 5.037–5.363 | 4.181–4.362 | 675.6 | 424 |
+| cold_highr | 4.923–5.224 | 4.045–4.207 | 754.1 | 447 |
+| fast | 5.119–5.478 | 4.31–4.517 | 793.5 | 528.5 |
+| hot_lowr | 5.191–5.529 | 4.355–4.549 | 647.3 | 418.1 |
+| slow | 4.952–5.247 | 4.062–4.22 | 596.1 | 348.7 |
+| tt | 5.037–5.363 | 4.182–4.363 | 675.6 | 424.2 |
 
 | corner | floor tail code 0 / 7 (mA) | Rael–Abidi at the floor, code 7 (mA) | ceiling tail code 0 / 7 (mA) | regulated tail code 0 / 7 (mA) | bias budget (mA) | start-up gain at wake |
 |---|---|---|---|---|---|---|
 | cold_highr | 1.36 / 1.99 | 2.81 | 1.08 / 1.77 | 1.55 / 2.26 | 1.68 | 3.65 |
 | fast | 1.31 / 1.68 | 2.38 | 1.03 / 1.45 | 1.5 / 1.92 | 2.04 | 4.13 |
-| hot_lowr | 1.58 / 2.13 | 3.01 | 1.26 / 1.86 | 1.81 / 2.42 | 1.52 | 2.97 |
+| hot_lowr | 1.58 / 2.13 | 3.01 | 1.26 / 1.85 | 1.81 / 2.42 | 1.52 | 2.97 |
 | slow | 1.7 / 2.55 | 3.6 | 1.35 / 2.25 | 1.94 / 2.9 | 1.03 | 2.53 |
-| tt | 1.52 / 2.1 | 2.96 | 1.19 / 1.81 | 1.74 / 2.39 | 1.55 | 3.19 |
+| tt | 1.52 / 2.09 | 2.96 | 1.19 / 1.81 | 1.74 / 2.39 | 1.56 | 3.19 |
 
 Floor tails are the larger over the two Vtune ends, ceiling tails the smaller.
 No fixed tail fits (R13): the window is −1.52 mA (floor 2.55 mA at slow,
@@ -188,9 +197,9 @@ at the core's wake current (next section).
 
 | margin | value | bound |
 |---|---|---|
-| band cover margin | 146.5 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
+| band cover margin | 145.2 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
 | least reach above 5.0 GHz (sets the fixed C) | 224 MHz (cold_highr) | 150–300 MHz (one to two band margins) |
-| varactor range / step | 1.576 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
+| varactor range / step | 1.569 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
 | regulated amplitude to floor | 0.1 V | 0.8 V (locked) |
 | regulated amplitude to ceiling | 0.09 V | 1.65 V stress (locked) |
 | bias budget | 1.03 mA (slow) | supply ≤ 4.0 mA (locked) |
@@ -247,9 +256,9 @@ changes.
 
 | corner | IREF (µA) | wake code 0 / 7 (mA) | start-up gain, least | growth, longest (ns) |
 |---|---|---|---|---|
-| cold_highr | 16.4 | 0.458 / 0.687 | 1.31 | 23.2 |
+| cold_highr | 16.4 | 0.458 / 0.687 | 1.31 | 23.1 |
 | fast | 21 | 0.589 / 0.884 | 1.7 | 10 |
-| hot_lowr | 37.8 | 1.06 / 1.59 | 1.79 | 6.81 |
+| hot_lowr | 37.8 | 1.06 / 1.59 | 1.79 | 6.8 |
 | slow | 27.9 | 0.782 / 1.17 | 1.26 | 21 |
 | tt | 25 | 0.7 / 1.05 | 1.47 | 13.1 |
 
@@ -294,13 +303,13 @@ than the worst of the locked five:
 
 | figure | worst of the locked five | combinations worse | worst combination |
 |---|---|---|---|
-| bias_budget_ma | 1.027 (slow) | 10 | 1.01 (sf_bcs_wcs_1.08_85) |
-| cover_margin_mhz | 146.5 (hot_lowr) | 1 | 146.5 (ss_wcs_bcs_1.32_85) |
-| i_ceiling_min_ma | 1.029 (fast) | 16 | 0.9962 (ss_wcs_bcs_1.32_-40) |
-| i_floor_max_ma | 2.549 (slow) | 10 | 2.562 (sf_bcs_wcs_1.08_85) |
-| i_reg_max_ma | 2.904 (slow) | 10 | 2.921 (sf_bcs_wcs_1.08_85) |
+| bias_budget_ma | 1.028 (slow) | 10 | 1.011 (sf_bcs_wcs_1.08_85) |
+| cover_margin_mhz | 145.2 (hot_lowr) | 1 | 145.2 (ss_wcs_bcs_1.32_85) |
+| i_ceiling_min_ma | 1.029 (fast) | 16 | 0.9961 (ss_wcs_bcs_1.32_-40) |
+| i_floor_max_ma | 2.548 (slow) | 10 | 2.561 (sf_bcs_wcs_1.08_85) |
+| i_reg_max_ma | 2.903 (slow) | 10 | 2.92 (sf_bcs_wcs_1.08_85) |
 | startup_gain_min | 2.534 (slow) | 8 | 2.498 (ff_bcs_wcs_1.08_85) |
-| var_to_step | 1.576 (slow) | 0 | 1.576 (ss_wcs_wcs_1.08_85) |
+| var_to_step | 1.569 (slow) | 0 | 1.569 (ss_wcs_wcs_1.08_85) |
 
 - bias_budget_ma (locked worst 1.027): ff_bcs_wcs_1.08_85 1.016, ff_wcs_wcs_1.08_85 1.021, fs_bcs_wcs_1.08_85 1.02, fs_wcs_wcs_1.08_85 1.024, sf_bcs_wcs_1.08_85 1.01, sf_wcs_wcs_1.08_85 1.015, ss_bcs_wcs_1.08_85 1.021, ss_wcs_wcs_1.08_85 1.026, tt_bcs_wcs_1.08_85 1.01, tt_wcs_wcs_1.08_85 1.015
 - cover_margin_mhz (locked worst 146.5): ss_wcs_bcs_1.32_85 146.5
@@ -317,23 +326,23 @@ figures, because the bias is not designed yet.
 
 ## Second calculation
 
-`python -m plutile.sizing.check_tank` (2026-12-23, ngspice-45, one thread)
+`python -m plutile.sizing.check_tank` (2026-12-24, ngspice-45, one thread)
 builds the tank of `design/vco.sizes.json` at tt from the kit's devices:
-inductor3 model, the two fixed cap_cmim, every bank cell as cap_cmim,
-sg13_lv_nmos and rppd with ideal bit, VMID and VDD sources, the varactors as
+inductor3 model, the two fixed cap_cmim, each of the three bank cells at its
+weight as cap_cmim, sg13_lv_nmos and rppd with ideal bit, VMID and VDD sources, the varactors as
 sg13_lv_pmos behind cap_cmim with their gate rppd to an ideal vg, and VTUNE
 ideal. The pair, load and wiring are the sizing's C_fixed in ideal
-capacitors, and each bank unit carries the sizing's layout allowance as
-ideal elements (its series R, and the node and plate C). It is driven by a 1 A
+capacitors, and each bank cell carries the sizing's layout allowance of its
+units as ideal elements (its series R, and the node and plate C). It is driven by a 1 A
 differential AC current, and the peak of
 |Z| is compared with the sizing's f, tolerance 2 %.
 
 | point | ngspice (GHz) | sizing (GHz) | difference | \|Z\| peak (Ω) | sizing R_p, no gds (Ω) |
 |---|---|---|---|---|---|
-| code 0, Vtune 0 | 5.33635 | 5.36289 | −0.495 % | 855.3 | 832.5 |
-| code 0, Vtune 1.2 V | 5.01435 | 5.03679 | −0.446 % | 778.4 | 712.3 |
-| code 7, Vtune 0 | 4.35835 | 4.36220 | −0.088 % | 552.4 | 545.5 |
-| code 7, Vtune 1.2 V | 4.17751 | 4.18103 | −0.084 % | 526.1 | 503.9 |
+| code 0, Vtune 0 | 5.34940 | 5.36297 | −0.253 % | 858.2 | 832.6 |
+| code 0, Vtune 1.2 V | 5.02518 | 5.03686 | −0.232 % | 780.8 | 712.4 |
+| code 7, Vtune 0 | 4.35930 | 4.36315 | −0.088 % | 552.0 | 545.8 |
+| code 7, Vtune 1.2 V | 4.17835 | 4.18186 | −0.084 % | 525.7 | 504.2 |
 
 All four are within 2 %. The R_p column gates nothing: the kit's MOS model
 carries no varactor channel loss, which the sizing states as Q_var = 20, so
