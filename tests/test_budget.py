@@ -35,10 +35,12 @@ def runs(bench):
 
 def planned(bench, stop_s, step_s):
     with open(os.path.join(ROOT, tune.NETLIST)) as f:
-        terminals = netlist.mos_terminals(f.read(), "vco", tune.PORTS, "xv")
+        text = f.read()
+    terminals = netlist.mos_terminals(text, "vco", tune.PORTS, "xv")
     nets = {n for t in terminals for n in t[1:]}
-    counts = [runs(bench), round(stop_s * 1e9), round(step_s * 1e12), round(stop_s / step_s), len(terminals), len(nets)]
-    print(f"{bench}: runs, ns, ps, steps, MOS, nets = {counts}")
+    counts = [runs(bench), round(stop_s * 1e9), round(step_s * 1e12), round(stop_s / step_s), len(terminals),
+              netlist.rppd_count(text, "vco"), len(nets)]
+    print(f"{bench}: runs, ns, ps, steps, MOS, rppd, nets = {counts}")
     return counts
 
 
@@ -52,6 +54,34 @@ def test_wake_row_holds_the_planned_counts():
 
 def test_enable_row_holds_the_planned_counts():
     assert table_row("enable") == planned("enable", wake.stop_s(wake.enable_schedule()), wake.STEP_S)
+
+
+RPPD_CASE = """.subckt top a b
+Xu1 a b unit
+Xu2 a b unit
+R1 a b 1k $[rppd] w=1e-06 l=1e-05
+R2 a b 1k
+.ends
+.subckt unit a b
+RR1 a x 5000 $SUB=VSS $[rppd] w=2e-06 l=3.8925e-05 b=0 m=1
+RR2 b x 5000 $SUB=VSS $[rppd] w=2e-06 l=3.8925e-05 b=0 m=1
+XL1 a b 0 0 inductor3 w=5u
+.ends
+"""
+
+
+def test_rppd_count_walks_every_instance():
+    # two units of two rppd each and one rppd of the top's own; the plain R is no rppd
+    assert netlist.rppd_count(RPPD_CASE, "top") == 5
+    assert netlist.rppd_count(RPPD_CASE, "unit") == 2
+
+
+def test_rppd_count_refuses_a_missing_cell():
+    import pytest
+    with pytest.raises(netlist.NetlistError, match="no .subckt"):
+        netlist.rppd_count(RPPD_CASE, "nokit")
+    with pytest.raises(netlist.NetlistError, match="unknown cell"):
+        netlist.rppd_count(RPPD_CASE.replace("Xu2 a b unit", "Xu2 a b other"), "top")
 
 
 def test_total_holds_the_rows():

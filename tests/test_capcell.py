@@ -289,7 +289,7 @@ def test_each_cell_is_judged_against_its_own_figures(tmp_path):
     # the same log against the unit's and the four units' figures: C_on's hand figure grows with the MIMs
     unit, quad = post.run(_environ(tmp_path), "capcell"), post.run(_environ(tmp_path), "capcell_x4")
     assert quad["c_on_hand_ff"] == pytest.approx(4 * unit["c_on_hand_ff"], rel=0.02)
-    assert quad["c_on_sizing"] == pytest.approx(4 * unit["c_on_sizing"], rel=0.03)
+    assert quad["c_on_sizing"] == pytest.approx(4 * unit["c_on_sizing"], rel=0.05)
     assert quad["c_on_hand_ok"] == 0
 
 

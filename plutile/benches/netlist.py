@@ -86,6 +86,39 @@ def mos_terminals(text, top, port_nets, prefix):
     return out
 
 
+def rppd_count(text, top):
+    """The rppd resistors under the cell top, each instance of a cell counted (xschem writes them
+    as R lines whose model is $[rppd])."""
+    own, children, current = {}, {}, None
+    for _, line in cards(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            own[current], children[current] = 0, []
+        elif key == ".ends":
+            current = None
+        elif current and key[0] == "r" and any(w.lower() in ("rppd", "$[rppd]") for w in words[3:]):
+            own[current] += 1
+        elif current and key[0] == "x":
+            pins = [w.lower() for w in words[1:] if "=" not in w]
+            if pins and pins[-1] not in DEVICE_CELLS:
+                children[current].append(pins[-1])
+    if top not in own:
+        raise NetlistError(f"no .subckt {top}")
+
+    def count(cell, depth=0):
+        if cell not in own:
+            raise NetlistError(f"an instance of unknown cell {cell}")
+        if depth > 50:
+            raise NetlistError(f"{cell} holds itself")
+        return own[cell] + sum(count(child, depth + 1) for child in children[cell])
+
+    return count(top)
+
+
 def stress_pairs(terminals):
     """Every distinct (net, net, label) whose |V| a stress probe must bound: Vgs, Vgd and Vds."""
     seen, pairs = set(), []

@@ -98,9 +98,11 @@ def deck(sizes, code, vtune_v, f_centre_hz):
         sw = f"sg13_lv_nmos w={d['sw_w_um']:g}u l={unit['switch']['l_um']:g}u ng={d['sw_nf']}"
         rb = f"rppd w={d['r_w_um']:g}u l={unit['r_bias_rppd']['l_um']:g}u"
         # the sizing's layout allowance of its units in parallel, as ideal elements: series R, node C, plate C
+        # (the plate's with the MIM's perimeter)
         r_half = tk.BANK_R_SERIES_OHM / 2 / units
         c_node = tk.BANK_NODE_C_F_PER_UM * d["sw_w_um"]
-        c_plate = tk.BANK_PLATE_C_SIDE_F * units
+        c_plate = tk.BANK_PLATE_C_SIDE_F * units * tk.cell_plate_share(unit_sizes["cap_w_um"], unit_sizes["cap_l_um"],
+                                                                        units)
         lines += [f"Vg{bit} g{bit} 0 dc {vdd if on else 0}", f"Vb{bit} b{bit} 0 dc {0 if on else vmid}",
                   f"Rsp{bit} outp tp{bit} {r_half:.6g}", f"Rsn{bit} outn tn{bit} {r_half:.6g}",
                   f"Xcp{bit} tp{bit} p{bit} {cap}", f"Xcn{bit} tn{bit} n{bit} {cap}",

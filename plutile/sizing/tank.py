@@ -398,7 +398,7 @@ def spiral_candidates():
 
 
 # ---- element admittances (differential, across OUTP-OUTN) -----------------------------------
-def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, on, layout=True):
+def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, on, layout=True, plate=1.0):
     """Y of one unit cell cap - switch - cap (thesis section 2.3.1, figure 2.3).
 
     Each half: R_mim + cap, then the switch node with C_par = coff W to ground
@@ -406,7 +406,7 @@ def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, o
     nodes and its middle is the differential zero (R_on/2 a half); off, the
     node's C_par is in series with the cap: C_off = C C_par/(C + C_par) a half.
     layout=True adds the capcell's layout allowance (BANK_NODE_C_F_PER_UM,
-    BANK_PLATE_C_SIDE_F, BANK_R_SERIES_OHM); False gives the devices alone.
+    BANK_PLATE_C_SIDE_F times `plate`, BANK_R_SERIES_OHM); False gives the devices alone.
     """
     w = 2 * math.pi * f_hz
     c_node = coff_f_per_um * w_sw_um + (BANK_NODE_C_F_PER_UM * w_sw_um if layout else 0.0)
@@ -417,7 +417,7 @@ def bank_unit_y(f_hz, c_mim_f, w_sw_um, ron_ohm_um, coff_f_per_um, r_bias_ohm, o
     z_half = R_MIM_OHM + (BANK_R_SERIES_OHM / 2.0 if layout else 0.0) + 1.0 / (1j * w * c_mim_f) + z_node
     y = 1.0 / (2.0 * z_half)
     if layout:
-        y += 1j * w * BANK_PLATE_C_SIDE_F / 2.0
+        y += 1j * w * BANK_PLATE_C_SIDE_F * plate / 2.0
     return y
 
 
@@ -426,6 +426,16 @@ def cell_mim_f(table, cap_w_um, cap_l_um, units):
     its units.  A cell of u units is taken as u units in parallel, each with this cap."""
     s = capcell.weighted(units, cap_w_um=cap_w_um, cap_l_um=cap_l_um)
     return table.cmim_f(s["cap_w_um"], s["cap_l_um"]) / units
+
+
+def cell_plate_share(cap_w_um, cap_l_um, units):
+    """A unit's share of a bank cell's plate allowance, in units of the unit cell's.
+
+    Half of the unit's plate C is the top plate's fringe to the bottom plate and
+    the rest the bottom plate's edge and its port (docs/capcell.md), so it goes
+    with the MIM's perimeter, which grows 1.5 and 2 times at 2 and 4 units."""
+    s = capcell.weighted(units, cap_w_um=cap_w_um, cap_l_um=cap_l_um)
+    return (s["cap_w_um"] + s["cap_l_um"]) / (cap_w_um + cap_l_um) / units
 
 
 def varactor_y(f_hz, c_var_f, cc_f, r_gate_ohm):
@@ -513,9 +523,10 @@ class Tank:
     def y_cell(self, corner, f_hz, units, on, layout=True):
         """Y of the bank cell of `units` units: its units in parallel, each with its share of the drawn MIM."""
         c_mim = cell_mim_f(corner, self.cap_w_um, self.cap_l_um, units)
+        plate = cell_plate_share(self.cap_w_um, self.cap_l_um, units)
         r_bias = self.r_bias_sq * corner.rppd_ohm_per_sq
         return units * bank_unit_y(f_hz, c_mim, self.sw_w_um, corner.ron_ohm_um, corner.coff_f_per_um,
-                                   r_bias, on, layout)
+                                   r_bias, on, layout, plate)
 
     def y_bank(self, corner, f_hz, code):
         return sum(self.y_cell(corner, f_hz, units, bool(code >> bit & 1)) for bit, units in enumerate(BITS))
@@ -808,11 +819,13 @@ def design_for_spiral(tables, spiral, f_floor_hz=4.2e9, cfix_side_um=0.0, pair_w
 
         def switch_w(side):
             c_mims = [cell_mim_f(tt, side, side, units) for units in BITS]
+            plates = [cell_plate_share(side, side, units) for units in BITS]
             c_mim_f = c_mims[0]
 
             def excess(w_um):
                 y = sum(units * bank_unit_y(f_floor_hz, c, w_um, slow.ron_ohm_um, slow.coff_f_per_um,
-                                            math.inf, True) for units, c in zip(BITS, c_mims))
+                                            math.inf, True, plate)
+                        for units, c, plate in zip(BITS, c_mims, plates))
                 return y.real - g_l / BANK_Q_OVER_QL
             # the loss peaks where R_on/2 meets the cap's reactance (Q_on near 1); a switch
             # starts wider than that, where the loss falls as the width grows

@@ -12,11 +12,11 @@ are shared and their speed varies from run to run.
 generator (`plutile/benches/tune.py`), the signoff configuration and the vco
 netlist, and fails when they differ.
 
-| bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | nets at MOS terminals |
-|---|---|---|---|---|---|---|
-| tune | 5 | 1754 | 20 | 87700 | 92 | 68 |
-| wake | 5 | 5271 | 20 | 263550 | 92 | 68 |
-| enable | 40 | 406 | 20 | 20300 | 92 | 68 |
+| bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | rppd | nets at MOS terminals |
+|---|---|---|---|---|---|---|---|
+| tune | 5 | 1754 | 20 | 87700 | 92 | 26 | 68 |
+| wake | 5 | 5271 | 20 | 263550 | 92 | 26 | 68 |
+| enable | 40 | 406 | 20 | 20300 | 92 | 26 | 68 |
 
 The 5 runs of `tune` are its corners; no fault reruns it. Each run is one
 transient from a cold start followed by 40 schedule points and 40 small AC
@@ -115,8 +115,20 @@ The levers taken next, in the order of plan section 8 (revision 3):
 1. Taken: the two faults that reran `tune` at five corners (`pair_gm_short`,
    `msb_switch_removed`) moved onto a small-signal start-up row and a
    bank-step row that cost seconds, about 50 CPU-minutes.
-2. Fewer simulated MOS: the bank as three binary cells (the four B2 capcells
-   and the two of B1 as one cell each) removes 12 of the 104 MOS and 8 rppd.
+2. Taken: fewer simulated MOS. The bank as three binary cells (capcell,
+   capcell_x2, capcell_x4, one a bit) took 12 of the 104 MOS and 8 of the 34
+   rppd out of the vco. Run side by side at tt on this machine with nothing
+   else running (2026-12-24, one thread each, `signoff sim signoff/vco.toml
+   BENCH --schematic --corner tt`, the enable bench at `--samples 0`), the
+   decks of commit 8ea8d6e (seven equal cells) and of commit COMMIT_X took:
+
+   | bench | seven cells: s, Newton iterations | three cells: s, Newton iterations | time an iteration |
+   |---|---|---|---|
+   | enable | 107.3 s, 104,388 | 87.9 s, 105,392 | −19 % |
+   | tune | 509.0 s, 511,238 | 446.2 s, 514,165 | −13 % |
+
+   The enable deck gains more because its stress lines, one set a MOS, are a
+   larger share of its work.
 3. Tune holds no longer than the settled test needs, and every device's
    stress taken from the saved record.
 4. A 25 ps step where the frequency correction and the stress refinement
@@ -142,9 +154,8 @@ The levers, in the order they are proposed:
 
 1. Simulate each fault only at the corner where its row is weakest instead of
    all five. signoff does not offer this now, so it would be a 'tool:' request.
-2. Merge the bank's four B2 capcells (and the two of B1) into one cell each in
-   the netlist that is simulated, as the extraction form already merges
-   parallel fingers. This removes 12 of the 95 MOS.
+2. Taken since: the bank is drawn as one cell a bit (above), so its
+   extraction holds three cells, not seven.
 3. Take the reference amplitudes of the wake bench from the tune bench's holds
    (plan section 1, S3) so that no wake record needs a hold of its own.
 4. Raise the step to 12 ps. The frequency correction is exact for any step

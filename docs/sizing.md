@@ -66,9 +66,10 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
   inverter widths (`plutile.primitives.capcell.weighted`, which the layout,
   the schematics and the sizing all call). The sizing takes such a cell as u
   units in parallel, each with a u-th of the cell's drawn MIM C and the
-  unit's layout allowance; the MIM's perimeter term is the only place where
-  the weights differ from u copies of the unit. docs/capcell.md compares the
-  three extracted cells with this.
+  unit's node C per µm of switch and series R. The plate allowance goes with
+  the MIM's perimeter (1.5 and 2 times the unit's at 2 and 4 units), since it
+  is the top plate's fringe to the bottom plate and the bottom plate's edge
+  and port. docs/capcell.md compares the three extracted cells with this.
 - **Varactor** (section 2.3.2; R8): sg13_lv_pmos in inversion (n-well VDD,
   S = D on VTUNE), gate through Cc = 10 × its largest C and DC-biased at vg
   through 20 kΩ. vg is the tables' bias with a monotonic C–V at every corner,
@@ -99,38 +100,38 @@ amplification stage in 22 nm FDSOI CMOS technology" (the thesis below).
 | size | value |
 |---|---|
 | spiral (inductor3) | w 15 µm, s 2.1 µm, d 200 µm, 2 turns; L(5 GHz) 1.793 nH, SRF 36.58 GHz, own C 10.6 fF |
-| bank unit cap_cmim (2 a unit) | 7.81 × 7.81 µm, 92.74 fF at tt |
+| bank unit cap_cmim (2 a unit) | 7.825 × 7.825 µm, 93.1 fF at tt |
 | bank unit switch sg13_lv_nmos | W 27 µm (9 fingers), L 0.13 µm |
 | bank unit bias rppd (2 a unit) | 0.5 × 38.92 µm, 20 kΩ at tt |
 | bank cells | B0 capcell (1 unit), B1 capcell_x2 (2 units), B2 capcell_x4 (4 units): MIM area, switch fingers, bias rppd width and inverter widths times the units |
 | varactor sg13_lv_pmos (a side) | W 2 µm × 16 fingers, L 0.5 µm (16 µm²), vg 0.3 V |
 | Cc cap_cmim (a side) | 37.03 × 37.03 µm, 2063 fF at tt |
 | varactor gate rppd (a side) | 0.5 × 38.92 µm, 20 kΩ at tt |
-| fixed capacitor cap_cmim (2 in antiparallel) | 8.6 × 8.6 µm each, 224.6 fF in all at tt |
+| fixed capacitor cap_cmim (2 in antiparallel) | 8.735 × 8.735 µm each, 231.7 fF in all at tt |
 | VMID | VDD/2: cold_highr 0.54 V, fast 0.66 V, hot_lowr 0.66 V, slow 0.54 V, tt 0.6 V |
-| tail mirror | 1:42; loop command 0.906–2.92 mA (full scale 2.92 mA) |
+| tail mirror | 1:42; loop command 0.904–2.93 mA (full scale 2.93 mA) |
 | regulated amplitude | 0.9 V |
 
 ## The band on paper
 
 | corner | C_fixed (fF) | LSB step (fF) | varactor range (fF) | var/step | reach below 4.5 GHz (MHz) | reach above 5.0 GHz (MHz) | cover margin (MHz) | least overlap (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | 151.7 | 40.24 | 65.24 | 1.62 | 455 | 224 | 224 | 64.44 |
-| fast | 153.4 | 31.84 | 68.34 | 2.15 | 190.4 | 477.7 | 190.4 | 114.7 |
-| hot_lowr | 144.8 | 31.73 | 62.12 | 1.96 | 145.2 | 529.1 | 145.2 | 98.04 |
-| slow | 146.8 | 40.18 | 63.03 | 1.57 | 438.4 | 246.9 | 246.9 | 59.52 |
-| tt | 149.3 | 36.04 | 65.67 | 1.82 | 318.1 | 363 | 318.1 | 84.65 |
+| cold_highr | 151.7 | 40.42 | 65.24 | 1.61 | 458.2 | 223.6 | 223.6 | 63.81 |
+| fast | 153.4 | 31.99 | 68.34 | 2.14 | 189.6 | 485.4 | 189.6 | 114.3 |
+| hot_lowr | 144.8 | 31.88 | 62.12 | 1.95 | 144.4 | 537.1 | 144.4 | 97.64 |
+| slow | 146.8 | 40.37 | 63.03 | 1.56 | 441.7 | 246.5 | 246.5 | 58.9 |
+| tt | 149.3 | 36.21 | 65.67 | 1.81 | 319.5 | 366.4 | 319.5 | 84.1 |
 
 Each code's range over the tables' 13 Vtune points from 0 to 1.2 V, and how
 many codes reach into 4.5–5.0 GHz:
 
 | corner | code 0 (GHz) | code 1 (GHz) | code 2 (GHz) | code 3 (GHz) | code 4 (GHz) | code 5 (GHz) | code 6 (GHz) | code 7 (GHz) | codes in band |
 |---|---|---|---|---|---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.761–5.032 | 4.616–4.861 | 4.482–4.705 | 4.361–4.566 | 4.247–4.436 | 4.143–4.318 | 4.045–4.207 | 5 |
-| fast | 5.119–5.478 | 4.974–5.301 | 4.842–5.142 | 4.719–4.996 | 4.608–4.864 | 4.501–4.740 | 4.403–4.625 | 4.310–4.517 | 7 |
-| hot_lowr | 5.191–5.529 | 5.041–5.349 | 4.904–5.186 | 4.777–5.036 | 4.662–4.902 | 4.552–4.775 | 4.451–4.658 | 4.355–4.549 | 6 |
-| slow | 4.952–5.247 | 4.787–5.053 | 4.640–4.880 | 4.504–4.723 | 4.382–4.582 | 4.266–4.451 | 4.161–4.331 | 4.062–4.220 | 5 |
-| tt | 5.037–5.363 | 4.881–5.176 | 4.740–5.009 | 4.610–4.856 | 4.493–4.720 | 4.381–4.591 | 4.278–4.473 | 4.182–4.363 | 5 |
+| cold_highr | 4.923–5.224 | 4.760–5.031 | 4.614–4.859 | 4.480–4.703 | 4.359–4.564 | 4.245–4.433 | 4.140–4.314 | 4.042–4.204 | 5 |
+| fast | 5.125–5.485 | 4.979–5.308 | 4.846–5.147 | 4.722–5.000 | 4.610–4.867 | 4.503–4.742 | 4.404–4.627 | 4.310–4.518 | 7 |
+| hot_lowr | 5.198–5.537 | 5.046–5.355 | 4.908–5.191 | 4.780–5.040 | 4.665–4.905 | 4.554–4.777 | 4.452–4.660 | 4.356–4.550 | 6 |
+| slow | 4.951–5.247 | 4.786–5.052 | 4.638–4.878 | 4.502–4.720 | 4.379–4.580 | 4.264–4.448 | 4.158–4.328 | 4.058–4.216 | 5 |
+| tt | 5.040–5.366 | 4.883–5.179 | 4.742–5.011 | 4.611–4.857 | 4.493–4.720 | 4.381–4.590 | 4.277–4.472 | 4.180–4.362 | 5 |
 
 K_VCO in MHz/V at every code: the mean slope (f(1.2 V) − f(0 V))/1.2 V, and in
 parentheses the steepest slope between adjacent Vtune points. It is negative
@@ -138,11 +139,11 @@ because the inversion-mode varactor's C grows with Vtune.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| cold_highr | -251 (-1612) | -226 (-1447) | -205 (-1310) | -186 (-1192) | -171 (-1092) | -158 (-1004) | -146 (-928) | -135 (-860) |
-| fast | -299 (-1992) | -273 (-1817) | -250 (-1668) | -231 (-1538) | -214 (-1426) | -199 (-1325) | -185 (-1236) | -173 (-1155) |
-| hot_lowr | -282 (-1582) | -256 (-1439) | -235 (-1318) | -216 (-1212) | -200 (-1122) | -186 (-1040) | -173 (-968) | -162 (-904) |
-| slow | -246 (-1231) | -221 (-1107) | -200 (-1003) | -182 (-914) | -167 (-839) | -154 (-772) | -142 (-714) | -132 (-662) |
-| tt | -272 (-1568) | -246 (-1419) | -224 (-1294) | -205 (-1185) | -189 (-1092) | -175 (-1010) | -162 (-937) | -151 (-873) |
+| cold_highr | -251 (-1612) | -226 (-1446) | -204 (-1308) | -186 (-1190) | -171 (-1090) | -157 (-1002) | -145 (-926) | -135 (-858) |
+| fast | -300 (-2000) | -274 (-1823) | -251 (-1673) | -231 (-1541) | -214 (-1429) | -199 (-1326) | -185 (-1237) | -173 (-1156) |
+| hot_lowr | -283 (-1588) | -257 (-1444) | -236 (-1322) | -217 (-1215) | -201 (-1124) | -186 (-1041) | -173 (-969) | -162 (-904) |
+| slow | -246 (-1231) | -221 (-1106) | -200 (-1002) | -182 (-913) | -167 (-837) | -154 (-770) | -142 (-712) | -132 (-661) |
+| tt | -272 (-1571) | -246 (-1421) | -224 (-1295) | -205 (-1185) | -189 (-1092) | -175 (-1009) | -162 (-936) | -151 (-872) |
 
 The fixed capacitor moves the band down onto 4.5–5.0 GHz. Without it (the
 sizing of commit 3d8ad70) the top reached 1.53–1.75 GHz past 5.0 GHz, codes
@@ -152,9 +153,9 @@ capacitor and no layout allowance gave 307 fF of fixed MIM, a 97.8 fF unit
 cap (was 172.6 fF), a 51 µm switch (was 162 µm) and 16 varactor fingers (was
 24), which agrees with the probe of 350 fF quoted in the plan (100 fF, 51 µm,
 17 fingers). With the bank's layout allowance the sizes above follow, with the
-core's 90 µm pair: 225 fF of fixed MIM, a 92.4 fF unit cap, a 27 µm switch and
+core's 90 µm pair and the bank as three weighted cells: 232 fF of fixed MIM, a 93.1 fF unit cap, a 27 µm switch and
 16 varactor fingers. 5 to 7 codes reach into the band at every corner, and
-K_VCO at code 0 is 246–299
+K_VCO at code 0 is 246–300
 MHz/V, about 2.5 times lower than before.
 
 All eight codes reach into the band at no corner, and no choice of fixed C
@@ -172,19 +173,19 @@ file).
 
 | corner | code 0 (GHz) | code 7 (GHz) | R_p code 0, least C (Ω) | R_p code 7, most C (Ω) |
 |---|---|---|---|---|
-| cold_highr | 4.923–5.224 | 4.045–4.207 | 754.1 | 447 |
-| fast | 5.119–5.478 | 4.31–4.517 | 793.5 | 528.5 |
-| hot_lowr | 5.191–5.529 | 4.355–4.549 | 647.3 | 418.1 |
-| slow | 4.952–5.247 | 4.062–4.22 | 596.1 | 348.7 |
-| tt | 5.037–5.363 | 4.182–4.363 | 675.6 | 424.2 |
+| cold_highr | 4.923–5.224 | 4.042–4.204 | 753.9 | 446.1 |
+| fast | 5.125–5.485 | 4.31–4.518 | 794.6 | 528.1 |
+| hot_lowr | 5.198–5.537 | 4.356–4.55 | 648.4 | 417.8 |
+| slow | 4.951–5.247 | 4.058–4.216 | 595.9 | 348 |
+| tt | 5.04–5.366 | 4.18–4.362 | 676.1 | 423.6 |
 
 | corner | floor tail code 0 / 7 (mA) | Rael–Abidi at the floor, code 7 (mA) | ceiling tail code 0 / 7 (mA) | regulated tail code 0 / 7 (mA) | bias budget (mA) | start-up gain at wake |
 |---|---|---|---|---|---|---|
-| cold_highr | 1.36 / 1.99 | 2.81 | 1.08 / 1.77 | 1.55 / 2.26 | 1.68 | 3.65 |
-| fast | 1.31 / 1.68 | 2.38 | 1.03 / 1.45 | 1.5 / 1.92 | 2.04 | 4.13 |
-| hot_lowr | 1.58 / 2.13 | 3.01 | 1.26 / 1.85 | 1.81 / 2.42 | 1.52 | 2.97 |
-| slow | 1.7 / 2.55 | 3.6 | 1.35 / 2.25 | 1.94 / 2.9 | 1.03 | 2.53 |
-| tt | 1.52 / 2.09 | 2.96 | 1.19 / 1.81 | 1.74 / 2.39 | 1.56 | 3.19 |
+| cold_highr | 1.36 / 1.99 | 2.82 | 1.08 / 1.77 | 1.55 / 2.27 | 1.68 | 3.64 |
+| fast | 1.31 / 1.68 | 2.38 | 1.03 / 1.45 | 1.49 / 1.92 | 2.04 | 4.13 |
+| hot_lowr | 1.58 / 2.13 | 3.01 | 1.26 / 1.86 | 1.81 / 2.42 | 1.52 | 2.97 |
+| slow | 1.7 / 2.55 | 3.61 | 1.35 / 2.26 | 1.94 / 2.91 | 1.02 | 2.53 |
+| tt | 1.52 / 2.1 | 2.97 | 1.19 / 1.82 | 1.74 / 2.39 | 1.55 | 3.19 |
 
 Floor tails are the larger over the two Vtune ends, ceiling tails the smaller.
 No fixed tail fits (R13): the window is −1.52 mA (floor 2.55 mA at slow,
@@ -197,14 +198,14 @@ at the core's wake current (next section).
 
 | margin | value | bound |
 |---|---|---|
-| band cover margin | 145.2 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
-| least reach above 5.0 GHz (sets the fixed C) | 224 MHz (cold_highr) | 150–300 MHz (one to two band margins) |
-| varactor range / step | 1.569 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
+| band cover margin | 144.4 MHz (hot_lowr) | ≥ 0 (locked); sizing target 135 / 150 MHz |
+| least reach above 5.0 GHz (sets the fixed C) | 223.6 MHz (cold_highr) | 150–300 MHz (one to two band margins) |
+| varactor range / step | 1.561 (slow) | ≥ 1.2 (locked); sizing target 1.5 |
 | regulated amplitude to floor | 0.1 V | 0.8 V (locked) |
 | regulated amplitude to ceiling | 0.09 V | 1.65 V stress (locked) |
-| bias budget | 1.03 mA (slow) | supply ≤ 4.0 mA (locked) |
-| start-up gain at 2.92 mA | 2.53 (slow) | ≥ 2 (stated) |
-| fixed-tail window | -1.52 mA (floor 2.55 at slow, ceiling 1.03 at fast) | negative: no fixed tail (R13) |
+| bias budget | 1.02 mA (slow) | supply ≤ 4.0 mA (locked) |
+| start-up gain at 2.93 mA | 2.53 (slow) | ≥ 2 (stated) |
+| fixed-tail window | -1.53 mA (floor 2.55 at slow, ceiling 1.03 at fast) | negative: no fixed tail (R13) |
 
 ## Core (plutile/sizing/core.py)
 
@@ -248,18 +249,18 @@ changes.
 |---|---|
 | pair sg13_lv_nmos (a side) | 30 fingers of 3 µm (90 µm), L 0.13 µm |
 | Cdec cap_cmim (a side) | 49.785 × 49.785 µm, 3726 fF at tt |
-| gate rppd from VB (a side) | 0.5 × 10.05 µm, 5.17 kΩ at tt (window 4.81–5.17 kΩ) |
-| Ctail cap_cmim | 41.415 × 41.415 µm, 2579 fF at tt (window 1797–3702 fF) |
+| gate rppd from VB (a side) | 0.5 × 10.05 µm, 5.17 kΩ at tt (window 4.82–5.17 kΩ) |
+| Ctail cap_cmim | 41.425 × 41.425 µm, 2581 fF at tt (window 1801–3697 fF) |
 | wake segments | 28 units always on, then 2, 4 and 8 on B0, B1, B2 |
 | loop command | 1.06 to 3.59 × IREF a unit (31.1–72.4 µA) |
 | VDD − VB | 0.66 V stated; window 0.613 (ff_wcs_bcs_1.32_85) to 0.704 V (ss_bcs_bcs_1.32_85) |
 
 | corner | IREF (µA) | wake code 0 / 7 (mA) | start-up gain, least | growth, longest (ns) |
 |---|---|---|---|---|
-| cold_highr | 16.4 | 0.458 / 0.687 | 1.31 | 23.1 |
-| fast | 21 | 0.589 / 0.884 | 1.7 | 10 |
+| cold_highr | 16.4 | 0.458 / 0.687 | 1.31 | 23.3 |
+| fast | 21 | 0.589 / 0.884 | 1.71 | 10 |
 | hot_lowr | 37.8 | 1.06 / 1.59 | 1.79 | 6.8 |
-| slow | 27.9 | 0.782 / 1.17 | 1.26 | 21 |
+| slow | 27.9 | 0.782 / 1.17 | 1.25 | 21.2 |
 | tt | 25 | 0.7 / 1.05 | 1.47 | 13.1 |
 
 The least start-up gain is 1.21 (ff_wcs_wcs_1.08_85, code 7) and the longest
@@ -303,13 +304,13 @@ than the worst of the locked five:
 
 | figure | worst of the locked five | combinations worse | worst combination |
 |---|---|---|---|
-| bias_budget_ma | 1.028 (slow) | 10 | 1.011 (sf_bcs_wcs_1.08_85) |
-| cover_margin_mhz | 145.2 (hot_lowr) | 1 | 145.2 (ss_wcs_bcs_1.32_85) |
-| i_ceiling_min_ma | 1.029 (fast) | 16 | 0.9961 (ss_wcs_bcs_1.32_-40) |
-| i_floor_max_ma | 2.548 (slow) | 10 | 2.561 (sf_bcs_wcs_1.08_85) |
-| i_reg_max_ma | 2.903 (slow) | 10 | 2.92 (sf_bcs_wcs_1.08_85) |
-| startup_gain_min | 2.534 (slow) | 8 | 2.498 (ff_bcs_wcs_1.08_85) |
-| var_to_step | 1.569 (slow) | 0 | 1.569 (ss_wcs_wcs_1.08_85) |
+| bias_budget_ma | 1.022 (slow) | 10 | 1.005 (sf_bcs_wcs_1.08_85) |
+| cover_margin_mhz | 144.4 (hot_lowr) | 1 | 144.4 (ss_wcs_bcs_1.32_85) |
+| i_ceiling_min_ma | 1.028 (fast) | 16 | 0.9945 (ss_wcs_bcs_1.32_-40) |
+| i_floor_max_ma | 2.553 (slow) | 10 | 2.566 (sf_bcs_wcs_1.08_85) |
+| i_reg_max_ma | 2.909 (slow) | 10 | 2.926 (sf_bcs_wcs_1.08_85) |
+| startup_gain_min | 2.532 (slow) | 9 | 2.497 (ff_bcs_wcs_1.08_85) |
+| var_to_step | 1.561 (slow) | 0 | 1.561 (ss_wcs_wcs_1.08_85) |
 
 - bias_budget_ma (locked worst 1.027): ff_bcs_wcs_1.08_85 1.016, ff_wcs_wcs_1.08_85 1.021, fs_bcs_wcs_1.08_85 1.02, fs_wcs_wcs_1.08_85 1.024, sf_bcs_wcs_1.08_85 1.01, sf_wcs_wcs_1.08_85 1.015, ss_bcs_wcs_1.08_85 1.021, ss_wcs_wcs_1.08_85 1.026, tt_bcs_wcs_1.08_85 1.01, tt_wcs_wcs_1.08_85 1.015
 - cover_margin_mhz (locked worst 146.5): ss_wcs_bcs_1.32_85 146.5
@@ -339,10 +340,10 @@ differential AC current, and the peak of
 
 | point | ngspice (GHz) | sizing (GHz) | difference | \|Z\| peak (Ω) | sizing R_p, no gds (Ω) |
 |---|---|---|---|---|---|
-| code 0, Vtune 0 | 5.34940 | 5.36297 | −0.253 % | 858.2 | 832.6 |
-| code 0, Vtune 1.2 V | 5.02518 | 5.03686 | −0.232 % | 780.8 | 712.4 |
-| code 7, Vtune 0 | 4.35930 | 4.36315 | −0.088 % | 552.0 | 545.8 |
-| code 7, Vtune 1.2 V | 4.17835 | 4.18186 | −0.084 % | 525.7 | 504.2 |
+| code 0, Vtune 0 | 5.35278 | 5.36639 | −0.254 % | 858.9 | 833.2 |
+| code 0, Vtune 1.2 V | 5.02798 | 5.03969 | −0.232 % | 781.3 | 712.8 |
+| code 7, Vtune 0 | 4.35769 | 4.36155 | −0.088 % | 551.0 | 544.9 |
+| code 7, Vtune 1.2 V | 4.17693 | 4.18045 | −0.084 % | 524.9 | 503.4 |
 
 All four are within 2 %. The R_p column gates nothing: the kit's MOS model
 carries no varactor channel loss, which the sizing states as Q_var = 20, so

@@ -12,7 +12,7 @@ layout yet.
 |---|---|---|
 | spiral | spiral (kit inductor3 in a p+ ring) | LA on OUTP, LB on OUTN, LC on VDD |
 | fixed capacitor | two cap_cmim in antiparallel | across OUTP/OUTN, one top plate on each node |
-| bank | capcell: B0 ×1, B1 ×2, B2 ×4 | P on OUTP, N on OUTN, switch S/D biased from VMID |
+| bank | one cell a bit: B0 capcell (1 unit), B1 capcell_x2 (2 units), B2 capcell_x4 (4 units) | P on OUTP, N on OUTN, switch S/D biased from VMID |
 | varactor pair | varactor_pair | gates through a cap_cmim to OUTP and OUTN, and through rppd to VG; S/D on VTUNE, n-well on VDD |
 
 ## Ports
@@ -39,16 +39,21 @@ varactor's range. VMID and VG come from the sizing through
 varactor_range row, the varactor pair's range over the largest step between
 adjacent codes, at least 1.2.
 
-Run of `make test` (its `signoff run signoff/vco.toml`), 2026-12-23, on the
-schematic, with the sizing's own figures beside it:
+Run of `make test` (its `signoff run signoff/vco.toml`) on a clean clone of
+commit COMMIT_X, 2026-12-24, on the schematic, with the sizing's own figures
+beside it:
 
 | corner | largest step (fF) | sizing | varactor range (fF) | var_to_step | sizing |
 |---|---|---|---|---|---|
-| tt | 38.67 | 35.87 | 65.72 | 1.699 | 1.831 |
-| slow | 42.89 | 40.00 | 63.09 | 1.471 | 1.576 |
-| fast | 34.39 | 31.69 | 68.38 | 1.989 | 2.157 |
-| hot_lowr | 34.26 | 31.58 | 62.16 | 1.814 | 1.967 |
-| cold_highr | 42.95 | 40.06 | 65.30 | 1.520 | 1.629 |
+| tt | 39.59 | 36.21 | 65.72 | 1.660 | 1.814 |
+| slow | 43.90 | 40.37 | 63.09 | 1.437 | 1.561 |
+| fast | 35.21 | 31.99 | 68.38 | 1.942 | 2.136 |
+| hot_lowr | 35.14 | 31.88 | 62.16 | 1.769 | 1.949 |
+| cold_highr | 43.94 | 40.42 | 65.30 | 1.486 | 1.614 |
+
+With the bank as seven equal cells (the same command on a clean clone of
+a2bd5ae) the least var_to_step was 1.471 at slow; the binary cells' larger
+steps take it to 1.437 there, 0.24 over the row's 1.2.
 
 The row is met at every corner on the schematic. The item stands in
 `signoff/pending` until the layout exists and the row is judged after
@@ -57,15 +62,16 @@ extraction.
 The same bench gives the bank_step row. `plutile.post.tank` reads the eight
 codes' C and divides each adjacent step by the unit step, (C7 − C0)/7, and the
 least of the seven ratios must be at least 0.5. A bank that misses a switch or
-a bit, or whose code takes capacitance away, fails it: with B2's four
-capcells removed (the `msb_switch_removed` fault) the step from code 3 to 4
-is −7 unit steps. On the schematic every step is 1.000 of the unit step at
-every corner (`signoff sim signoff/vco.toml tank --schematic`, 2026-12-24, and
-`make test` on a clean clone of a2bd5ae),
-since the seven capcells are the same cell and the bank is linear at the
-bench's small signal. The unit step there is the largest step of the table
-above. The schematic's step is 7 to 9 % larger than the sizing's because the
-schematic holds the bank's devices alone, while the sizing carries the
+a bit, or whose code takes capacitance away, fails it: with B2's capcell_x4
+removed (the `msb_switch_removed` fault) the step from code 3 to 4 is −7 unit
+steps. On the schematic the steps lie within 0.7 % under and 1.0 % over the
+unit step at every corner, least 0.993 at hot_lowr (the run above): a cell of
+two or four units is not exactly two or four units, because its MIM's
+perimeter term and its device parasitics do not scale with its area. The bank
+is linear at the bench's small signal. The largest step of the table above is
+the step from code 1 to 2 (and 5 to 6), where B1's cell replaces B0's. The
+schematic's step is 9 to 10 % larger than the sizing's because the schematic
+holds the bank's devices alone, while the sizing carries the
 capcell's layout allowance, whose extra switch-node C raises C_off and so
 narrows the step (docs/capcell.md). After extraction the step should come
 near the sizing's. The varactor ranges of bench and sizing agree within 0.1 %
