@@ -596,11 +596,13 @@ plan, revision 3.
        cost a point, ``.ci/run`` at most 90 minutes on two cores.
      - pytest runs in parallel workers (``make pytest``, ``-n auto``), each
        tool run in its own folder, and no fault reruns ``tune`` (T3). The
-       transients come to about 135 to 207 CPU-minutes by the counts of
-       docs/budget.md and the costs a run of two clean-clone runs of this
-       machine, about 78 to 114 minutes of ``make test`` on two cores. The
-       other levers of work item 6b (the binary bank, shorter holds, stress
-       from the record) are not built.
+       bank is three binary cells (capcell, capcell_x2, capcell_x4): 92 MOS
+       and 26 rppd in the vco instead of 104 and 34, 13 % (tune) and 19 %
+       (enable) less time a Newton iteration side by side at tt
+       (docs/budget.md). In ``make test`` on a clean clone of 43a48ed the
+       transients took 218.6 CPU-minutes on a loaded 8-core machine, about
+       120 minutes of ``make test`` on two cores. Shorter holds, stress from
+       the record and the largest step (work item 6b) are not built.
      - open (in work: work item 6b), ``plutile:budget:two_cores``
    * - T3
      - pair_gm_short and msb_switch_removed each rerun ``tune`` at five

@@ -53,6 +53,25 @@ benches are cheap by comparison: each run takes seconds.
 
 ## Measured cost
 
+In `make test` on a clean clone of commit 43a48ed (2026-12-24, this 8-core
+machine, the bank as three cells, `bash .ci/run` 40 minutes of wall time),
+each run took on one thread, in analysis time, with the time points of its
+saved record:
+
+| bench | runs | each (s) | all runs (CPU-minutes) | time points a run | per time point |
+|---|---|---|---|---|---|
+| tune | 5 | 461 to 585 | 43.5 | 144,070 to 151,631 | 3.2 to 3.9 ms |
+| wake | 5 | 1277 to 1381 | 111.2 | 428,631 to 445,706 | 2.9 to 3.2 ms |
+| enable | 40 | 72 to 122 | 63.8 | 32,485 to 32,577 | 2.2 to 3.7 ms |
+
+That is 218.6 CPU-minutes of transients, against 227.5 in the same command on
+a clean clone of c8e48d3 the same morning (the same bank, sized before its
+plate allowance followed the MIM's perimeter) and 185 at bd55f5e. A point costs
+more in `make test` than alone: the tune run at tt took 488 s there and 446 s
+beside three other runs (the side-by-side runs below), because eight runs
+share the machine's cores. The side-by-side runs are the fair comparison of
+the decks; `make test`'s figures are what CI pays on this machine.
+
 In `make test` on a clean clone of commit bd55f5e (2026-12-23, this 8-core
 machine, `bash .ci/run` 40 minutes of wall time and 189 CPU-minutes), each run
 took on one thread, in analysis time:
@@ -78,10 +97,19 @@ byte.
 
 ## Two cores
 
-At these costs the transient benches of that run took about 185
-CPU-minutes, 92 minutes on two cores, and `make test` about 100 minutes
-there. With the two tune faults moved onto cheap rows, the runs of the table
-above come to about 135 CPU-minutes at the same cost a run (5 tune runs of
+At the costs of `make test` on a clean clone of 43a48ed the transients come to
+218.6 CPU-minutes, about 109 minutes on two cores, and `make test` about 120
+minutes there with its 10 minutes of build, pytest and the cheap benches: past
+CI's 90, at its 120-minute stop. Two runs on two cores share less than eight
+on eight, so a two-core machine may pay nearer the side-by-side costs, about
+10 % less; that is still past 90. The pending row `plutile:budget:two_cores`
+stands with these figures, and the levers after the bank are the ones listed
+below.
+
+Before the bank's three cells, at the costs of bd55f5e, the transient benches
+of that run took about 185 CPU-minutes, 92 minutes on two cores, and `make
+test` about 100 minutes there. With the two tune faults moved onto cheap rows,
+the runs of the planned table came to about 135 CPU-minutes at the same cost a run (5 tune runs of
 about 307 s, 5 wake runs of about 817 s, 40 enable runs of about 62 s). That
 is about 68 minutes on two cores and `make test` about 78 minutes there:
 inside CI's 90, but 18 minutes past its hour.
@@ -97,7 +125,9 @@ about 207 CPU-minutes, about 104 minutes on two cores and `make test` about
 114 minutes there, past CI's 90.
 
 Every wake run must also finish inside the bench's 30-minute limit. A wake
-run took 14 to 23 minutes in the two clean-clone runs above, so it has room,
+run took 14 to 23 minutes in the clean-clone runs of bd55f5e, a2bd5ae and
+43a48ed, and up to 26 minutes (the fast corner) in that of c8e48d3, so it has
+little room,
 but not when the machine is loaded past its cores: in a `make test` run beside other
 simulations on this machine (2026-12-24) three of the five wake runs timed
 out.
@@ -120,15 +150,14 @@ The levers taken next, in the order of plan section 8 (revision 3):
    rppd out of the vco. Run side by side at tt on this machine with nothing
    else running (2026-12-24, one thread each, `signoff sim signoff/vco.toml
    BENCH --schematic --corner tt`, the enable bench at `--samples 0`), the
-   decks of commit 8ea8d6e (seven equal cells) and of commit COMMIT_X took:
+   decks of commit 8ea8d6e (seven equal cells) and of commit 43a48ed took:
 
    | bench | seven cells: s, Newton iterations | three cells: s, Newton iterations | time an iteration |
    |---|---|---|---|
    | enable | 107.3 s, 104,388 | 87.9 s, 105,392 | −19 % |
    | tune | 509.0 s, 511,238 | 446.2 s, 514,165 | −13 % |
 
-   The enable deck gains more because its stress lines, one set a MOS, are a
-   larger share of its work.
+   Why the enable deck gains more than tune was not looked into.
 3. Tune holds no longer than the settled test needs, and every device's
    stress taken from the saved record.
 4. A 25 ps step where the frequency correction and the stress refinement

@@ -100,7 +100,7 @@ file) at the same corner and frequency, and C_on with the hand calculation
 below.
 
 Run: `signoff run signoff/primitives.toml` in `make test` on a clean clone of
-commit COMMIT_X (2026-12-24, signoff 1.6c, Magic RC extraction).
+commit 43a48ed (2026-12-24, signoff 1.6c, Magic RC extraction).
 
 capcell, 1 unit:
 

@@ -82,7 +82,8 @@ the 100 ps periods and the RMS over the record is within 10 % of σ. It prints
 ## Steady state
 
 Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
-commit 6aa85f6 (2026-12-24), the `tune` bench at all five corners: a cold
+commit 43a48ed (2026-12-24, the bank as three cells), the `tune` bench at all
+five corners: a cold
 start, then every code at five Vtune points, 20 ps largest step, 1754 ns a
 run. Frequencies are corrected for the trapezoidal rule with the steps
 actually taken. Stress is taken over the measure windows, where the
@@ -91,33 +92,38 @@ from the record on a parabola through its neighbouring samples.
 
 | corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
 |---|---|---|---|---|---|---|
-| tt | 223.2 | 3.12 | 0.935 | 0.200 | 8.6 | 1.517 |
-| slow | 367.6 | 2.94 | 0.908 | 0.075 | 8.7 | 1.406 |
-| fast | 64.4 | 3.13 | 0.990 | 0.282 | 11.3 | 1.755 |
-| hot_lowr | 39.1 | 3.77 | 1.107 | 0.132 | 10.3 | 1.661 |
-| cold_highr | 362.9 | 2.54 | 0.999 | 0.172 | 3.1 | 1.451 |
+| tt | 245.1 | 3.13 | 0.946 | 0.108 | 3.8 | 1.528 |
+| slow | 389.9 | 2.95 | 0.905 | 0.102 | 8.6 | 1.406 |
+| fast | 86.0 | 3.16 | 0.988 | 0.184 | 11.1 | 1.746 |
+| hot_lowr | 61.1 | 3.79 | 1.106 | 0.156 | 9.1 | 1.661 |
+| cold_highr | 385.0 | 2.56 | 1.002 | 0.146 | 3.1 | 1.453 |
 | bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
 
 The stress at fast and hot_lowr is the pair's |Vgd|. Every code's hold settled
-(the project row `tune_settled`) except code 1 at tt, whose envelope moves
-1.34 % over its last 100 ns, and code 2 at fast, 1.93 % (the ripple of the
-start-up section below). On the previous, stronger seed code 1 at tt had
-settled and code 2 at fast moved 2.05 %; the seed changes which cycles the
-ripple starts from, not the design.
+(the project row `tune_settled`) except code 2 at fast, whose envelope moves
+2.33 % over its last 100 ns (the ripple of the start-up section below).
 
-The band, supply, amplitude and stress moved by under 0.01 V and 0.01 mA
-from the run on the previous seed, and the band edges by 2 MHz at most. The LC
-figure moved at fast (6.1 to 11.3 %) and hot_lowr (8.4 to 10.3 %): its C
-comes from AC runs at a DC operating point solved after the transient, which
-is not unique in a circuit with a comparator, and is the C that the large-
-signal figure of the plan is to replace.
+Against the run of the seven-cell bank (a clean clone of 6aa85f6), the band's
+bottom margin rose by 22 MHz at fast and hot_lowr (64.4 to 86.0 and 39.1 to
+61.1 MHz) and its margin at slow and cold_highr by about 22 MHz: the sizing,
+now taking each cell's plate capacitance with its MIM's perimeter, placed
+7 fF more fixed C and a unit cap 0.8 % larger. Supply, amplitude and stress
+moved by 0.03 mA and 0.011 V at most. Code 1 at tt, unsettled before
+(1.34 %), settled, and the LC figure at tt fell from 8.6 to 3.8 %; at fast it
+moved from 11.3 to 11.1 % and at hot_lowr from 10.3 to 9.1 %. Its C comes
+from AC runs at a DC operating point solved after the transient, which is not
+unique in a circuit with a comparator, and is the C that the large-signal
+figure of the plan is to replace.
 
-The settled amplitude of each code (its hold at Vtune 1.2 V, same run) runs
+The per-code figures from here to the end of this page are those of the
+seven-cell bank's runs named with them; they are not yet redone on the three
+cells. The settled amplitude of each code (its hold at Vtune 1.2 V, the run of
+6aa85f6) runs
 from 1.000 V (code 0) to 0.986 V (code 7) at tt, 0.928 to 0.908 V at slow,
 1.040 to 1.027 V at fast, 1.151 to 1.123 V at hot_lowr and 1.058 to 1.040 V
 at cold_highr.
 
-### Band (GHz, Vtune 1.2 V to 0 V, same run)
+### Band (GHz, Vtune 1.2 V to 0 V, the run of 6aa85f6)
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -129,7 +135,7 @@ at cold_highr.
 
 The band sits above the sizing's figures, from 2.6 % (code 7 at hot_lowr) to
 5.5 % (code 0 at cold_highr), which is why the bottom margin at fast and
-hot_lowr is only 39 to 64 MHz. The sizing has not been redone against these
+hot_lowr was only 39 to 64 MHz in that run. The sizing has not been redone against these
 runs. A spiral L 5 % under the closed form that the sizing uses, as the Neumann
 sum over the drawn spiral reads (docs/sizing.md), would alone explain 2.6 %.
 

@@ -40,7 +40,7 @@ varactor_range row, the varactor pair's range over the largest step between
 adjacent codes, at least 1.2.
 
 Run of `make test` (its `signoff run signoff/vco.toml`) on a clean clone of
-commit COMMIT_X, 2026-12-24, on the schematic, with the sizing's own figures
+commit 43a48ed, 2026-12-24, on the schematic, with the sizing's own figures
 beside it:
 
 | corner | largest step (fF) | sizing | varactor range (fF) | var_to_step | sizing |
