@@ -147,10 +147,12 @@ The levers taken next, in the order of plan section 8 (revision 3):
    bank-step row that cost seconds, about 50 CPU-minutes.
 2. Taken: fewer simulated MOS. The bank as three binary cells (capcell,
    capcell_x2, capcell_x4, one a bit) took 12 of the 104 MOS and 8 of the 34
-   rppd out of the vco. Run side by side at tt on this machine with nothing
-   else running (2026-12-24, one thread each, `signoff sim signoff/vco.toml
-   BENCH --schematic --corner tt`, the enable bench at `--samples 0`), the
-   decks of commit 8ea8d6e (seven equal cells) and of commit 43a48ed took:
+   rppd out of the vco. Run as four runs side by side at tt on this machine,
+   started together, with no `make test` running (2026-12-24, one thread
+   each, `signoff sim signoff/vco.toml BENCH --schematic --corner tt`, the
+   enable bench at `--samples 0`; a short capcell sign-off ran beside them for
+   a few minutes), the decks of commit 8ea8d6e (seven equal cells) and of
+   commit 43a48ed took:
 
    | bench | seven cells: s, Newton iterations | three cells: s, Newton iterations | time an iteration |
    |---|---|---|---|
