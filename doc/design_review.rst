@@ -125,8 +125,10 @@ spiral and the tank sizing)" and the probe that closes it.
        fast, code 0.
      - The capcell primitive biases the off switch's source and drain from
        VMID through rppd (``plutile/primitives/capcell.py``, docs/capcell.md):
-       with B low they sit at VMID at every corner in its bench
-       (``signoff run signoff/primitives.toml``, 2026-12-23). ``make sizes``
+       with B low they sit within 1 µV of VMID at every corner in the benches
+       of all three bank cells, capcell, capcell_x2 and capcell_x4
+       (``signoff run signoff/primitives.toml`` in ``make test`` on a clean
+       clone of 43a48ed, 2026-12-24). ``make sizes``
        holds VMID = VDD/2 and includes the off switch's voltages in the
        ceiling (``tests/test_sizing.py::test_committed_file_meets_the_targets``).
        The stress row on the running VCO is not judged yet.
@@ -704,8 +706,9 @@ The severity is the review's own.
      - CI checks the form on each cell and block whose full netlist is
        affordable. The whole vco's comparison runs outside CI with the GDS
        hash recorded, and a CI test fails when the built GDS differs.
-     - ``make extraction-form`` runs the form check on xpair_x, capcell and
-       mirror outside ``make test``. The whole vco is not laid out.
+     - ``make extraction-form`` runs the form check on xpair_x, the unit
+       capcell and mirror outside ``make test``, not yet on capcell_x2 and
+       capcell_x4. The whole vco is not laid out.
      - open (work item 7d), ``unbuilt:check:vco_form_outside_ci``,
        ``unbuilt:check:extraction_form``
    * - Q2

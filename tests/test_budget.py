@@ -3,6 +3,8 @@ import os
 import re
 import tomllib
 
+import pytest
+
 from plutile.benches import netlist, tune, wake
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -77,7 +79,6 @@ def test_rppd_count_walks_every_instance():
 
 
 def test_rppd_count_refuses_a_missing_cell():
-    import pytest
     with pytest.raises(netlist.NetlistError, match="no .subckt"):
         netlist.rppd_count(RPPD_CASE, "nokit")
     with pytest.raises(netlist.NetlistError, match="unknown cell"):

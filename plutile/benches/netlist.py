@@ -22,8 +22,9 @@ def cards(text):
     return out
 
 
-def read_subckts(text):
-    """{name: (ports, [device or instance lines])} from a SPICE netlist; continuation lines joined."""
+def read_subckts(text, kinds="mx"):
+    """{name: (ports, [lines whose element letter is in kinds])} from a SPICE netlist; continuation
+    lines joined.  The default keeps MOS and instance lines."""
     subckts, current = {}, None
     for _, line in cards(text):
         words = line.split()
@@ -37,7 +38,7 @@ def read_subckts(text):
             subckts[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
         elif key == ".ends":
             current = None
-        elif current and key[0] in "mx":
+        elif current and key[0] in kinds:
             subckts[current][1].append(words)
     return subckts
 
@@ -89,34 +90,26 @@ def mos_terminals(text, top, port_nets, prefix):
 def rppd_count(text, top):
     """The rppd resistors under the cell top, each instance of a cell counted (xschem writes them
     as R lines whose model is $[rppd])."""
-    own, children, current = {}, {}, None
-    for _, line in cards(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1].lower()
-            own[current], children[current] = 0, []
-        elif key == ".ends":
-            current = None
-        elif current and key[0] == "r" and any(w.lower() in ("rppd", "$[rppd]") for w in words[3:]):
-            own[current] += 1
-        elif current and key[0] == "x":
-            pins = [w.lower() for w in words[1:] if "=" not in w]
-            if pins and pins[-1] not in DEVICE_CELLS:
-                children[current].append(pins[-1])
-    if top not in own:
+    subckts = read_subckts(text, kinds="rx")
+    if top not in subckts:
         raise NetlistError(f"no .subckt {top}")
 
     def count(cell, depth=0):
-        if cell not in own:
+        if cell not in subckts:
             raise NetlistError(f"an instance of unknown cell {cell}")
         if depth > 50:
             raise NetlistError(f"{cell} holds itself")
-        return own[cell] + sum(count(child, depth + 1) for child in children[cell])
+        total = 0
+        for words in subckts[cell][1]:
+            if words[0][0].lower() == "r":
+                total += any(w.lower() in ("rppd", "$[rppd]") for w in words[3:])
+                continue
+            pins = [w.lower() for w in words[1:] if "=" not in w]
+            if pins and pins[-1] not in DEVICE_CELLS:
+                total += count(pins[-1], depth + 1)
+        return total
 
-    return count(top)
+    return count(top.lower())
 
 
 def stress_pairs(terminals):

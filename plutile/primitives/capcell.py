@@ -262,9 +262,8 @@ def _switch(cell, layout, finger, l, nf, bus_h):
         route.via_array(cell, layout, 1, pad, enc_x=kit.VIA_ENC, enc_y=kit.VIA_ENDCAP)
         route.box(cell, layout, kit.METAL2, pad.left, leg[0], pad.right, leg[1])
         # each bus reaches over its own legs (M2.a at a leg past the row's last stripe)
-        bus = buses["SP" if s % 2 == 0 else "SN"]
-        buses["SP" if s % 2 == 0 else "SN"] = kdb.Box(min(bus.left, pad.left), bus.bottom,
-                                                      max(bus.right, pad.right), bus.top)
+        net = "SP" if s % 2 == 0 else "SN"
+        buses[net] = buses[net] + kdb.Box(pad.left, buses[net].bottom, pad.right, buses[net].top)
     for bus in buses.values():
         route.box(cell, layout, kit.METAL2, bus.left, bus.bottom, bus.right, bus.top)
     return {"buses": buses, "b_pad": b_pad, "contents": cell.bbox()}
@@ -306,8 +305,9 @@ def _plate_stack(cell, layout, cap, x0, bus, bottom, width):
     """From the top plate down to the switch's bus, returning the stack's box.
 
     The stack, Metal2 to TopMetal1 with full via arrays, stands beside the cap,
-    at least as tall as it and as many columns wide as the cap is units wide: its vias are most of the switch node's wiring
-    resistance, which a shorter stack raised faster than its capacitance fell.
+    at least as tall as it and `width` wide: its vias are most of the switch
+    node's wiring resistance, which a shorter stack raised faster than its
+    capacitance fell.
     TopMetal1 bridges it to the plate; its Metal4 runs on down to y = bottom,
     the strip to the bias rppd.
     """
