@@ -40,9 +40,11 @@ def planned(bench, stop_s, step_s):
         text = f.read()
     terminals = netlist.mos_terminals(text, "vco", tune.PORTS, "xv")
     nets = {n for t in terminals for n in t[1:]}
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as f:
+        lines = len(f.read().splitlines())
     counts = [runs(bench), round(stop_s * 1e9), round(step_s * 1e12), round(stop_s / step_s), len(terminals),
-              netlist.rppd_count(text, "vco"), len(nets)]
-    print(f"{bench}: runs, ns, ps, steps, MOS, rppd, nets = {counts}")
+              netlist.rppd_count(text, "vco"), len(nets), lines]
+    print(f"{bench}: runs, ns, ps, steps, MOS, rppd, nets, deck lines = {counts}")
     return counts
 
 

@@ -69,7 +69,7 @@ def test_sizes_file_holds_the_figures_that_pass():
     print(f"loop: adds {figures['rate']['added_ma']:.3g} mA of {figures['rate']['ceiling_margin_ma']:.3g} mA, "
           f"slowest tau {figures['tau_slowest_ns']:.3g} ns")
     assert figures["rate"]["added_ma"] < figures["rate"]["ceiling_margin_ma"]
-    assert figures["holds_per_tau"] >= loop.HOLDS_PER_TAU
+    assert figures["settle_per_tau"] >= loop.HOLDS_PER_TAU
 
 
 def test_every_device_has_a_size():

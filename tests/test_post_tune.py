@@ -2,6 +2,7 @@
 import functools
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -88,14 +89,9 @@ def build(frequency=None, amplitude=None, current=None, creep=None, early=None, 
     return t, 0.6 + v / 2, 0.6 - v / 2, -supply * ripple, phase
 
 
-SAMPLED_V = 1.4
-SAMPLED_LINES = f"vstress_sampled_v = {SAMPLED_V}\nvstress_sampled_device = xv.xc.mmx vgs\n"
-
-
-def log_text(capacitance=None, drop=(), extra="", sampled=SAMPLED_LINES):
+def log_text(capacitance=None, drop=(), extra=""):
     capacitance = {point.name: capacitance_for(planned(point)) for point in POINTS} | (capacitance or {})
-    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}", sampled.rstrip("\n"),
-             f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}"]
+    lines = ["Circuit: tune bench", f"lc_f_hz = {LC_F_HZ:.6e}", f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}"]
     lines += [f"yim_{point.name} = {yim_for(capacitance[point.name]):.9e}" for point in POINTS
               if point.name not in drop]
     return "\n".join(lines) + "\n" + extra
@@ -115,11 +111,14 @@ def nominal():
 
 
 @functools.lru_cache(maxsize=1)
-def rf_nets():
-    """The RF nets of the vco netlist that the post reads from the record, OUTP and OUTN aside."""
+def terminals():
     with open(ROOT / bench.NETLIST) as f:
-        terminals = netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv")
-    return [n for n in bench.rf_nets(terminals) if n not in ("outp", "outn")]
+        return tuple(netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv"))
+
+
+def terminal_nets():
+    """The MOS terminal nets of the vco netlist that the post reads from the record, OUTP and OUTN aside."""
+    return [n for n in bench.terminal_nets(terminals()) if n not in ("outp", "outn")]
 
 
 def live_seed(t, sigma=SEED_SIGMA_A):
@@ -129,10 +128,11 @@ def live_seed(t, sigma=SEED_SIGMA_A):
 
 
 def write_run(folder, record=None, log=None, names=("v(outp)", "v(outn)", "i(vdd)"), rf_v=0.6):
-    """A tune.raw and run.log in folder; every RF net but OUTP and OUTN sits at rf_v (VDD at 1.2 V)."""
+    """A tune.raw and run.log in folder; every MOS terminal net but OUTP and OUTN sits at rf_v
+    (VDD at 1.2 V)."""
     t, outp, outn, supply, _ = record or build()
     columns = dict(zip(("time",) + tuple(names), (t, outp, outn, supply)))
-    for net in rf_nets():
+    for net in terminal_nets():
         columns[f"v({net})"] = np.full_like(t, 1.2 if net == "vdd" else rf_v)
     columns[seed_bench.VECTOR] = live_seed(t)
     raw.write_raw(str(folder / "tune.raw"), columns)
@@ -620,52 +620,98 @@ def test_raw_from_ngspice(tmp_path):
 
 # ---- stress -------------------------------------------------------------------------------
 
-def spiked_run(tmp_path, at_s, volts):
-    """A run whose pair gate G1 holds 0.6 V but for one 200 ps bump of `volts` more at at_s."""
+def spiked_run(tmp_path, at_s, volts, net="xv.xc.g1"):
+    """A run whose net (the pair gate G1 unless named) holds 0.6 V but for one 200 ps bump of
+    `volts` more at at_s."""
     environ = write_run(tmp_path)
     plot = raw.read_raw(str(tmp_path / "tune.raw"))
     t = plot["time"]
     bump = np.clip(1 - np.abs(t - at_s) / 100e-12, 0, None) * volts
-    plot["v(xv.xc.g1)"] = 0.6 + bump
+    plot[f"v({net})"] = 0.6 + bump
     raw.write_raw(str(tmp_path / "tune.raw"), plot)
     return environ
 
 
-def test_stress_is_the_deck_sample_when_the_record_is_lower(tmp_path):
+def level(net, t_s=None):
+    """What write_run holds a net at, OUTP and OUTN at their extremes unless a time is given."""
+    return {"0": 0.0, "vdd": 1.2}.get(net, 0.6)
+
+
+def bias_gate():
+    """(net, [devices on it], lowest voltage beside it) of the first gate net outside the tank
+    and the pair that no RF cell's device and neither output touches."""
+    rf = set(bench.rf_nets(terminals())) | {"vdd", "0"}
+    for path, drain, gate, source in terminals():
+        if path.startswith(bench.RF_CELLS) or gate in rf:
+            continue
+        on = [m for m in terminals() if gate in m[1:]]
+        beside = {n for m in on for n in m[1:] if n != gate}
+        if beside & {"outp", "outn"}:
+            continue
+        return gate, [m[0] for m in on], min(level(n) for n in beside)
+    raise AssertionError("the vco netlist has no gate net outside the tank and the pair")
+
+
+def test_nominal_stress_against_the_held_levels(tmp_path):
+    # every net is held but the outputs, swinging 0.45 V either side of 0.6 V
     values, notes = tune.run(write_run(tmp_path))
-    assert values["vstress_max_v"] == pytest.approx(SAMPLED_V)
-    assert "worst vstress_max_v: xv.xc.mmx vgs (sampled in the deck)" in notes
+    pairs = {tuple(sorted(p[:2])) for p in netlist.stress_pairs(list(terminals()))}
+    outputs = {"outp", "outn"}
+
+    def peak(a, b):
+        if {a, b} == outputs:
+            return 0.9
+        return abs(level(a) - level(b)) + (0.45 if outputs & {a, b} else 0.0)
+
+    hand = max(peak(a, b) for a, b in pairs)
+    print(values["vstress_max_v"], hand, notes[-1])
+    assert values["vstress_max_v"] == pytest.approx(hand, abs=0.01)
 
 
 @pytest.mark.parametrize("volts", [1.3, 1.6])
 def test_stress_of_a_pair_gate_inside_a_measure_window(tmp_path, volts):
-    # the pair's |Vgd| is |V(G1) - V(OUTP)|: the bump less OUTP's swing at that moment
-    at = sum(BY_NAME["c3_v0.6"].measure) / 2
+    # the pair's |Vgd| is |V(G1) - V(OUTP)|, the bump put where OUTP is lowest, so that it
+    # passes the |Vgs| of the bump alone
+    t, outp, _, _, _ = build()
+    start, end = BY_NAME["c3_v0.6"].measure
+    inside = np.flatnonzero((t > start + 1e-9) & (t < end - 1e-9))
+    at = t[inside[np.argmin(outp[inside])]]
     environ = spiked_run(tmp_path, at, volts)
     plot = raw.read_raw(str(tmp_path / "tune.raw"))
     near = np.abs(plot["time"] - at) < 100e-12
     sampled = np.max(np.abs(plot["v(xv.xc.g1)"] - plot["v(outp)"])[near])
     values, notes = tune.run(environ)
-    assert sampled > SAMPLED_V
     assert sampled <= values["vstress_max_v"] < sampled + 0.02
-    assert "(refined from the record)" in notes[-1]
+    assert notes[-1].startswith("worst vstress_max_v: xv.xc.xp.")
 
 
-def test_stress_outside_the_measure_windows_is_left_out(tmp_path):
+def test_stress_of_a_device_outside_the_tank_and_the_pair(tmp_path):
+    net, devices, low = bias_gate()
+    at = sum(BY_NAME["c5_v0.3"].measure) / 2
+    values, notes = tune.run(spiked_run(tmp_path, at, 1.5, net))
+    print(net, devices, notes[-1])
+    assert values["vstress_max_v"] == pytest.approx(0.6 + 1.5 - low, abs=1e-6)
+    worst = notes[-1].split(": ", 1)[1].rsplit(" ", 1)[0]
+    assert worst in devices and not worst.startswith(bench.RF_CELLS)
+
+
+@pytest.mark.parametrize("net", ["xv.xc.g1", "bias"])
+def test_stress_outside_the_measure_windows_is_left_out(tmp_path, net):
     # the bump falls in the settling time between two measure windows
+    nominal_v = tune.run(write_run(tmp_path))[0]["vstress_max_v"]
     at = BY_NAME["c3_v0.6"].start + 2e-9
-    values, _ = tune.run(spiked_run(tmp_path, at, 1.9))
-    assert values["vstress_max_v"] == pytest.approx(SAMPLED_V)
+    values, _ = tune.run(spiked_run(tmp_path, at, 1.9, bias_gate()[0] if net == "bias" else net))
+    assert values["vstress_max_v"] == pytest.approx(nominal_v)
 
 
-@pytest.mark.parametrize("lines, why", [
-    ("", "no vstress_sampled_v"),
-    ("vstress_sampled_v = high\nvstress_sampled_device = x\n", "not a number"),
-    (SAMPLED_LINES + SAMPLED_LINES, "printed twice"),
-])
-def test_sampled_stress_refused(tmp_path, lines, why):
-    environ = write_run(tmp_path, log=log_text(sampled=lines))
-    with pytest.raises(tune.InputError, match=why):
+@pytest.mark.parametrize("which", ["bias", "vdd"])
+def test_missing_net_of_a_device_fails(tmp_path, which):
+    environ = write_run(tmp_path)
+    plot = raw.read_raw(str(tmp_path / "tune.raw"))
+    net = bias_gate()[0] if which == "bias" else "vdd"
+    del plot[f"v({net})"]
+    raw.write_raw(str(tmp_path / "tune.raw"), plot)
+    with pytest.raises(raw.RawError, match=re.escape(f"v({net})")):
         tune.run(environ)
 
 

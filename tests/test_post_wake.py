@@ -16,8 +16,9 @@ VDD = 1.2
 STEP = 20e-12
 F_HZ = 5e9
 REF = 1.0
-# one pair device: its drain is OUTP, its gate follows OUTN, its source sits at 0.3 V
-TERMINALS = [("xv.xc.xp.mm1", "outp", "xv.xc.g1", "xv.xc.cs")]
+# one pair device: its drain is OUTP, its gate follows OUTN, its source sits at 0.3 V;
+# one bias device outside the tank and the pair, from VDD to a node at 1 V, its gate on VB
+TERMINALS = [("xv.xc.xp.mm1", "outp", "xv.xc.g1", "xv.xc.cs"), ("xv.xb.mm5", "xv.xb.n5", "xv.vb", "vdd")]
 
 
 def schedule(*kinds):
@@ -50,18 +51,21 @@ def dead(s):
     return np.zeros_like(s)
 
 
-def build(wakes, shapes, spike_in=None, spike_v=0.2, sampled=None):
-    """({vector: samples}, log text) of a synthetic record.
+def build(wakes, shapes, spike_in=None, spike_v=0.2, bias_low=None):
+    """{vector: samples} of a synthetic record.
 
     Each wake's envelope is shapes[i](time since EN crosses VDD/2) while EN is
     high and 0 while it is low.  spike_in names a wake in which the pair's gate
     swings spike_v further for one cycle, 150 ns after its EN rise.  Bias nets
     sit at 0 V from cold, at 1 V while EN is high, and decay with 10 ns in sleep.
+    The bias device's drain N5 sits at 1 V, but at bias_low (wake, V) for 10 ns
+    from 150 ns after that wake's EN rise.
     """
     t = np.arange(0, bench.stop_s(wakes) + STEP / 2, STEP)
     en_t, en_v = zip(*bench._en_pairs(wakes))
     en = VDD * np.interp(t, en_t, en_v)
     envelope, bias, spike = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    n5 = np.ones_like(t)
     for i, w in enumerate(wakes):
         t_en = w.rise + bench.EN_EDGE_S / 2
         on = (t >= t_en) & (t < w.fall)
@@ -74,22 +78,20 @@ def build(wakes, shapes, spike_in=None, spike_v=0.2, sampled=None):
         if w.name == spike_in:
             start = math.ceil((t_en + 150e-9) * F_HZ) / F_HZ
             spike[(t >= start) & (t < start + 1 / F_HZ)] = spike_v
+        if bias_low and w.name == bias_low[0]:
+            n5[(t >= t_en + 150e-9) & (t < t_en + 160e-9)] = bias_low[1]
     wave = np.sin(2 * math.pi * F_HZ * t)
     vd = envelope * wave
     plot = {"time": t, "v(outp)": VDD + vd / 2, "v(outn)": VDD - vd / 2, "v(en)": en,
-            "v(xv.xc.g1)": 0.7 - 0.975 * vd / 2 - spike * wave, "v(xv.xc.cs)": np.full_like(t, 0.3)}
+            "v(xv.xc.g1)": 0.7 - 0.975 * vd / 2 - spike * wave, "v(xv.xc.cs)": np.full_like(t, 0.3),
+            "v(vdd)": np.full_like(t, VDD), "v(xv.xb.n5)": n5}
     for net in bench.BIAS_NETS:
         plot[f"v({net})"] = bias
-    sampled = sampled or {}
-    lines = []
-    for w in wakes:
-        lines += [f"stress_{w.name}_sampled_v = {sampled.get(w.name, 1.0)}", f"stress_{w.name}_device = xv.xc.mmx vgs"]
-    return plot, "\n".join(lines) + "\n"
+    return plot
 
 
 def judge(wakes, shapes, **extra):
-    plot, log = build(wakes, shapes, **extra)
-    return wake.figures(plot, log, wakes, TERMINALS, VDD)
+    return wake.figures(build(wakes, shapes, **extra), wakes, TERMINALS, VDD)
 
 
 # ---- start-up against the bound ---------------------------------------------------
@@ -181,10 +183,24 @@ def test_greatest_stress_in_both_orders(spiked):
 
 
 @pytest.mark.parametrize("high", ["w0", "w1"])
-def test_sampled_stress_of_other_devices_counts(high):
-    values, _ = judge(schedule("regular", "regular"), [ramp_to(50e-9)] * 2, sampled={high: 1.7})
-    assert values["vstress_max_v"] == pytest.approx(1.7)
-    assert values[f"stress_{high}_v"] == pytest.approx(1.7)
+def test_stress_of_a_device_outside_the_tank_and_the_pair(high):
+    # N5 at -0.5 V for 10 ns: the bias device's |Vds| is 1.7 V, its |Vgd| 1.5 V
+    values, notes = judge(schedule("regular", "regular"), [ramp_to(50e-9)] * 2, bias_low=(high, -0.5))
+    other = "w1" if high == "w0" else "w0"
+    assert values["vstress_max_v"] == values[f"stress_{high}_v"] == pytest.approx(1.7)
+    assert values[f"stress_{other}_v"] == pytest.approx(0.5 + 0.9875 * REF, abs=0.005)
+    assert any(note.startswith(f"wake {high}:") and note.endswith("at xv.xb.mm5 vds") for note in notes)
+    assert f"worst vstress_max_v: {high}" in notes
+
+
+def test_bias_device_peak_is_its_largest_sample():
+    # a settling edge, sampled: the parabola through its corner would read 12.5 % of the step high
+    wakes = schedule("regular")
+    plot = build(wakes, [ramp_to(50e-9)])
+    t = plot["time"]
+    plot["v(xv.xb.n5)"] = np.where(t < wakes[0].rise + 200e-9, 1.0, -0.6)
+    values, notes = wake.figures(plot, wakes, TERMINALS, VDD)
+    assert values["stress_w0_v"] == pytest.approx(1.8, abs=1e-9)
 
 
 def test_peak_refinement_against_the_true_peak():
@@ -207,13 +223,13 @@ def test_discharge_after_a_long_sleep():
 @pytest.mark.parametrize("slow", ["xv.xb.pg", "xv.xc.det"])
 def test_least_discharged_net_is_named(slow):
     wakes = schedule("regular", "regular")
-    plot, log = build(wakes, [ramp_to(50e-9)] * 2)
+    plot = build(wakes, [ramp_to(50e-9)] * 2)
     t = plot["time"]
     stuck = plot[f"v({slow})"].copy()
     asleep = (t >= wakes[0].fall) & (t < wakes[1].rise + bench.EN_EDGE_S / 2)
     stuck[asleep] = 0.5 + 0.5 * stuck[asleep]
     plot[f"v({slow})"] = stuck
-    values, notes = wake.figures(plot, log, wakes, TERMINALS, VDD)
+    values, notes = wake.figures(plot, wakes, TERMINALS, VDD)
     # halfway, less the decay that the net still makes towards 0.5 V in the sleep
     assert values["discharge_min_pct"] == pytest.approx(50 * (1 - math.exp(-bench.SLEEP_S / 10e-9)), abs=0.01)
     assert any(slow in note for note in notes)
@@ -221,42 +237,37 @@ def test_least_discharged_net_is_named(slow):
 
 # ---- inputs that must fail ---------------------------------------------------------
 
-def test_garbled_stress_line_fails():
+@pytest.mark.parametrize("net", ["v(xv.xb.n5)", "v(vdd)"])
+def test_missing_net_of_a_bias_device_fails(net):
     wakes = schedule("regular")
-    plot, log = build(wakes, [ramp_to(50e-9)])
-    with pytest.raises(wake.InputError, match="not a number"):
-        wake.figures(plot, log.replace("= 1.0", "= one"), wakes, TERMINALS, VDD)
-
-
-def test_missing_stress_line_fails():
-    wakes = schedule("regular")
-    plot, log = build(wakes, [ramp_to(50e-9)])
-    with pytest.raises(wake.InputError, match="no stress_w0_sampled_v"):
-        wake.figures(plot, log.splitlines()[1], wakes, TERMINALS, VDD)
+    plot = build(wakes, [ramp_to(50e-9)])
+    del plot[net]
+    with pytest.raises(raw.RawError, match=net.replace("(", r"\(").replace(")", r"\)")):
+        wake.figures(plot, wakes, TERMINALS, VDD)
 
 
 def test_short_record_fails():
     wakes = schedule("regular")
-    plot, log = build(wakes, [ramp_to(50e-9)])
+    plot = build(wakes, [ramp_to(50e-9)])
     keep = plot["time"] < wakes[0].fall - 50e-9
     with pytest.raises(wake.InputError, match="before the last wake"):
-        wake.figures({k: v[keep] for k, v in plot.items()}, log, wakes, TERMINALS, VDD)
+        wake.figures({k: v[keep] for k, v in plot.items()}, wakes, TERMINALS, VDD)
 
 
 def test_en_that_never_rises_fails():
     wakes = schedule("regular")
-    plot, log = build(wakes, [ramp_to(50e-9)])
+    plot = build(wakes, [ramp_to(50e-9)])
     plot["v(en)"] = np.zeros_like(plot["time"])
     with pytest.raises(wake.InputError, match="EN does not rise"):
-        wake.figures(plot, log, wakes, TERMINALS, VDD)
+        wake.figures(plot, wakes, TERMINALS, VDD)
 
 
 def test_missing_rf_net_fails():
     wakes = schedule("regular")
-    plot, log = build(wakes, [ramp_to(50e-9)])
+    plot = build(wakes, [ramp_to(50e-9)])
     del plot["v(xv.xc.g1)"]
     with pytest.raises(raw.RawError):
-        wake.figures(plot, log, wakes, TERMINALS, VDD)
+        wake.figures(plot, wakes, TERMINALS, VDD)
 
 
 def test_command_line_fails_without_a_record(tmp_path):
@@ -269,11 +280,11 @@ def test_command_line_fails_without_a_record(tmp_path):
 
 def test_command_line_fails_on_a_truncated_record(tmp_path):
     wakes = bench.enable_schedule()
-    plot, log = build(wakes, [ramp_to(50e-9)])
+    plot = build(wakes, [ramp_to(50e-9)])
     raw.write_raw(str(tmp_path / "enable.raw"), plot)
     blob = (tmp_path / "enable.raw").read_bytes()
     (tmp_path / "enable.raw").write_bytes(blob[: len(blob) // 2])
-    (tmp_path / "run.log").write_text(log.replace("w0", f"c{bench.ENABLE_CODE}"))
+    (tmp_path / "run.log").write_text(f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}\n")
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, "-m", "plutile.post.wake", "enable"], env=env, capture_output=True, text=True)
     assert done.returncode == 1, done.stdout
@@ -286,13 +297,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def write_enable_run(folder, damage=None):
-    """An enable.raw and run.log in folder: a 50 ns start-up, every RF net of the vco netlist
-    at 0.6 V unless build() drives it, and a live seed of SEED_SIGMA_A unless damaged."""
+    """An enable.raw and run.log in folder: a 50 ns start-up, every MOS terminal net of the vco
+    netlist at 0.6 V unless build() drives it, and a live seed of SEED_SIGMA_A unless damaged."""
     wakes = bench.enable_schedule()
-    plot, log = build(wakes, [ramp_to(50e-9)])
+    plot = build(wakes, [ramp_to(50e-9)])
     with open(ROOT / bench.NETLIST) as f:
         terminals = netlist.mos_terminals(f.read(), "vco", bench.PORTS, "xv")
-    for net in bench.rf_nets(terminals):
+    for net in bench.terminal_nets(terminals):
         plot.setdefault(f"v({net})", np.full_like(plot["time"], 0.6))
     t = plot["time"]
     draws = np.random.default_rng(7).standard_normal(int(t[-1] / seed_bench.SAMPLE_S) + 1)
@@ -302,7 +313,7 @@ def write_enable_run(folder, damage=None):
     elif damage == "missing":
         del plot[seed_bench.VECTOR]
     raw.write_raw(str(folder / "enable.raw"), plot)
-    (folder / "run.log").write_text(log + f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}\n")
+    (folder / "run.log").write_text(f"{seed_bench.SIGMA_NAME} = {SEED_SIGMA_A:.5E}\n")
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
 
 

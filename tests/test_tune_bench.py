@@ -1,5 +1,6 @@
 """Tune bench: schedule, deck and the MOS flattener"""
 import os
+import re
 
 import pytest
 
@@ -47,19 +48,22 @@ def test_committed_deck_is_the_generated_one():
         "benches/tune.sp is stale: python -m plutile.benches.tune > benches/tune.sp"
 
 
-def test_deck_probes_every_terminal_pair():
+def test_record_holds_every_terminal_net_and_the_deck_no_stress_probe():
     text = read(os.path.join(ROOT, tune.NETLIST))
     deck = tune.deck(text)
     terminals = netlist.mos_terminals(text, "vco", tune.PORTS, "xv")
     print(f"{len(terminals)} MOS in the vco")
-
-    def probe(a, b):
-        return f"v({a})" if b == "0" else f"-v({b})" if a == "0" else f"v({a}) - v({b})"
-
+    written = re.search(r"^write tune\.raw (.*)$", deck, re.M)[1].split()
     for path, drain, gate, source in terminals:
-        for a, b in ((gate, source), (gate, drain), (drain, source)):
-            if a != b:
-                assert f"inside * abs({probe(a, b)})" in deck or f"inside * abs({probe(b, a)})" in deck, (path, a, b)
+        for net in (drain, gate, source):
+            assert net == "0" or f"v({net})" in written, (path, net)
+    assert "let s = vecmax(" not in deck and "echo vstress" not in deck
+
+
+def test_hold_settles_then_holds_its_settled_window():
+    hold = next(p for p in tune.schedule() if p.hold)
+    assert hold.end - hold.start == pytest.approx(tune.HOLD_SETTLE_S + tune.SETTLED_WINDOW_S + tune.GUARD_S)
+    assert hold.measure[0] - hold.start == pytest.approx(tune.HOLD_SETTLE_S)
 
 
 # ---- flattener --------------------------------------------------------------------------

@@ -80,25 +80,18 @@ def test_committed_deck_is_the_generated_one(which):
         f"benches/{which}.sp is stale: make decks"
 
 
-def test_deck_probes_every_terminal_pair_in_every_wake():
+@pytest.mark.parametrize("which", ["wake", "enable"])
+def test_record_holds_every_terminal_net_and_the_deck_no_stress_probe(which):
     text = read(os.path.join(ROOT, tune.NETLIST))
-    deck = bench.wake_deck(text)
-    pairs = netlist.stress_pairs(netlist.mos_terminals(text, "vco", tune.PORTS, "xv"))
-    assert deck.count("let d = abs(") == len(pairs)
-    wakes = bench.wake_schedule()
-    assert deck.count("let s = vecmax(") == len(pairs) * len(wakes)
-    for i, w in enumerate(wakes):
-        assert f"echo stress_{w.name}_sampled_v = $&s{i}" in deck
-
-
-def test_record_holds_the_nets_the_post_reads():
-    text = read(os.path.join(ROOT, tune.NETLIST))
-    deck = bench.wake_deck(text)
-    written = re.search(r"^write wake\.raw (.*)$", deck, re.M)[1].split()
+    deck = bench.wake_deck(text) if which == "wake" else bench.enable_deck(text)
+    written = re.search(rf"^write {which}\.raw (.*)$", deck, re.M)[1].split()
+    saved = re.search(r"^\.save (.*)$", deck, re.M)[1].split()
     terminals = netlist.mos_terminals(text, "vco", tune.PORTS, "xv")
-    for net in bench.BIAS_NETS + tuple(bench.rf_nets(terminals)):
-        assert f"v({net})" in written
+    wanted = {f"v({net})" for net in bench.BIAS_NETS + tuple(tune.terminal_nets(terminals))}
+    assert wanted <= set(written) and set(written) <= set(saved)
     assert {"v(outp)", "v(outn)", "v(en)"} <= set(written)
+    assert "let s = vecmax(" not in deck and "echo stress" not in deck
+    assert len(deck.splitlines()) < 200
 
 
 def test_deck_step_and_length():

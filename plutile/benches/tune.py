@@ -15,8 +15,10 @@ CODES = tuple(range(8))
 COLD_S = 250e-9
 SETTLE_S = 10e-9
 MEASURE_S = 5e-9
-HOLD_S = 125e-9
 SETTLED_WINDOW_S = 100e-9
+# a hold settles this long after its Vtune step before its settled window (docs/budget.md, "Tune holds")
+HOLD_SETTLE_S = 15e-9
+HOLD_S = HOLD_SETTLE_S + SETTLED_WINDOW_S
 EDGE_S = 1e-9
 # measure windows end this long before the next edge, whose corner cuts the step
 GUARD_S = 1e-9
@@ -89,20 +91,9 @@ def rf_nets(terminals):
     return sorted({n for m in rf_terminals(terminals) for n in m[1:]} - {"0"})
 
 
-def stress_lines(netlist_text, points):
-    """Control lines that print the largest sampled |Vgs|, |Vgd| or |Vds| of any MOS over the
-    points' measure windows (steady oscillation) as vstress_sampled_v, and the device."""
-    terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
-    lines = ["let inside = 0 * time"]
-    for p in points:
-        lines.append(f"let inside = inside + (time ge {p.measure[0]:.6g}) * (time le {p.measure[1]:.6g})")
-    lines += ["let smax = 0", "set sworst = none"]
-    for a, b, label in netlist.stress_pairs(terminals):
-        diff = f"v({a})" if b == "0" else f"-v({b})" if a == "0" else f"v({a}) - v({b})"
-        lines += [f"let s = vecmax(inside * abs({diff}))", "if s > smax", "  let smax = s",
-                  f"  set sworst = \"{label}\"", "end"]
-    lines += ["echo vstress_sampled_v = $&smax", "echo vstress_sampled_device = $sworst"]
-    return lines
+def terminal_nets(terminals):
+    """Every net at a MOS terminal, ground left out: what the record must hold for the stress."""
+    return sorted({n for m in terminals for n in m[1:]} - {"0"})
 
 
 def deck(netlist_text):
@@ -139,14 +130,11 @@ def deck(netlist_text):
         f"tran {STEP_S:.3g} {stop_s():.6g} 0 {STEP_S:.3g}",
         "rusage time totiter",
         *seed.control_lines(),
-        "",
-        "* largest sampled stress of any MOS in steady oscillation",
     ]
-    lines += stress_lines(netlist_text, points)
     terminals = netlist.mos_terminals(netlist_text, "vco", PORTS, "xv")
-    rf = [f"v({n})" for n in rf_nets(terminals) if n not in ("outp", "outn")]
-    lines += ["", "* the record for plutile.post.tune", "set filetype=binary",
-              "write tune.raw v(outp) v(outn) i(vdd) " + " ".join(rf + [seed.VECTOR]), "",
+    nets = [f"v({n})" for n in terminal_nets(terminals) if n not in ("outp", "outn")]
+    lines += ["", "* the record for plutile.post.tune, every MOS terminal for the stress", "set filetype=binary",
+              "write tune.raw v(outp) v(outn) i(vdd) " + " ".join(nets + [seed.VECTOR]), "",
               "* Im(Y) across the tank at each point's bias, for the LC figure",
               f"echo lc_f_hz = {LC_F_HZ:g}", "alter venh dc = 1"]
     for p in points:

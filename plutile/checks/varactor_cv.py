@@ -4,6 +4,7 @@ import os
 import sys
 
 from plutile import cells
+from plutile.post.report import emit
 
 # A step against the curve's direction may reach 1e-4 % of its range (about 0.1 aF
 # on the signed-off cell) before the curve counts as turning back.  The sweep's
@@ -150,10 +151,8 @@ def post(path, process):
     except (OSError, CurveError) as exc:
         print(f"varactor_cv: FAIL {path}: {exc}")
         return 1
-    for name, value in made:
-        print(f"{name} = {value:.6g}")
     verdict = "monotonic" if max(made[0][1], made[1][1]) <= TOLERANCE_PCT else "turns back"
-    print(f"varactor_cv: {verdict} (tolerance {TOLERANCE_PCT:g} % of the range)")
+    emit(dict(made), [f"varactor_cv: {verdict} (tolerance {TOLERANCE_PCT:g} % of the range)"])
     return 0
 
 

@@ -6,6 +6,7 @@ import re
 import sys
 
 from plutile import cells
+from plutile.post.report import emit
 
 # what the bench prints (benches/capcell.sp) and this module reads back from its log
 BENCH = ("f_ghz", "c_on_ff", "c_off_ff", "q_on")
@@ -159,8 +160,7 @@ def main(argv=None):
     except InputError as exc:
         print(f"capcell post: cannot judge: {exc}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures, [])
     return 0
 
 

@@ -1,6 +1,8 @@
 """Device stress from a record"""
 import numpy as np
 
+from plutile.benches import netlist
+from plutile.benches import tune as bench
 from plutile.post import raw
 
 
@@ -31,17 +33,31 @@ def vector(plot, net):
     return raw.vector(plot, name, net)
 
 
-def rf_stress(t, plot, pairs, t0, t1, inside=None):
-    """(largest refined |V|, label) over the pairs from t0 to t1, or over the samples that inside marks.
-
-    Each stretch of consecutive samples is refined on its own, so that no
-    parabola spans the gap between two windows.
-    """
-    if inside is None:
-        inside = (t >= t0) & (t < t1)
+def stretches(inside):
+    """(start, end) index pairs of each run of consecutive marked samples."""
     edges = np.flatnonzero(np.diff(np.concatenate([[0], inside.astype(np.int8), [0]])))
-    runs = list(zip(edges[::2], edges[1::2]))
-    best, label = 0.0, "none"
+    return list(zip(edges[::2], edges[1::2]))
+
+
+def record_stress(t, plot, terminals, groups):
+    """[(largest |V|, label)] for each group of samples marked in groups: every MOS's |Vgs|, |Vgd|
+    and |Vds| from the record and the terminals' nets, the tank's and pair's peaks refined.
+
+    The refinement is peak_abs on each stretch of consecutive samples, so that
+    no parabola spans the gap between two windows; every other device's peak
+    is the largest sample, since a parabola over a settling edge overshoots.
+    A pair that some device of the tank or pair holds is refined.
+    """
+    refined = netlist.stress_pairs(bench.rf_terminals(terminals))
+    keys = {tuple(sorted((a, b))) for a, b, _ in refined}
+    pairs = [(a, b, words, True) for a, b, words in refined]
+    pairs += [(a, b, words, False) for a, b, words in netlist.stress_pairs(terminals)
+              if tuple(sorted((a, b))) not in keys]
+    runs = [stretches(inside) for inside in groups]
+    if not all(runs):
+        empty = next(g for g, group in enumerate(runs) if not group)
+        raise raw.RawError(f"the record holds no sample in stress window {empty}")
+    best = [(0.0, "none")] * len(groups)
     cache = {}
 
     def volts(net):
@@ -51,13 +67,13 @@ def rf_stress(t, plot, pairs, t0, t1, inside=None):
             cache[net] = vector(plot, net)
         return cache[net]
 
-    for a, b, words in pairs:
+    for a, b, words, refine in pairs:
         va, vb = volts(a), volts(b)
-        if va is None and vb is None:
-            continue
         diff = (va if va is not None else 0.0) - (vb if vb is not None else 0.0)
-        for start, end in runs:
-            peak = peak_abs(t[start:end], diff[start:end])
-            if peak > best:
-                best, label = peak, words
-    return best, label
+        for g, group in enumerate(runs):
+            for start, end in group:
+                part = diff[start:end]
+                peak = peak_abs(t[start:end], part) if refine else float(np.abs(part).max())
+                if peak > best[g][0]:
+                    best[g] = (peak, words)
+    return best

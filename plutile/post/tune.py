@@ -12,7 +12,7 @@ from plutile.benches import tune as bench
 from plutile.model import spiral
 from plutile.post import osc, raw, seed
 from plutile.post.report import emit
-from plutile.post.stress import rf_stress
+from plutile.post.stress import record_stress
 from plutile.post.trap import correct_frequency_steps
 
 BAND_HZ = (4.5e9, 5.0e9)
@@ -68,43 +68,13 @@ def read_log(text, points):
     return found["lc_f_hz"], {point.name: found[f"yim_{point.name}"] for point in points}
 
 
-STRESS_LINE = re.compile(r"\s*vstress_sampled_(v|device)\s*=\s*(.*?)\s*$")
-
-
-def read_sampled_stress(text):
-    """(V, device) of the deck's largest sampled stress, each printed exactly once."""
-    found = {}
-    for line in text.splitlines():
-        if not line.lstrip().startswith("vstress_sampled_"):
-            continue
-        match = STRESS_LINE.match(line)
-        if not match:
-            raise InputError(f"the log line {line.strip()!r} does not parse")
-        if match[1] in found:
-            raise InputError(f"vstress_sampled_{match[1]} is printed twice in the log")
-        found[match[1]] = match[2]
-    for kind in ("v", "device"):
-        if kind not in found:
-            raise InputError(f"the log has no vstress_sampled_{kind}")
-    try:
-        volts = float(found["v"])
-    except ValueError:
-        raise InputError(f"vstress_sampled_v = {found['v']!r} is not a number") from None
-    if not math.isfinite(volts):
-        raise InputError(f"vstress_sampled_v = {found['v']} is not finite")
-    return volts, found["device"]
-
-
-def stress(t, plot, points, terminals, sampled, device):
-    """(V, words): the largest |Vgs|, |Vgd| or |Vds| over the measure windows, the tank's and
-    pair's devices refined from the record, every other device's sampled in the deck."""
+def stress(t, plot, points, terminals):
+    """(V, words): the largest |Vgs|, |Vgd| or |Vds| of any MOS over the measure windows, from the record."""
     inside = np.zeros(len(t), dtype=bool)
     for point in points:
         inside |= (t >= point.measure[0]) & (t <= point.measure[1])
-    refined, label = rf_stress(t, plot, netlist.stress_pairs(bench.rf_terminals(terminals)), None, None, inside)
-    if refined >= sampled:
-        return refined, f"{label} (refined from the record)"
-    return sampled, f"{device} (sampled in the deck)"
+    [(volts, label)] = record_stress(t, plot, terminals, [inside])
+    return volts, label
 
 
 def signals(plot, points):
@@ -290,7 +260,6 @@ def run(environ, report=None, root="."):
     with open(log, errors="replace") as f:
         text = f.read()
     lc_f_hz, yim = read_log(text, points)
-    sampled, device = read_sampled_stress(text)
     path = os.path.join(root, bench.NETLIST)
     if not os.path.isfile(path):
         raise InputError(f"no netlist at {path}")
@@ -304,7 +273,7 @@ def run(environ, report=None, root="."):
     t, v, supply = signals(plot, points)
     live, live_notes = seed.figures(plot, text)
     values, notes = figures(t, v, supply, points, yim, lc_f_hz, temp_c, bench.STEP_S, report)
-    values["vstress_max_v"], words = stress(t, plot, points, terminals, sampled, device)
+    values["vstress_max_v"], words = stress(t, plot, points, terminals)
     notes.append(f"worst vstress_max_v: {words}")
     return {**values, **live}, live_notes + notes
 

@@ -1,7 +1,6 @@
 """Wake and enable bench figures"""
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -10,14 +9,12 @@ from plutile.benches import netlist
 from plutile.benches import wake as bench
 from plutile.post import osc, raw, seed
 from plutile.post.report import emit
-from plutile.post.stress import peak_abs, rf_stress, vector  # noqa: F401  (peak_abs for the tests)
+from plutile.post.stress import peak_abs, record_stress, vector  # noqa: F401  (peak_abs for the tests)
 
 # 90 % of the settled amplitude
 THRESHOLD = 0.9
 # a bias net that moves less than this between running and power-down is left out of the discharge
 DISCHARGE_FLOOR_V = 0.05
-
-LOG_LINE = re.compile(r"\s*stress_(\w+?)_(sampled_v|device)\s*=\s*(.*?)\s*$")
 
 
 class InputError(ValueError):
@@ -65,40 +62,6 @@ def startup(t, v, t_en, t_off, reference_s=bench.REFERENCE_S):
     return float(crossing - t_en), reference, True, ""
 
 
-def read_log(text, wakes):
-    """({wake: sampled stress V}, {wake: device}) from the deck's log, each line printed once."""
-    sampled, device = {}, {}
-    for line in text.splitlines():
-        if not line.lstrip().startswith("stress_"):
-            continue
-        match = LOG_LINE.match(line)
-        if not match:
-            raise InputError(f"the log line {line.strip()!r} does not parse")
-        name, kind, value = match[1], match[2], match[3]
-        table = sampled if kind == "sampled_v" else device
-        if name in table:
-            raise InputError(f"stress_{name}_{kind} is printed twice in the log")
-        if kind == "sampled_v":
-            try:
-                number = float(value)
-            except ValueError:
-                raise InputError(f"stress_{name}_sampled_v = {value!r} is not a number") from None
-            if not math.isfinite(number):
-                raise InputError(f"stress_{name}_sampled_v = {value} is not finite")
-            table[name] = number
-        else:
-            table[name] = value
-    names = [w.name for w in wakes]
-    for table, kind in ((sampled, "sampled_v"), (device, "device")):
-        missing = [n for n in names if n not in table]
-        if missing:
-            raise InputError(f"the log has no stress_{missing[0]}_{kind}")
-        unknown = [n for n in table if n not in names]
-        if unknown:
-            raise InputError(f"the log has stress_{unknown[0]}_{kind}, which the schedule has no wake for")
-    return sampled, device
-
-
 def discharge(t, plot, cold_at, run_at, now_at):
     """(least discharge in %, net, [nets left out]): how far each bias net had moved from its
     running value (run_at) towards its power-down value (cold_at) by now_at."""
@@ -117,7 +80,7 @@ def discharge(t, plot, cold_at, run_at, now_at):
     return least, where, skipped
 
 
-def figures(plot, log_text, wakes, terminals, vdd):
+def figures(plot, wakes, terminals, vdd):
     """({figure: value}, [notes]) of a wake or enable record."""
     t = raw.vector(plot, "time")
     if len(t) < 2 or np.any(np.diff(t) <= 0):
@@ -127,17 +90,13 @@ def figures(plot, log_text, wakes, terminals, vdd):
                          f"at {wakes[-1].fall * 1e9:.4f} ns")
     v = vector(plot, "outp") - vector(plot, "outn")
     en = vector(plot, "en")
-    sampled, device = read_log(log_text, wakes)
-    pairs = netlist.stress_pairs(bench.rf_terminals(terminals))
-    spans = bench.windows(wakes)
+    stresses = record_stress(t, plot, terminals, [(t >= t0) & (t < t1) for t0, t1 in bench.windows(wakes)])
 
     values, notes, per = {}, [], {}
     for i, w in enumerate(wakes):
         t_en = en_crossing(t, en, w.rise, vdd)
         seconds, reference, settled, words = startup(t, v, t_en, w.fall)
-        refined, label = rf_stress(t, plot, pairs, *spans[i])
-        stress = max(refined, sampled[w.name])
-        worst = label if refined >= sampled[w.name] else device[w.name]
+        stress, worst = stresses[i]
         per[w.name] = {"startup_ns": seconds * 1e9, "stress_v": stress}
         values[f"startup_{w.name}_ns"] = seconds * 1e9
         values[f"amp_{w.name}_v"] = reference
@@ -196,7 +155,7 @@ def run(which, environ, root="."):
 
     # prove the seed alive, then judge the wakes
     live, live_notes = seed.figures(plot, text)
-    values, notes = figures(plot, text, wakes, terminals, vdd)
+    values, notes = figures(plot, wakes, terminals, vdd)
     return {**values, **live}, live_notes + notes
 
 

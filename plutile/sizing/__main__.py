@@ -143,7 +143,7 @@ def build(devices_path=tk.DEVICES_PATH, crossings_path=None, generator_prefix=No
 
     # ---- amplitude loop (plutile/sizing/loop.py)
     sizes["loop"] = loop.device_sizes(tt)
-    sizes["loop"]["figures"] = loop.plan(tables, core_sizes, wins, tune_bench.HOLD_S)
+    sizes["loop"]["figures"] = loop.plan(tables, core_sizes, wins, tune_bench.HOLD_SETTLE_S)
 
     # ---- tank figures at each corner
     tank_corners = {}

@@ -44,7 +44,7 @@ THERMAL_V_27C = 0.02585
 # from the first runs of the core (build/try, 2026-12-23): DET rose 0.18 V from 0.5 to 1.09 V
 DETECTOR_GAIN = 0.31
 V_REG_V = 0.9
-# later holds must last this many of the loop's slowest time constants
+# a hold settles for this many of the loop's slowest time constants before its settled window
 HOLDS_PER_TAU = 3.0
 
 
@@ -115,7 +115,7 @@ def time_constant_s(iref_a, gm_adder_s, amp_per_a, gain=DETECTOR_GAIN):
 
 def check_hold(tau_s, hold_s, holds=HOLDS_PER_TAU):
     if hold_s < holds * tau_s:
-        raise LoopError(f"a hold of {hold_s * 1e9:.3g} ns is under {holds:g} loop time constants "
+        raise LoopError(f"a hold's settling of {hold_s * 1e9:.3g} ns is under {holds:g} loop time constants "
                         f"({tau_s * 1e9:.3g} ns each)")
     return hold_s / tau_s
 
@@ -138,7 +138,8 @@ def device_sizes(tt):
 def plan(tables, core_sizes, wins, hold_s):
     """Loop figures: the current added during the fastest growth against the
     ceiling margin (fast, code 0), and the slowest small-signal time constant
-    over corners and codes against the bench's hold."""
+    over corners and codes against the settling that the bench's holds give
+    before their settled window (hold_s)."""
     iref = {n: v * 1e-6 for n, v in core_sizes["iref_ua"].items()}
     wake = {n: {int(k): v * 1e-3 for k, v in by_code.items()} for n, by_code in core_sizes["wake"]["i_ma"].items()}
     w_adder = MOS["adder"][0]
@@ -171,5 +172,5 @@ def plan(tables, core_sizes, wins, hold_s):
                  "release_v": RELEASE_V, "added_ma": added * 1e3, "ceiling_margin_ma": margin * 1e3,
                  "left_ma": left * 1e3},
         "tau_slowest_ns": tau * 1e9, "tau_slowest_at": [slow_corner, slow_code],
-        "hold_ns": hold_s * 1e9, "holds_per_tau": holds, "detector_gain": DETECTOR_GAIN,
+        "hold_settle_ns": hold_s * 1e9, "settle_per_tau": holds, "detector_gain": DETECTOR_GAIN,
     }

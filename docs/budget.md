@@ -12,18 +12,18 @@ are shared and their speed varies from run to run.
 generator (`plutile/benches/tune.py`), the signoff configuration and the vco
 netlist, and fails when they differ.
 
-| bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | rppd | nets at MOS terminals |
-|---|---|---|---|---|---|---|---|
-| tune | 5 | 1754 | 20 | 87700 | 92 | 26 | 68 |
-| wake | 5 | 5271 | 20 | 263550 | 92 | 26 | 68 |
-| enable | 40 | 406 | 20 | 20300 | 92 | 26 | 68 |
+| bench | runs in `make test` | simulated per run (ns) | largest step (ps) | steps per run | MOS | rppd | nets at MOS terminals | deck lines |
+|---|---|---|---|---|---|---|---|---|
+| tune | 5 | 1674 | 20 | 83700 | 92 | 26 | 68 | 326 |
+| wake | 5 | 5271 | 20 | 263550 | 92 | 26 | 68 | 36 |
+| enable | 40 | 406 | 20 | 20300 | 92 | 26 | 68 | 36 |
 
 The 5 runs of `tune` are its corners; no fault reruns it. Each run is one
 transient from a cold start followed by 40 schedule points and 40 small AC
 runs for the LC figure. The 5 runs of `wake` are its corners: twelve wakes of
 400 ns with their sleeps. The 40 runs of `enable` are its mismatch samples at
 tt, each one wake from cold held 400 ns, its own reference (V7). No fault
-reruns `wake` or `enable`. In total the benches simulate 51.4 µs in 2.57
+reruns `wake` or `enable`. In total the benches simulate 51.0 µs in 2.55
 million steps.
 
 The AC benches cost seconds a run, and `tests/test_budget.py` holds their

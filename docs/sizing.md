@@ -287,9 +287,11 @@ there, each with tests just past its bound (`tests/test_loop_sizing.py`).
   (i_ceiling less the wake current at fast, code 0).
 - **Slowest time constant.** The small-signal loop, C_L over the OTA's gm, the
   adder's gm at the regulated current, dA/dI and the detector gain, is
-  slowest at cold_highr, code 7 (2.8 ns). The tune bench's holds of 125 ns are
-  45 of them. The model leaves out the mirror's gate line and Ctail, and the
-  runs of the core settled in 20 to 30 ns after a step.
+  slowest at cold_highr, code 7 (2.8 ns). Each hold of the tune bench settles
+  for 15 ns after its Vtune step before its 100 ns settled window, 5.4 of
+  these time constants (the sizing's check asks for 3). The model leaves out
+  the mirror's gate line and Ctail; how long the holds of the tune records
+  took to settle is in docs/budget.md ("Tune holds").
 
 VB is now a replica of the pair on an rppd (docs/vco_bias.md). Its
 VDD − VB of 0.23 to 0.71 V over the corners and crossings leaves R5's window,
