@@ -160,10 +160,15 @@ The levers taken next, in the order of plan section 8 (revision 3):
    | tune | 509.0 s, 511,238 | 446.2 s, 514,165 | −13 % |
 
    Why the enable deck gains more than tune was not looked into.
-3. Tune holds no longer than the settled test needs, and every device's
-   stress taken from the saved record.
-4. A 25 ps step where the frequency correction and the stress refinement
-   agree with 10 ps.
+3. Taken: tune holds no longer than the settled test needs (below).
+4. Taken: every device's stress from the saved record. The decks write every
+   MOS terminal net and the post-processors compute each MOS's peak |Vgs|,
+   |Vgd| and |Vds| (`plutile.post.stress.record_stress`), so the generated
+   sampling lines are gone: `wake.sp` from 10,895 to 36 lines, `enable.sp`
+   from 1,105 to 36 and `tune.sp` from 1,258 to 326 (its LC runs stay). The
+   cost of the transient is unchanged; the wake record grows to about 250 MB
+   a corner.
+5. Not taken: a 25 ps step (below).
 
 The noise source's 100 ps breakpoints stay. They cost about 40 % of the time
 points of every run, but they are what keeps the seed alive: with 50 ps
@@ -171,6 +176,31 @@ samples under a 20 ps step the source draws only now and then (docs/vco.md,
 "Noise seed").
 
 No row, corner or sample is cut to fit.
+
+## Tune holds
+
+A hold is the point at Vtune 1.2 V that ends each code: its last 100 ns are
+the settled window of `tune.settled_all` (the envelope's 10 ns averages move
+less than 1 %). Before that window the hold needs only the time in which the
+envelope settles after the Vtune step. The tune records of the clean-clone
+`make test` of 774613b (2026-12-24, five corners) were judged again with the
+window started 0, 5, 10, 15 and 25 ns after the step: at 10 ns slow's code 4
+moved 0.99 %, at 15 ns 0.75 %, and at 25 ns 0.49 %; every other hold moved
+0.6 % at most from 10 ns on, but fast's code 2 (2.3 to 2.4 % at every start,
+the 20 ps step's, below). So a hold settles 15 ns (`HOLD_SETTLE_S`), 5.4 of
+the loop's slowest time constants, and a tune run simulates 1674 ns instead
+of 1754.
+
+## Largest step
+
+`studies/largest_step` ran tune and wake at fast at 10, 20 and 25 ps
+(2026-12-24). At 25 ps the least tune amplitude read 3.0 % and the steady
+stress 3.3 % off the 10 ps run, the wake stress 6.4 % low, so the decks keep
+20 ps. 20 ps is itself not within 1 % of 10 ps: its wake stress reads up to
+4.6 % low, and the fast corner's unsettled code 2 (hold and wake) is the
+step's, settled at 10 ps. A 10 ps wake run took 29 minutes, at signoff's
+30-minute limit. The study's README holds the tables; the pending row
+`plutile:bench:step_accuracy` carries the finding.
 
 ## What the extracted vco will cost
 
