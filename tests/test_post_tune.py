@@ -632,15 +632,15 @@ def spiked_run(tmp_path, at_s, volts, net="xv.xc.g1"):
     return environ
 
 
-def level(net, t_s=None):
-    """What write_run holds a net at, OUTP and OUTN at their extremes unless a time is given."""
+def level(net):
+    """What write_run holds a net at; OUTP and OUTN at their middle, 0.6 V."""
     return {"0": 0.0, "vdd": 1.2}.get(net, 0.6)
 
 
 def bias_gate():
     """(net, [devices on it], lowest voltage beside it) of the first gate net outside the tank
     and the pair that no RF cell's device and neither output touches."""
-    rf = set(bench.rf_nets(terminals())) | {"vdd", "0"}
+    rf = set(bench.terminal_nets(bench.rf_terminals(terminals()))) | {"vdd", "0"}
     for path, drain, gate, source in terminals():
         if path.startswith(bench.RF_CELLS) or gate in rf:
             continue

@@ -1,1 +1,1 @@
-"""Bench decks of the VCO block, generated from Python (schedules, stress probes)."""
+"""Bench decks of the VCO block"""

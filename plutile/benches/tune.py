@@ -86,11 +86,6 @@ def rf_terminals(terminals):
     return [m for m in terminals if m[0].startswith(RF_CELLS)]
 
 
-def rf_nets(terminals):
-    """The nets of the RF cells' MOS terminals that the record holds, ground left out."""
-    return sorted({n for m in rf_terminals(terminals) for n in m[1:]} - {"0"})
-
-
 def terminal_nets(terminals):
     """Every net at a MOS terminal, ground left out: what the record must hold for the stress."""
     return sorted({n for m in terminals for n in m[1:]} - {"0"})
