@@ -598,14 +598,16 @@ plan, revision 3.
        cost a point, ``.ci/run`` at most 90 minutes on two cores.
      - pytest runs in parallel workers (``make pytest``, ``-n auto``), each
        tool run in its own folder, and no fault reruns ``tune`` (T3). The
-       bank is three binary cells (capcell, capcell_x2, capcell_x4): 92 MOS
-       and 26 rppd in the vco instead of 104 and 34, 13 % (tune) and 19 %
-       (enable) less time a Newton iteration side by side at tt
-       (docs/budget.md). In ``make test`` on a clean clone of 43a48ed the
-       transients took 218.6 CPU-minutes on a loaded 8-core machine, about
-       120 minutes of ``make test`` on two cores. Shorter holds, stress from
-       the record and the largest step (work item 6b) are not built.
-     - open (in work: work item 6b), ``plutile:budget:two_cores``
+       bank is three binary cells: 92 MOS and 26 rppd in the vco instead of
+       104 and 34. Tune's holds settle 15 ns before their settled window
+       (1674 ns a run instead of 1754), each device's stress comes from the
+       record (T7), and a 25 ps step failed its comparison with 10 ps
+       (``studies/largest_step``). In ``make test`` on a clean clone of
+       d81e118 the transients took 196.0 CPU-minutes and ``make test`` 231,
+       at least 116 minutes on two cores (docs/budget.md, its measured-cost
+       table checked by ``tests/test_budget.py::test_measured_costs_add_up``).
+     - open (work items 7a to 7d: the levers on the extracted netlists),
+       ``plutile:budget:two_cores``
    * - T3
      - pair_gm_short and msb_switch_removed each rerun ``tune`` at five
        corners, 50 of its 75 CPU-minutes.
@@ -644,7 +646,9 @@ plan, revision 3.
        in the sizing, with RG sized from it.
      - Not built.
      - open (work item 6c), ``unbuilt:sizing:gate_bias_squegging``,
-       ``vco:spec:startup/schematic``, ``vco:spec:tune_settled/schematic``
+       ``vco:spec:startup/schematic``, ``vco:spec:tune_settled/schematic``;
+       at a 10 ps step code 2's hold and wake settle at fast
+       (``studies/largest_step``, ``plutile:bench:step_accuracy``)
    * - T6
      - The LC figure's C is small-signal at the DC point, where the pair is
        biased on, so C is overstated and the LC row misses by 6–9 % at four
@@ -661,8 +665,21 @@ plan, revision 3.
      - minor
      - One place: the post-processor reads the record and the netlist's
        terminals for every device.
-     - Not built.
-     - open (work item 6b), ``unbuilt:check:stress_from_record``
+     - ``plutile.post.stress.record_stress`` takes every MOS's |Vgs|, |Vgd|
+       and |Vds| from the record and the netlist's terminals, the tank's and
+       pair's peaks refined; the decks write every terminal net and hold no
+       sampling lines (``wake.sp`` 36 lines). Tests:
+       ``tests/test_post_wake.py::test_stress_of_a_device_outside_the_tank_and_the_pair``,
+       ``::test_bias_device_peak_is_its_largest_sample``,
+       ``::test_missing_net_of_a_bias_device_fails``,
+       ``tests/test_post_tune.py::test_stress_of_a_device_outside_the_tank_and_the_pair``,
+       ``::test_nominal_stress_against_the_held_levels``,
+       ``::test_missing_net_of_a_device_fails`` and the benches'
+       ``::test_record_holds_every_terminal_net_and_the_deck_no_stress_probe``.
+       The wake and enable figures of the clean-clone ``make test`` of
+       d81e118 equal those of 774613b, which sampled every device in the
+       deck.
+     - covered
    * - T8
      - No layout plan: probes on an own extracted netlist, the tank's current,
        OUTP/OUTN balance and the layout-only faults had no plan.
@@ -720,7 +737,11 @@ The severity is the review's own.
        first, and a two-core estimate is written before a landing that adds
        extracted rows.
      - docs/budget.md counts the transient benches and the faults' reruns
-       (``tests/test_budget.py``). No extracted block exists yet.
+       (``tests/test_budget.py``) and estimates ``make test`` at 175 to 350
+       minutes on two cores at the measured 1.6 to 3.4 times a point, from
+       the clean-clone run of d81e118; the next levers are one MOS a row of
+       fingers and R only on tank-current nets. No extracted block exists
+       yet.
      - open (work items 7a and 7d), ``unbuilt:budget:cost_gate``,
        ``plutile:budget:two_cores``
    * - Q3

@@ -125,3 +125,69 @@ def test_ac_rows_hold_the_deck_counts():
         print(f"{bench}: runs, operating points, AC sweeps, frequencies = {counts}")
         assert table_row(bench) == counts
 
+
+
+COST_HEADER = "| bench | runs | each (s) | all runs (CPU-minutes) | time points a run | per time point |"
+
+
+def cost_rows(text):
+    """{bench: (runs, s least, s most, CPU-minutes, points least, points most, ms least, ms most)} of
+    the first measured-cost table."""
+    lines = text.splitlines()
+    start = lines.index(COST_HEADER) + 2
+    rows = {}
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        numbers = [float(x.replace(",", "")) for x in re.findall(r"[\d,]+(?:\.\d+)?", " ".join(cells[1:]))]
+        if len(numbers) != 8:
+            raise AssertionError(f"measured-cost row does not parse: {line}")
+        rows[cells[0]] = tuple(numbers)
+    return rows
+
+
+def check_costs(rows, total):
+    """The CPU-minutes of each row lie within its runs times its least and most run, each row's
+    cost a point within its seconds over its points, and the total is the rows' sum."""
+    for bench, (runs, s_lo, s_hi, minutes, p_lo, p_hi, ms_lo, ms_hi) in rows.items():
+        assert runs * (s_lo - 0.5) / 60 - 0.05 <= minutes <= runs * (s_hi + 0.5) / 60 + 0.05, bench
+        assert ms_lo >= 1e3 * (s_lo - 0.5) / p_hi - 0.05 and ms_hi <= 1e3 * (s_hi + 0.5) / p_lo + 0.05, bench
+        assert ms_lo <= ms_hi and s_lo <= s_hi and p_lo <= p_hi, bench
+    assert abs(sum(r[3] for r in rows.values()) - total) <= 0.15
+
+
+def test_measured_costs_add_up():
+    with open(os.path.join(ROOT, "docs", "budget.md")) as f:
+        text = f.read()
+    rows = cost_rows(text)
+    assert set(rows) == {"tune", "wake", "enable"}
+    total = float(re.search(r"That is ([\d.]+) CPU-minutes of transients", " ".join(text.split()))[1])
+    check_costs(rows, total)
+
+
+COST_CASE = f"""{COST_HEADER}
+|---|---|---|---|---|---|
+| tune | 5 | 343 to 450 | 32.8 | 144,070 to 151,631 | 2.4 to 3.0 ms |
+| wake | 5 | 1141 to 1286 | 100.1 | 428,631 to 445,706 | 2.6 to 2.9 ms |
+"""
+
+
+def test_cost_check_catches_a_wrong_sum_or_a_doubled_cost():
+    rows = cost_rows(COST_CASE)
+    check_costs(rows, 132.9)
+    with pytest.raises(AssertionError):
+        check_costs(rows, 133.1)
+    doubled = dict(rows, tune=rows["tune"][:3] + (65.6,) + rows["tune"][4:])
+    with pytest.raises(AssertionError):
+        check_costs(doubled, 165.7)
+    per_point = dict(rows, wake=rows["wake"][:6] + (5.2, 5.8))
+    with pytest.raises(AssertionError):
+        check_costs(per_point, 132.9)
+
+
+def test_cost_table_that_does_not_parse_fails():
+    with pytest.raises(AssertionError, match="does not parse"):
+        cost_rows(COST_CASE.replace("2.4 to 3.0 ms", "about 3 ms"))
+    with pytest.raises(ValueError):
+        cost_rows(COST_CASE.replace(COST_HEADER, "| bench | runs |"))

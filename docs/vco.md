@@ -82,68 +82,56 @@ the 100 ps periods and the RMS over the record is within 10 % of σ. It prints
 ## Steady state
 
 Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
-commit 43a48ed (2026-12-24, the bank as three cells), the `tune` bench at all
-five corners: a cold
-start, then every code at five Vtune points, 20 ps largest step, 1754 ns a
+commit d81e118 (2026-12-24), the `tune` bench at all five corners: a cold
+start, then every code at five Vtune points, 20 ps largest step, 1674 ns a
 run. Frequencies are corrected for the trapezoidal rule with the steps
 actually taken. Stress is taken over the measure windows, where the
-oscillation is steady; on the tank's and the pair's nets each peak is refined
-from the record on a parabola through its neighbouring samples.
+oscillation is steady, for every MOS from the saved record; on the tank's and
+the pair's nets each peak is refined on a parabola through its neighbouring
+samples.
 
 | corner | cover margin (MHz) | supply, most (mA) | amplitude, least (V) | FFT vs zero crossings (%) | LC vs zero crossings (%) | stress, most (V) |
 |---|---|---|---|---|---|---|
-| tt | 245.1 | 3.13 | 0.946 | 0.108 | 3.8 | 1.528 |
-| slow | 389.9 | 2.95 | 0.905 | 0.102 | 8.6 | 1.406 |
-| fast | 86.0 | 3.16 | 0.988 | 0.184 | 11.1 | 1.746 |
-| hot_lowr | 61.1 | 3.79 | 1.106 | 0.156 | 9.1 | 1.661 |
-| cold_highr | 385.0 | 2.56 | 1.002 | 0.146 | 3.1 | 1.453 |
+| tt | 245.1 | 3.13 | 0.954 | 0.188 | 6.2 | 1.515 |
+| slow | 389.9 | 2.95 | 0.905 | 0.070 | 8.6 | 1.406 |
+| fast | 85.9 | 3.16 | 0.989 | 0.193 | 11.0 | 1.750 |
+| hot_lowr | 61.0 | 3.79 | 1.106 | 0.245 | 10.2 | 1.658 |
+| cold_highr | 385.0 | 2.56 | 0.999 | 0.082 | 3.0 | 1.453 |
 | bound | ≥ 0 | ≤ 4.0 | ≥ 0.8 | ≤ 0.5 | ≤ 5 | ≤ 1.65 |
 
-The stress at fast and hot_lowr is the pair's |Vgd|. Every code's hold settled
-(the project row `tune_settled`) except code 2 at fast, whose envelope moves
-2.33 % over its last 100 ns (the ripple of the start-up section below).
+The stress at tt, fast and hot_lowr is the pair's |Vgd|, at slow and
+cold_highr a varactor's |Vgs|. Every code's hold settled (the project row
+`tune_settled`) except code 2 at fast, whose envelope moves 2.32 % over its
+last 100 ns; at a 10 ps step the same hold moves 0.48 % (studies/largest_step).
 
-Against the run of the seven-cell bank (a clean clone of 6aa85f6), the band's
-bottom margin rose by 22 MHz at fast and hot_lowr (64.4 to 86.0 and 39.1 to
-61.1 MHz) and its margin at slow and cold_highr by about 22 MHz: the sizing,
-now taking each cell's plate capacitance with its MIM's perimeter, placed
-7 fF more fixed C and a unit cap 0.8 % larger. Supply, amplitude and stress
-moved by 0.03 mA and 0.011 V at most. Code 1 at tt, unsettled before
-(1.34 %), settled, and the LC figure at tt fell from 8.6 to 3.8 %; at fast it
-moved from 11.3 to 11.1 % and at hot_lowr from 10.3 to 9.1 %. Its C comes
-from AC runs at a DC operating point solved after the transient, which is not
-unique in a circuit with a comparator, and is the C that the large-signal
-figure of the plan is to replace.
+Against the clean-clone run of 774613b, whose holds settled 25 ns before
+their window instead of 15, the band's margins moved by 0.1 MHz at most and
+the supply by 0.002 mA, but the LC figure at tt rose from 3.8 to 6.2 % and at
+hot_lowr from 9.1 to 10.2 %. Its C comes from AC runs at a DC operating point
+solved after the transient, which is not unique in a circuit with a
+comparator; the large-signal C of work item 6c is to replace it.
 
-The per-code figures from here to the end of this page are those of the
-seven-cell bank's runs named with them; they are not yet redone on the three
-cells. The settled amplitude of each code (its hold at Vtune 1.2 V, the run of
-6aa85f6) runs
-from 1.000 V (code 0) to 0.986 V (code 7) at tt, 0.928 to 0.908 V at slow,
-1.040 to 1.027 V at fast, 1.151 to 1.123 V at hot_lowr and 1.058 to 1.040 V
-at cold_highr.
+The settled amplitude of each code (its hold at Vtune 1.2 V) runs from
+0.999 V (code 0) to 0.985 V (code 7) at tt, 0.926 to 0.907 V at slow, 1.039
+to 1.027 V at fast, 1.148 to 1.122 V at hot_lowr and 1.056 to 1.040 V at
+cold_highr.
 
-### Band (GHz, Vtune 1.2 V to 0 V, the run of 6aa85f6)
+### Band (GHz, Vtune 1.2 V to 0 V)
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.322–5.708 | 5.127–5.478 | 4.951–5.245 | 4.791–5.069 | 4.642–4.819 | 4.512–4.745 | 4.389–4.586 | 4.277–4.473 |
-| slow | 5.197–5.544 | 4.999–5.308 | 4.816–5.074 | 4.654–4.902 | 4.499–4.688 | 4.369–4.571 | 4.245–4.420 | 4.132–4.303 |
-| fast | 5.450–5.888 | 5.263–5.654 | 5.093–5.441 | 4.938–5.256 | 4.794–4.964 | 4.666–4.932 | 4.546–4.781 | 4.436–4.661 |
-| hot_lowr | 5.500–5.896 | 5.309–5.664 | 5.132–5.434 | 4.976–5.262 | 4.825–4.989 | 4.697–4.936 | 4.574–4.777 | 4.461–4.665 |
-| cold_highr | 5.182–5.539 | 4.986–5.299 | 4.802–5.079 | 4.650–4.902 | 4.486–4.700 | 4.367–4.572 | 4.245–4.430 | 4.137–4.312 |
+| tt | 5.300–5.680 | 5.111–5.452 | 4.928–5.219 | 4.769–5.048 | 4.619–4.792 | 4.490–4.718 | 4.367–4.560 | 4.255–4.448 |
+| slow | 5.173–5.515 | 4.977–5.279 | 4.793–5.048 | 4.632–4.876 | 4.475–4.661 | 4.346–4.545 | 4.222–4.394 | 4.110–4.277 |
+| fast | 5.430–5.862 | 5.243–5.629 | 5.071–5.416 | 4.917–5.230 | 4.772–4.941 | 4.645–4.906 | 4.524–4.755 | 4.414–4.636 |
+| hot_lowr | 5.480–5.869 | 5.289–5.639 | 5.112–5.409 | 4.955–5.238 | 4.803–4.965 | 4.675–4.911 | 4.551–4.751 | 4.439–4.639 |
+| cold_highr | 5.158–5.510 | 4.964–5.274 | 4.778–5.050 | 4.627–4.876 | 4.462–4.674 | 4.345–4.546 | 4.222–4.404 | 4.115–4.287 |
 
-The band sits above the sizing's figures, from 2.6 % (code 7 at hot_lowr) to
-5.5 % (code 0 at cold_highr), which is why the bottom margin at fast and
-hot_lowr was only 39 to 64 MHz in that run. The sizing has not been redone against these
-runs. A spiral L 5 % under the closed form that the sizing uses, as the Neumann
-sum over the drawn spiral reads (docs/sizing.md), would alone explain 2.6 %.
-
-The LC figure moved from the previous design's run (3.1 % at tt, 10 ps step)
-to 8.6 % at tt, while the band edges moved by less than 6 MHz. Its C comes
-from small-signal AC runs at each point's DC operating point, and that
-operating point is what the power-down resets changed; the cause is not
-studied further.
+Every end of every code sits above the sizing's figure for it
+(design/vco.sizes.json), from 1.2 % (code 4's top at hot_lowr) to 6.9 %
+(code 0's top at fast). A spiral L 5 % under the closed form that the sizing
+uses, as the Neumann sum over the drawn spiral reads (docs/sizing.md), would
+alone explain about 2.5 %; the spiral model of work item 6b' and the
+large-signal C of 6c are to close the rest.
 
 ## Start-up condition
 
@@ -192,37 +180,29 @@ keeps gds and the gate bias inside R_p. That listed miss stands in
 
 ## Start-up
 
-Run: the `wake` bench (`benches/wake.sp`, generated by `python -m
-plutile.benches.wake wake`) at every locked corner with `signoff sim
-signoff/vco.toml wake --schematic -j 5`, post-processed by `plutile.post.wake`
-(2026-12-24, on the thermal, live seed above; `make test` on a clean clone of
-a2bd5ae gave the same figures). One transient a corner: eight
-wakes, one at each code with Vtune 1.2 V (each code's slow end), each after a
-50 ns sleep except the first, which is from cold; then code 0 with Vtune 0 V
-after a 50 ns sleep, and three more there after sleeps of 5, 20 and 40 ns. EN
-is high 400 ns a wake: the 300 ns bound and 100 ns whose envelope is the
-wake's own reference. The start-up time runs from EN at VDD/2 to the last rise
-of the envelope through 90 % of that reference. A reference that moves 1 % or
+Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
+commit d81e118 (2026-12-24), the `wake` bench (`benches/wake.sp`, generated
+by `python -m plutile.benches.wake wake`) at every locked corner,
+post-processed by `plutile.post.wake`. One transient a corner: eight wakes,
+one at each code with Vtune 1.2 V (each code's slow end), each after a 50 ns
+sleep except the first, which is from cold; then code 0 with Vtune 0 V after
+a 50 ns sleep, and three more there after sleeps of 5, 20 and 40 ns. EN is
+high 400 ns a wake: the 300 ns bound and 100 ns whose envelope is the wake's
+own reference. The start-up time runs from EN at VDD/2 to the last rise of
+the envelope through 90 % of that reference. A reference that moves 1 % or
 more over its 100 ns, or a dead wake, prints the record length (399.95 ns).
-The largest step is 20 ps (one run of an earlier design at 10 ps agreed within
-0.6 ns in start-up and 1 % in stress).
+The largest step is 20 ps; studies/largest_step compares it with 10 and
+25 ps at fast.
 
 Start-up time (ns), bound 300:
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | fast end | 5 ns sleep | 20 ns sleep | 40 ns sleep |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 60.5 | 59.4 | 61.2 | 62.1 | 64.2 | 63.8 | 63.9 | 64.9 | 66.4 | 27.2 | 32.9 | 49.5 |
-| slow | 98.2 | 89.9 | 93.5 | 95.2 | 98.9 | 98.2 | 100.7 | 102.3 | 91.9 | 53.0 | 59.0 | 74.4 |
-| fast | 33.1 | 42.3 | 399.9 | 46.3 | 45.9 | 51.8 | 52.4 | 53.8 | 51.1 | 12.5 | 16.3 | 25.1 |
-| hot_lowr | 45.4 | 44.5 | 46.8 | 45.4 | 49.4 | 46.0 | 46.5 | 46.0 | 55.1 | 23.3 | 27.8 | 37.6 |
-| cold_highr | 151.1 | 145.7 | 149.9 | 150.4 | 155.9 | 155.0 | 157.5 | 157.9 | 148.4 | 67.2 | 100.9 | 128.3 |
-
-The seed used before this one had 5.35 times the density of the present one
-(2.4 to 5.4 times the tank's thermal density over the points of the table
-above). On it every wake started 0.0 to 1.6 ns earlier: the longest regular
-wake was 64.1 ns at tt, 100.9 at slow, 49.0 at hot_lowr and 156.3 at
-cold_highr, against 64.9, 102.3, 49.4 and 157.9 now. Code 2 at fast has no
-settled reference on either seed.
+| tt | 61.0 | 60.2 | 62.6 | 62.8 | 64.2 | 64.0 | 64.2 | 65.6 | 67.1 | 27.4 | 33.4 | 50.2 |
+| slow | 98.2 | 90.1 | 93.7 | 94.6 | 98.7 | 99.1 | 101.0 | 103.4 | 91.9 | 53.1 | 59.0 | 74.6 |
+| fast | 33.4 | 42.4 | 399.9 | 46.2 | 46.0 | 51.7 | 52.2 | 53.9 | 51.2 | 12.6 | 16.5 | 25.2 |
+| hot_lowr | 45.5 | 44.6 | 47.1 | 45.4 | 49.4 | 46.5 | 46.9 | 46.2 | 55.4 | 23.4 | 27.9 | 37.8 |
+| cold_highr | 151.6 | 147.2 | 150.3 | 150.7 | 156.9 | 156.1 | 159.1 | 158.1 | 148.7 | 67.0 | 101.0 | 128.9 |
 
 Peak stress from each EN rise to the next (V, the largest |Vgs|, |Vgd| or
 |Vds| of any MOS), bound 1.65:
@@ -230,18 +210,20 @@ Peak stress from each EN rise to the next (V, the largest |Vgs|, |Vgd| or
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | fast end | 5 ns sleep | 20 ns sleep | 40 ns sleep |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.60 | 1.64 | 1.61 | 1.63 | 1.56 | 1.61 | 1.59 | 1.59 | 1.55 | 1.56 | 1.63 | 1.63 |
-| slow | 1.55 | 1.51 | 1.48 | 1.48 | 1.47 | 1.47 | 1.46 | 1.46 | 1.41 | 1.41 | 1.42 | 1.42 |
-| fast | 1.86 | 1.90 | 1.81 | 2.05 | 1.77 | 2.20 | 2.11 | 2.40 | 1.73 | 1.88 | 2.27 | 2.29 |
-| hot_lowr | 1.86 | 1.86 | 1.79 | 1.84 | 1.75 | 1.80 | 1.77 | 1.76 | 1.69 | 1.77 | 1.91 | 1.88 |
-| cold_highr | 1.56 | 1.54 | 1.52 | 1.53 | 1.49 | 1.50 | 1.50 | 1.52 | 1.47 | 1.48 | 1.48 | 1.47 |
+| slow | 1.54 | 1.50 | 1.48 | 1.48 | 1.46 | 1.47 | 1.46 | 1.46 | 1.41 | 1.41 | 1.42 | 1.42 |
+| fast | 1.85 | 1.89 | 1.80 | 2.02 | 1.77 | 2.19 | 2.09 | 2.38 | 1.74 | 1.88 | 2.26 | 2.29 |
+| hot_lowr | 1.85 | 1.86 | 1.79 | 1.84 | 1.75 | 1.79 | 1.77 | 1.76 | 1.69 | 1.77 | 1.91 | 1.88 |
+| cold_highr | 1.55 | 1.53 | 1.51 | 1.53 | 1.49 | 1.50 | 1.50 | 1.52 | 1.47 | 1.48 | 1.48 | 1.48 |
 
 The stress at fast and hot_lowr is the pair's |Vgd| in the first cycles after
 EN rises, when the mirror's wake current has grown the oscillation past its
-regulated amplitude and the loop has not yet cut the tail; elsewhere it is the
-varactors' |Vgs| or the start-up injector's |Vgd|. The stress of the tank's
-and the pair's devices is taken from the record with each peak refined on a
-parabola through its neighbouring samples; that of every other device is the
-largest sample.
+regulated amplitude and the loop has not yet cut the tail. Every MOS's stress
+is taken from the saved record; on the tank's and the pair's nets each peak is
+refined on a parabola through its neighbouring samples, elsewhere it is the
+largest sample. These figures equal those of the clean-clone run of 774613b,
+whose decks also sampled every device in ngspice's control language. At fast
+a 10 ps step reads the wake stress up to 4.6 % higher (studies/largest_step),
+so tt's 1.64 V is not shown to pass.
 
 Before each regular wake after a sleep, every bias net had gone at least
 93.5 % (slow; 94.7 % at cold_highr, 96.9 % at tt, 97.6 % at hot_lowr, 98.4 %
@@ -249,36 +231,31 @@ at fast) of the way from its value when EN fell to its power-down value; VB
 is the last to arrive. The project row `wake_discharge` holds this to 90 %.
 
 At fast, code 2's record has no settled reference: its envelope carries a
-ripple of about 3 % at 40 to 90 MHz, and its 10 ns averages move 2.17 % over
-the last 100 ns, so the bench prints the record length. The ripple is present
-at fast in the other codes too, under the 1 % test there. The other wakes at
-fast start in 33.1 to 53.8 ns. A single wake at fast, code 2, shows the same
-ripple, and neither a 1.35 pF capacitor on VB nor a loop capacitor CL of two
-or four times its area changed it (peak-to-peak envelope 0.069 to 0.077 V in
-each case, `signoff sim` of one-wake decks on copies of the netlist,
-2026-12-23), so it is not the OTA's loop; its cause is open.
+ripple of about 3 % at 40 to 90 MHz, and its 10 ns averages move 2.42 % over
+the last 100 ns, so the bench prints the record length. The other wakes at
+fast start in 33.4 to 53.9 ns. Neither a 1.35 pF capacitor on VB nor a loop
+capacitor CL of two or four times its area changed the ripple (`signoff sim`
+of one-wake decks on copies of the netlist, 2026-12-23). At a 10 ps step the
+same wake settles and starts in 42.6 ns (studies/largest_step), so the
+ripple is mostly the 20 ps step's.
 
 The slowest regular wake at tt is code 7, so `enable` runs at code 7.
 
 ### Over mismatch
 
-Run: the `enable` bench (`benches/enable.sp`) with `signoff sim
-signoff/vco.toml enable --corner tt --schematic --samples 40 -j 3`
-(2026-12-24, on the thermal, live seed; `make test` on a clean clone of
-6aa85f6 gave the same figures): one wake from cold at code 7, Vtune 1.2 V, 40
-fixed-seed mismatch samples, each its own reference.
+Run: the `enable` bench (`benches/enable.sp`) in the same `make test` of
+d81e118: one wake from cold at code 7, Vtune 1.2 V, at tt, 40 fixed-seed
+mismatch samples, each its own reference.
 
 | figure | least | mean | σ | most | bound |
 |---|---|---|---|---|---|
-| start-up (ns) | 52.0 | 67.6 | 5.3 | 77.1 | ≤ 300 |
-| stress (V) | 1.550 | | | 2.469 | ≤ 1.65 |
-| seed RMS over σ | 0.972 | | | 1.030 | 0.9 to 1.1 |
+| start-up (ns) | 52.7 | 67.5 | 5.1 | 74.6 | ≤ 300 |
+| stress (V) | 1.550 | | | 2.510 | ≤ 1.65 |
+| seed RMS over σ | 0.964 | | | 1.020 | 0.9 to 1.1 |
 
-On the previous seed the start-up ran from 51.0 to 76.2 ns (mean 66.7 ns), so
-the samples moved by about 1 ns. Six of the 40 samples pass 1.65 V (one at
-1.656 V, five at 2.35 to 2.47 V), each the pair's |Vgd| near 55 ns after EN
-rises, when the differential amplitude overshoots to about 1.55 V before the
-loop cuts the tail.
+Nine of the 40 samples pass 1.65 V (2.06 to 2.51 V), each the pair's |Vgd| in
+the first cycles after EN rises, when the differential amplitude overshoots
+before the loop cuts the tail.
 
 ## Power-down
 
