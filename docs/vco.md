@@ -34,15 +34,14 @@ OTA's current over CL limits the rate at which the tail can rise.
 
 EN low pulls every node that holds a bias to a fixed level. DET, VC, IREF,
 IREF2, NB1, the common source CS, VB, VMID and VG go to VSS, PB and the
-comparator's output to VDD, and MLS opens the comparator's loads. After a
-50 ns sleep every bias net has gone at least 93.5 % of the way there (the
-project row `wake_discharge`, in the run named under Start-up), so each such
-wake starts from nearly the same state. After a shorter sleep CS, VB and VC
-are still falling, and the wake starts sooner (see Start-up). With VB at VSS
-the pair is off and blocks the tail mirror's off current; with VB at VDD, as
-first drawn, 2 to 35 µA leaked through the pair at 85 °C. At each wake the
-kick capacitor lifts the mirror's gate line at once, and VB and the pair's
-gates charge from the bias.
+comparator's output to VDD, and MLS opens the comparator's loads. A 50 ns
+sleep brings every bias net nearly there (the project row `wake_discharge`),
+so each such wake starts from nearly the same state; after a shorter sleep
+CS, VB and VC are still falling, and the wake starts sooner (see Start-up).
+With VB at VSS the pair is off and blocks the tail mirror's off current; with
+VB at VDD, as first drawn, 2 to 35 µA leaked through the pair at 85 °C. At
+each wake the kick capacitor lifts the mirror's gate line at once, and VB and
+the pair's gates charge from the bias.
 
 ## Noise seed
 
@@ -88,7 +87,7 @@ Run: `signoff run signoff/vco.toml` inside `make test` on a clean clone of
 commit d81e118 (2026-12-24), the `tune` bench at all five corners: a cold
 start, then every code at five Vtune points, 20 ps largest step, 1674 ns a
 run. Frequencies are corrected for the trapezoidal rule with the steps
-actually taken. Stress is taken over the measure windows, for every MOS from
+actually taken. Stress is taken over the measure windows for every MOS from
 the saved record; on the tank's and the pair's nets each peak is refined on a
 parabola through its neighbouring samples.
 
@@ -103,9 +102,11 @@ parabola through its neighbouring samples.
 
 The supply and amplitude columns include the Vtune 0 window of codes 1 to 7,
 which opens 10 ns after the code has stepped while running, when the
-amplitude loop is still recovering from the step. A corner's largest supply
-figure can fall in such a window, and the settled holds then draw less than
-the column shows.
+amplitude loop is still recovering from the step. At every corner the largest
+supply is code 4's Vtune 0 window, just after the step from code 3, and the
+least amplitude the Vtune 0 window of code 3, 4 or 7 (the post-processor's
+notes in the clean-clone run of 91a289b, whose every figure in this table is
+the same), so every settled hold drew less than the column shows.
 
 The stress at tt, fast and hot_lowr is the pair's |Vgd|, at slow and
 cold_highr a varactor's |Vgs|. Every code's hold settled (the project row
